@@ -1,0 +1,63 @@
+=============================
+abi_rzsigmadelta design notes
+=============================
+
+1. Design failures
+==================
+
+Each failure met while the schematic design was brought up is listed with its
+cause and the fix that was made. Figures name the run that showed them and are
+schematic simulations.
+
+1.1 Integrator UGF spread over the corners
+------------------------------------------
+
+The first integrator with a 0.75 um wide sense device in its common-mode
+feedback gave UGFs of 1.87, 1.36 and 2.44 MHz at typical, slow_cold and
+fast_hot (integrator_ac). The output current, set by the feedback through the
+sense device, was 0.76 to 0.97 of its design value over the corners because
+the narrow sense device and the 6 um output device did not share a width.
+The sense devices, the output pair and the bias reference device are now all
+made of the same 1.5 um by 2 um unit (the output pair as four fingers), and
+the ratio of output to bias-unit g_m stays at 3.90 to 3.94 over the corners.
+
+1.2 Flicker noise of the integrator sinks and sources
+-----------------------------------------------------
+
+With a single 10 um sink and a single 10 um source per side, the first
+integrator with DAC1 gave 1.09 nA rms input-referred (noise bench, typical,
+zero state), almost all of it flicker noise of those two devices. Long stacks
+fix the flicker at a given current, but the sinks are the devices the
+common-mode feedback drives, and their gate capacitance pulls the feedback's
+second pole under its crossover. The sources became 4 x 10 um stacks, the
+sinks 3 x 10 um stacks, and the feedback's diode now carries twice the sink
+current, which keeps its pole above the crossover (57 deg phase margin at
+typical, cmfb_loop). The figure fell to 0.66 nA at typical, but fast_hot gives
+0.76 nA, where the bias current is 40% above typical. This row is open.
+
+1.3 Servo operating point at the swing ends
+-------------------------------------------
+
+The integrator_ac servo with a DC gain of 1e7 A/A failed to find an operating
+point at slow_cold with the output set to +35 uA (gmin and source stepping
+failed, and ngspice went on with the previous solution). The servo's DC gain
+was cut to 1e6 A/A, which still leaves its error below 1 nA, and the bench now
+checks the servo error after every operating point and fails when it exceeds
+0.2 uA.
+
+1.4 Integrators railed at the operating point
+---------------------------------------------
+
+The operating point of the whole loop puts both integrators at a rail, since
+an open-loop integrator has no defined DC state. In the first loop runs the
+loop took about 40 periods to recover, inside the 64 settling periods of the
+modulator bench.
+
+1.5 Summing-node current at the slow corner
+-------------------------------------------
+
+The summing-node current of each integrator comes from the constant-gm bias,
+so it is about 30% lower at slow_cold (21 uA against 30 uA at typical). The
+second integrator's input swing at -3 dBFS (about 25 uA per side) can then
+turn its common-gate device off at the peaks. The DC rows are not affected.
+This limit is open, and the model work has to check it at full scale.
