@@ -8,6 +8,11 @@
 * is computed after the run by tools/modulator_figures.tcl.
 
 .include $ROOT/netlist/modulator.spice
+
+* The whole-loop run takes reltol = 1e-3: at 1e-4 it needs 274,000 accepted
+* timepoints at typical, over its budget of 250,000, with the same mean.
+.options reltol=1e-3
+
 .param tper = 78.125n
 .param iin  = 5u
 
@@ -40,17 +45,21 @@ ccks  cks 0 3f
 
 .control
 set num_threads=1
-save v(bs) v(cks) v(iref) i(vdda) i(vddd) v(xdut.xint1.xp) v(xdut.xint1.xn) v(xdut.xint2.xp) v(xdut.xint2.xn) v(xdut.u) v(xdut.v) v(inp) v(inn)
+save v(bs) v(cks) v(iref) v(vdda) v(vddd) i(vdda) i(vddd) v(xdut.xint1.xp) v(xdut.xint1.xn) v(xdut.xint2.xp) v(xdut.xint2.xn) v(xdut.u) v(xdut.v) v(inp) v(inn)
 tran 1n 35u
 rusage all
 meas tran ia avg i(vdda) from=5u to=35u
 meas tran id avg i(vddd) from=5u to=35u
 meas tran vi avg v(iref) from=5u to=35u
-let pw = -(ia * v(vdda)[0] + id * v(vddd)[0]) * 1000
+meas tran va avg v(vdda) from=5u to=35u
+meas tran vd avg v(vddd) from=5u to=35u
+let pw = -(ia * va + id * vd) * 1000
 echo "power_mw = $&pw"
 echo "iref_pin_v = $&vi"
 set wr_singlescale
 set wr_vecnames
 wrdata bitstream.txt v(bs) v(cks)
+set wr_singlescale
+wrdata states.txt v(xdut.xint1.xp) v(xdut.xint1.xn) v(xdut.xint2.xp) v(xdut.xint2.xn) v(xdut.u) v(xdut.v)
 .endc
 .end

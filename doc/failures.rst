@@ -61,3 +61,62 @@ so it is about 30% lower at slow_cold (21 uA against 30 uA at typical). The
 second integrator's input swing at -3 dBFS (about 25 uA per side) can then
 turn its common-gate device off at the peaks. The DC rows are not affected.
 This limit is open, and the model work has to check it at full scale.
+
+1.6 Comparator offset from its output load
+------------------------------------------
+
+The first comparator decided every +0.2 uA case wrongly (comparator_tran),
+with an offset of 0.5 to 1 uA. Only the P side of the latch drove the output
+inverter, and that inverter's large PMOS coupled its load back onto the latch
+node. Both latch nodes now drive identical minimum inverters, the output
+inverter is smaller, and the reset switch is 0.6 um instead of 2 um, which
+dumps less charge at release. The offset of the schematic is now under 0.1 uA.
+
+1.7 Decision latch in clock_phases stuck high
+---------------------------------------------
+
+A PMOS pass gate clocked by CKH could not write a low into the q latch: body
+effect raised its threshold, q stalled at 1.6 V against the keeper and flipped
+back. The latch is now written through two series NMOS devices gated by the
+Q0 phase and the inverted window.
+
+1.8 clock_phases operating point at slow_cold
+---------------------------------------------
+
+The clock_path bench found no operating point at slow_cold (gmin and source
+stepping failed, then the transient stopped on too small a timestep). Latches
+that held a low with only half a keeper left floating nodes at DC. The slave
+latches now have full keepers. The masters keep only an NMOS restorer, which
+is safe because they are transparent while CKH is low at the operating point.
+
+1.9 Break-before-make at the window opening
+-------------------------------------------
+
+With UB made by an inverter from U, UB fell 0.08 ns after U rose at typical,
+so a DAC source had no path for that time. UB and VB now follow the inverted
+window through a pass gate selected by q, with a PMOS holding the unselected
+line high, and every falling edge leads its complement by about 0.04 ns.
+
+1.10 Window width moved by the wire loads
+-----------------------------------------
+
+The estimated wire loads of the top level moved the window by +0.25 ns
+(10 fF on CKSH alone gave +0.085 ns). The slave inverter NMOS went from 1.2 to
+1.8 um and the window NOR PMOS from 8 to 10 um. The window is now within
+0.09 ns of 3T/4 at every corner, but it still moves by about 8.5 ps per fF on
+CKSH, so it has to be checked again with extracted loads.
+
+1.11 level_up slow at the ss crossing
+-------------------------------------
+
+With 1.5 um pull-downs, level_up took 1.0 ns at VDDD = 1.08 V and 4.9 ns at
+0.97 V at (ss, -40 C, VDDA 3.6 V). The pull-downs are now 3 um wide (0.54 ns
+at 1.08 V).
+
+1.12 Whole-modulator run over its timepoint budget
+--------------------------------------------------
+
+At reltol = 1e-4 the modulator bench needed 274,379 accepted timepoints and
+23 minutes at typical, over the budget of 250,000. The bench now runs at
+reltol = 1e-3, which halves the timepoints. The typical DC-mean error was
+0.00% at both tolerances.
