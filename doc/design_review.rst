@@ -51,7 +51,9 @@ The findings are listed in the order in which they were reported.
      - serious
      - Each NMOS source is a 5 x 10 um stack of 1800 um2 and each PMOS source a
        3 x 10 um stack of 540 um2.
-     - dac_residual with 30 samples (CI); ``make dac-residual-200`` outside CI.
+     - dac_residual with 30 samples (CI); ``make dac-residual-200`` outside CI
+       gave mean +- 3 sigma of -0.409 and +0.402% (200 samples, typical,
+       schematic).
    * - R4
      - The first integrator's outputs drained into the second integrating
        node and lost their headroom; at ff, 85 C and 3.0 V the node reached
@@ -106,8 +108,10 @@ The findings are listed in the order in which they were reported.
        worst case.
      - moderate
      - CK4's amplitude follows vddd, and level_up runs at both crossings.
-     - clock_path bench at the corners (CI); level_up at the two crossings
-       outside CI.
+     - clock_path bench at the corners (CI). The clock path was also run once
+       at both crossings outside CI: level_up delay 0.54 ns at (ss, -40 C,
+       1.08 V, 3.6 V) and 0.37 ns at (ff, 85 C, 1.32 V, 3.0 V), window within
+       0.03 ns of 3T/4, no decision error.
    * - R11
      - At the planned noise and +22% UGF the ideal loop reached 76.4 dB against
        the 78 dB stretch.
