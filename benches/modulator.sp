@@ -56,10 +56,11 @@ meas tran vd avg v(vddd) from=5u to=35u
 let pw = -(ia * va + id * vd) * 1000
 echo "power_mw = $&pw"
 echo "iref_pin_v = $&vi"
+* bitstream.txt feeds the figures; states.txt keeps both integrator states and
+* the steering drives for a look at the waveform
 set wr_singlescale
 set wr_vecnames
 wrdata bitstream.txt v(bs) v(cks)
-set wr_singlescale
 wrdata states.txt v(xdut.xint1.xp) v(xdut.xint1.xn) v(xdut.xint2.xp) v(xdut.xint2.xn) v(xdut.u) v(xdut.v)
 .endc
 .end

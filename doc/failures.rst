@@ -50,8 +50,10 @@ checks the servo error after every operating point and fails when it exceeds
 
 The operating point of the whole loop puts both integrators at a rail, since
 an open-loop integrator has no defined DC state. In the first loop runs the
-loop took about 40 periods to recover, inside the 64 settling periods of the
-modulator bench.
+loop took about 40 periods to recover. No circuit change was made: the
+modulator bench settles for 64 periods before it measures, and its typical run
+in the clean-clone CI of 2026-12-22 (schematic) shows both integrator states
+back in their range after about 3 us.
 
 1.5 Summing-node current at the slow corner
 -------------------------------------------
@@ -60,7 +62,8 @@ The summing-node current of each integrator comes from the constant-gm bias,
 so it is about 30% lower at slow_cold (21 uA against 30 uA at typical). The
 second integrator's input swing at -3 dBFS (about 25 uA per side) can then
 turn its common-gate device off at the peaks. The DC rows are not affected.
-This limit is open, and the model work has to check it at full scale.
+It is not fixed yet: the full-scale check needs the model's amplitude sweep,
+and it stands under the model key of signoff/pending.
 
 1.6 Comparator offset from its output load
 ------------------------------------------
