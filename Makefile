@@ -4,11 +4,14 @@
 
 PDK       := ihp-sg13g2
 XSCHEMRC  := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
-CELLS     := bias_gm integrator rz_dac1 rz_dac2 comparator clock_phases level_up level_down
+CELLS     := bias_gm bias_ref integrator integrator2 rz_dac1 rz_dac2 comparator clock_phases level_up level_down
 NETLISTS  := $(CELLS:%=build/cells/%.spice)
 CONFIG    := signoff/modulator.toml
+CONFIGS   := $(sort $(wildcard signoff/*.toml))
+CROSSINGS := benches/crossings.toml
 
-.PHONY: all netlists modulator test unit signoff integrator-ac-0pf dac-residual-200 clean
+.PHONY: all netlists modulator test unit signoff integrator-ac-0pf dac-residual-200 \
+        crossings modulator-mismatch-16 modulator-start-8u clean
 
 all: netlists
 
@@ -29,7 +32,7 @@ build/cells/%.spice: cells/%.sch
 # Main job and tests
 # ---------------------------------------------------------------------------
 
-modulator: netlists
+modulator: netlists layout
 	signoff sim $(CONFIG) modulator --corner typical
 
 test: netlists unit signoff
@@ -37,10 +40,14 @@ test: netlists unit signoff
 unit:
 	tclsh tests/run.tcl
 
-# signoff/pending is printed whatever the verdict, then the verdict is returned
-signoff: netlists
-	@status=0; signoff run $(CONFIG) || status=$$?; \
-	  echo "---- signoff/pending"; cat signoff/pending; exit $$status
+# Every configuration runs whatever the verdict of the one before; signoff/pending
+# is printed at the end and the worst verdict is returned.
+signoff: netlists layout
+	@status=0; for config in $(CONFIGS); do \
+	  echo "==== signoff run $$config"; \
+	  signoff run $$config || status=1; \
+	done; \
+	echo "---- signoff/pending"; cat signoff/pending; exit $$status
 
 # ---------------------------------------------------------------------------
 # Longer runs outside CI, results recorded in doc/
@@ -49,8 +56,67 @@ signoff: netlists
 integrator-ac-0pf: netlists
 	signoff sim $(CONFIG) integrator_ac --corner typical --at csrc=0
 
-dac-residual-200: netlists
+dac-residual-200: netlists layout
 	signoff sim $(CONFIG) dac_residual --corner typical --samples 200
+
+# Each block's shortest bench at the corner crossings; figures in build/crossings
+CROSSING_RUNS := \
+	integrator_ac:ss_cold_bcs integrator_ac:ff_hot_low_wcs integrator_ac:ff_hot_low_bcs \
+	cmfb_loop:ss_cold_bcs cmfb_loop:ff_hot_low_wcs cmfb_loop:ff_hot_low_bcs \
+	noise:ss_cold_bcs noise:ff_hot_low_wcs noise:ff_hot_low_bcs \
+	dac_leak:ss_cold_bcs dac_leak:ff_hot_low_wcs dac_leak:ff_hot_low_bcs \
+	bias_startup:ss_cold_bcs bias_startup:ff_hot_low_wcs bias_startup:ff_hot_low_bcs \
+	comparator_tran:ss_cold_bcs comparator_tran:ff_hot_low_wcs comparator_tran:ff_hot_low_bcs \
+	clock_path:ss_cold_bcs clock_path:ff_hot_low_wcs clock_path:ff_hot_low_bcs \
+	clock_path:ss_cold_shift clock_path:ff_hot_shift
+
+crossings: netlists layout
+	@mkdir -p build/crossings
+	@status=0; for run in $(CROSSING_RUNS); do \
+	  bench=$${run%%:*}; corner=$${run##*:}; \
+	  echo "$$bench $$corner"; \
+	  signoff sim $(CROSSINGS) $$bench --corner $$corner --out build/crossings/$$bench.$$corner \
+	    > build/crossings/$$bench.$$corner.log 2>&1 || status=1; \
+	  grep -h "^row " build/crossings/$$bench.$$corner.log || status=1; \
+	done; exit $$status
+
+modulator-mismatch-16: netlists layout
+	signoff sim $(CONFIG) modulator --corner typical --samples 16
+
+modulator-start-8u: netlists layout
+	signoff sim $(CONFIG) modulator --corner slow_cold --at iin=8u
 
 clean:
 	rm -rf build spec
+
+# ---------------------------------------------------------------------------
+# Layout
+# ---------------------------------------------------------------------------
+
+.PHONY: layout plots
+
+MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
+LAYOUTS := rz_dac1 integrator
+PYTHON  := $(or $(PYTHON_EXE),python3)
+
+layout: $(LAYOUTS:%=build/layout/%.gds) $(LAYOUTS:%=build/merged/%.spice)
+
+# Magic goes on after a script error, so the GDS is removed first and checked after.
+build/layout/%.gds: layout/%.tcl
+	@mkdir -p build/layout
+	@rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/layout/$*.log 2>&1 < /dev/null
+	@test -s $@ || { echo "error: Magic wrote no $@; see build/layout/$*.log"; exit 1; }
+
+# The simulated netlist is Magic's extraction with the parallel units of each
+# matched array merged back into one device each, so that a unit grid costs
+# no simulation time; every capacitance is kept.
+build/merged/%.spice: build/layout/%.gds build/cells/%.spice tools/merge_parallel.tcl
+	@mkdir -p build/merged
+	signoff extract signoff/$*.toml $*
+	tclsh tools/merge_parallel.tcl build/extracted/$*.spice $@
+
+plots: $(LAYOUTS:%=doc/plots/%.png)
+
+doc/plots/%.png: build/layout/%.gds tools/layout_png.py
+	$(PYTHON) tools/layout_png.py $< $* $@

@@ -18,9 +18,10 @@ iref  vdda iref 10u
 rref  vdda iref 1G
 cref  iref 0 2p
 
-xbias  vbp vbt vcg vdda 0                                bias_gm
+xbias  vbp vcg vdda 0                                bias_gm
 xdac1  iref s1p s1n u ub v vb vcg vpd vdda 0              rz_dac1
-xint1  s1p s1n o1p o1n vbp vbt vcg cm1 cm1 vdda 0         integrator
+xbref  vpd ib1 ib2 vdda 0                                 bias_ref
+xint1  s1p s1n o1p o1n vbp ib1 vcg cm1 cm1 vdda 0         integrator
 vm1p   o1p 0 1.83
 vm1n   o1n 0 1.83
 

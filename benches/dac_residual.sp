@@ -15,7 +15,7 @@ iref  vdda iref 10u
 rref  vdda iref 1G
 cref  iref 0 2p
 
-xbias  vbp vbt vcg vdda 0                      bias_gm
+xbias  vbp vcg vdda 0                      bias_gm
 xdac1  iref sp sn 0 hi 0 hi vcg vpd vdda 0      rz_dac1
 vsp    sp 0 {vsum}
 vsn    sn 0 {vsum}

@@ -18,13 +18,14 @@ iref  vdda iref 10u
 rref  vdda iref 1G noisy=0
 cref  iref 0 2p
 
-xbias  vbp vbt vcg vdda 0                                bias_gm
+xbias  vbp vcg vdda 0                                bias_gm
 xdac1  iref s1p s1n u ub v vb vcg vpd vdda 0              rz_dac1
-xint1  s1p s1n o1p o1n vbp vbt vcg cm1 cm1 vdda 0         integrator
+xbref  vpd ib1 ib2 vdda 0                                 bias_ref
+xint1  s1p s1n o1p o1n vbp ib1 vcg cm1 cm1 vdda 0         integrator
 vm1p   o1p s2p 0
 vm1n   o1n s2n 0
 xdac2  s2p s2n 0 hi 0 hi vcg vpd vdda 0                   rz_dac2
-xint2  s2p s2n o2p o2n hi vbt vcg cm2 cm2 vdda 0          integrator
+xint2  s2p s2n o2p o2n ib2 vcg cm2 cm2 vdda 0          integrator2
 vm2p   o2p c2p 0
 vm2n   o2n c2n 0
 xcmp   c2n c2p 0 cmp vdda 0                               comparator

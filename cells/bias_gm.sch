@@ -11,9 +11,8 @@ T {------------------------------------------------------------
 bias_gm.sch   constant-gm bias with start-up
 ------------------------------------------------------------} -40 -520 0 0 0.3 0.3 {}
 T {Beta multiplier on the unit of the integrator output pair, so gm/C follows 1/(R C).} -40 -400 0 0 0.25 0.25 {}
-T {VBP feeds 10 uA per 13.3 um of L = 10 um PMOS. VBT feeds 10 uA per 16 um of a 4 x 10 um stack.} -40 -370 0 0 0.25 0.25 {}
+T {VBP feeds 10 uA per 13.3 um of L = 10 um PMOS. VCG is one unit V_gs at the unit current.} -40 -370 0 0 0.25 0.25 {}
 C {iopin.sym} -40 -320 0 0 {name=p1 lab=VBP}
-C {iopin.sym} -40 -290 0 0 {name=p2 lab=VBT}
 C {iopin.sym} -40 -260 0 0 {name=p3 lab=VCG}
 C {iopin.sym} -40 -230 0 0 {name=p4 lab=VDDA}
 C {iopin.sym} -40 -200 0 0 {name=p5 lab=VSS}
@@ -63,41 +62,6 @@ C {lab_pin.sym} 1120 210 0 0 {name=l24 sig_type=std_logic lab=VCG}
 C {lab_pin.sym} 1160 240 0 1 {name=l25 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1160 210 0 1 {name=l26 sig_type=std_logic lab=VSS}
 T {as M1, so VCG is the pair Vgs} 1250 190 0 0 0.2 0.2 {layer=8}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1660 210 0 0 {name=M9 w=1.5u l=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng as='@w * 0.34u' ad='@w * 0.34u' ps='2 * (@w + 0.34u)' pd='2 * (@w + 0.34u)'"}
-C {lab_pin.sym} 1680 180 0 1 {name=l27 sig_type=std_logic lab=VBT}
-C {lab_pin.sym} 1640 210 0 0 {name=l28 sig_type=std_logic lab=n1}
-C {lab_pin.sym} 1680 240 0 1 {name=l29 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1680 210 0 1 {name=l30 sig_type=std_logic lab=VSS}
-T {10 uA copy for the VBT stack} 1770 190 0 0 0.2 0.2 {layer=8}
-C {sg13g2_pr/sg13_hv_pmos.sym} 100 470 0 0 {name=M10 w=16u l=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng as='@w * 0.34u' ad='@w * 0.34u' ps='2 * (@w + 0.34u)' pd='2 * (@w + 0.34u)'"}
-C {lab_pin.sym} 120 440 0 1 {name=l31 sig_type=std_logic lab=t1}
-C {lab_pin.sym} 80 470 0 0 {name=l32 sig_type=std_logic lab=VBT}
-C {lab_pin.sym} 120 500 0 1 {name=l33 sig_type=std_logic lab=VBT}
-C {lab_pin.sym} 120 470 0 1 {name=l34 sig_type=std_logic lab=VDDA}
-T {1/3 of a source stack, 4 x 10 um} 210 450 0 0 0.2 0.2 {layer=8}
-C {sg13g2_pr/sg13_hv_pmos.sym} 620 470 0 0 {name=M11 w=16u l=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng as='@w * 0.34u' ad='@w * 0.34u' ps='2 * (@w + 0.34u)' pd='2 * (@w + 0.34u)'"}
-C {lab_pin.sym} 640 440 0 1 {name=l35 sig_type=std_logic lab=t2}
-C {lab_pin.sym} 600 470 0 0 {name=l36 sig_type=std_logic lab=VBT}
-C {lab_pin.sym} 640 500 0 1 {name=l37 sig_type=std_logic lab=t1}
-C {lab_pin.sym} 640 470 0 1 {name=l38 sig_type=std_logic lab=VDDA}
-T {stack} 730 450 0 0 0.2 0.2 {layer=8}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1140 470 0 0 {name=M12 w=16u l=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng as='@w * 0.34u' ad='@w * 0.34u' ps='2 * (@w + 0.34u)' pd='2 * (@w + 0.34u)'"}
-C {lab_pin.sym} 1160 440 0 1 {name=l39 sig_type=std_logic lab=t3}
-C {lab_pin.sym} 1120 470 0 0 {name=l40 sig_type=std_logic lab=VBT}
-C {lab_pin.sym} 1160 500 0 1 {name=l41 sig_type=std_logic lab=t2}
-C {lab_pin.sym} 1160 470 0 1 {name=l42 sig_type=std_logic lab=VDDA}
-T {stack} 1250 450 0 0 0.2 0.2 {layer=8}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1660 470 0 0 {name=M13 w=16u l=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng as='@w * 0.34u' ad='@w * 0.34u' ps='2 * (@w + 0.34u)' pd='2 * (@w + 0.34u)'"}
-C {lab_pin.sym} 1680 440 0 1 {name=l43 sig_type=std_logic lab=VDDA}
-C {lab_pin.sym} 1640 470 0 0 {name=l44 sig_type=std_logic lab=VBT}
-C {lab_pin.sym} 1680 500 0 1 {name=l45 sig_type=std_logic lab=t3}
-C {lab_pin.sym} 1680 470 0 1 {name=l46 sig_type=std_logic lab=VDDA}
-T {stack} 1770 450 0 0 0.2 0.2 {layer=8}
 C {sg13g2_pr/sg13_hv_pmos.sym} 100 730 0 0 {name=MS1 w=0.5u l=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng as='@w * 0.34u' ad='@w * 0.34u' ps='2 * (@w + 0.34u)' pd='2 * (@w + 0.34u)'"}
 C {lab_pin.sym} 120 700 0 1 {name=l47 sig_type=std_logic lab=VDDA}

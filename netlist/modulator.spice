@@ -2,18 +2,22 @@
 * modulator.spice   RZ sigma-delta modulator, top level above the leaves
 * ---------------------------------------------------------------------------
 * Leaf cells are netlisted from cells/*.sch. The capacitors named CW are
-* estimated wire loads of the nets between blocks, not design elements.
+* estimated wire loads of the nets between blocks, not design elements. Nets
+* that reach the drawn cells (rz_dac1, integrator) carry none, because their
+* wiring inside those cells is extracted; the routes between blocks are not
+* drawn.
 
 .subckt modulator INP INN IREF CK4 BS CKS VDDA VDDD VSS
 
 * bias and first integrator
-xbias   vbp vbt vcg VDDA VSS                                   bias_gm
+xbias   vbp vcg VDDA VSS                                       bias_gm
 xdac1   IREF INP INN u ub v vb vcg vpd VDDA VSS                 rz_dac1
-xint1   INP INN s2p s2n vbp vbt vcg cm1 cm1 VDDA VSS            integrator
+xbref   vpd ib1 ib2 VDDA VSS                                    bias_ref
+xint1   INP INN s2p s2n vbp ib1 vcg cm1 cm1 VDDA VSS            integrator
 
-* second integrator; its output sources are off, the comparator takes the pair current
+* second integrator; the comparator takes its output pair current
 xdac2   s2p s2n u ub v vb vcg vpd VDDA VSS                      rz_dac2
-xint2   s2p s2n o2p o2n VDDA vbt vcg cm2 cm2 VDDA VSS           integrator
+xint2   s2p s2n o2p o2n ib2 vcg cm2 cm2 VDDA VSS                integrator2
 
 * decision: int2 ON carries the positive state, so it feeds the comparator's IP
 xcmp    o2n o2p strobe comp VDDA VSS                            comparator
@@ -25,16 +29,7 @@ xlvbs   qh qhb BS VDDD VSS                                      level_down
 xlvcks  cksh ckshb CKS VDDD VSS                                 level_down
 
 * estimated wire loads
-CWu     u      VSS  25f
-CWub    ub     VSS  25f
-CWv     v      VSS  25f
-CWvb    vb     VSS  25f
-CWvbp   vbp    VSS  40f
-CWvbt   vbt    VSS  40f
-CWvcg   vcg    VSS  60f
-CWvpd   vpd    VSS  40f
-CWs2p   s2p    VSS  30f
-CWs2n   s2n    VSS  30f
+CWib2   ib2    VSS  40f
 CWo2p   o2p    VSS  20f
 CWo2n   o2n    VSS  20f
 CWckh   ckh    VSS  15f

@@ -261,4 +261,52 @@ test bitstream_mean-2.13 {a missing -vddd is named} -body {
     lindex [run_tool [file join [temporaryDirectory] any.txt]] 2
 } -match glob -result {bitstream_mean: -vddd is required; usage: *}
 
+# ---------------------------------------------------------------------------
+# Periods until the first decision change
+# ---------------------------------------------------------------------------
+
+test bitstream_mean-3.1 {twenty high periods before the first low one read 20} -body {
+    set path [stream rail_high.txt [concat [pattern 1 20] [pattern {0 1} 100]]]
+    ::bitstream_mean::start_periods $path 1.2
+} -cleanup {
+    removeFile rail_high.txt
+} -result 20
+
+test bitstream_mean-3.2 {the same count from the low rail} -body {
+    set path [stream rail_low.txt [concat [pattern 0 20] [pattern {1 0} 100]]]
+    ::bitstream_mean::start_periods $path 1.2
+} -cleanup {
+    removeFile rail_low.txt
+} -result 20
+
+test bitstream_mean-3.3 {a change at the second period reads 1} -body {
+    set path [stream early.txt [pattern {1 0} 60]]
+    ::bitstream_mean::start_periods $path 1.2
+} -cleanup {
+    removeFile early.txt
+} -result 1
+
+test bitstream_mean-3.4 {a stream that never changes fails} -body {
+    set path [stream stuck.txt [pattern 1 60]]
+    ::bitstream_mean::start_periods $path 1.2
+} -cleanup {
+    removeFile stuck.txt
+} -returnCodes error -match glob -result {the decision never changes in the 60 periods of *}
+
+test bitstream_mean-3.5 {one period is too few} -body {
+    set path [stream single.txt {1}]
+    ::bitstream_mean::start_periods $path 1.2
+} -cleanup {
+    removeFile single.txt
+} -returnCodes error -match glob -result {1 rising CKS edges in *, at least 2 needed}
+
+test bitstream_mean-3.6 {a missing file or a bad supply fails} -body {
+    set path [stream supply.txt [pattern {1 0} 10]]
+    list [catch {::bitstream_mean::start_periods [file join [temporaryDirectory] none.txt] 1.2}] \
+            [catch {::bitstream_mean::start_periods $path 0}] \
+            [catch {::bitstream_mean::start_periods $path high}]
+} -cleanup {
+    removeFile supply.txt
+} -result {1 1 1}
+
 cleanupTests

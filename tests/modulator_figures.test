@@ -88,7 +88,7 @@ set kit [makeDirectory kit]
 proc with_environment {settings script} {
     set settings [dict merge [list PDK_ROOT $::kit] $settings]
     set saved {}
-    foreach name {SIGNOFF_DIR SIGNOFF_VDDD PDK_ROOT} {
+    foreach name {SIGNOFF_DIR SIGNOFF_VDDD SIGNOFF_IIN PDK_ROOT} {
         if {[info exists ::env($name)]} {
             dict set saved $name $::env($name)
         }
@@ -100,7 +100,7 @@ proc with_environment {settings script} {
     try {
         uplevel 1 $script
     } finally {
-        foreach name {SIGNOFF_DIR SIGNOFF_VDDD PDK_ROOT} {
+        foreach name {SIGNOFF_DIR SIGNOFF_VDDD SIGNOFF_IIN PDK_ROOT} {
             unset -nocomplain ::env($name)
             if {[dict exists $saved $name]} {
                 set ::env($name) [dict get $saved $name]
@@ -113,15 +113,41 @@ proc with_environment {settings script} {
 # Figures
 # ---------------------------------------------------------------------------
 
-test modulator_figures-1.1 {a complete run folder gives the three figures} -setup {
+test modulator_figures-1.1 {a complete run folder gives the four figures} -setup {
     set folder [run_folder complete]
 } -body {
     with_environment [list SIGNOFF_DIR $folder SIGNOFF_VDDD 1.2] {run_tool}
 } -cleanup {
     removeDirectory complete
 } -result {0 {mean_error_pct = 25.0000
+start_periods = 1
 mos_devices = 3
 timepoints = 3584} {}}
+
+# mean(2 BS - 1) is 0.25 in the synthetic run
+test modulator_figures-1.2 {the input set by iin moves the target} -setup {
+    set folder [run_folder input]
+} -body {
+    lmap current {2.5u -2.5u 2.5e-6 8u} {
+        with_environment [list SIGNOFF_DIR $folder SIGNOFF_VDDD 1.2 SIGNOFF_IIN $current] {
+            lindex [lindex [run_tool] 1] 2
+        }
+    }
+} -cleanup {
+    removeDirectory input
+} -result {0.0000 50.0000 0.0000 55.0000}
+
+test modulator_figures-1.3 {a bad iin fails} -setup {
+    set folder [run_folder badinput]
+} -body {
+    lmap current {8uA 11u -20u five} {
+        with_environment [list SIGNOFF_DIR $folder SIGNOFF_VDDD 1.2 SIGNOFF_IIN $current] {
+            lindex [run_tool] 0
+        }
+    }
+} -cleanup {
+    removeDirectory badinput
+} -result {1 1 1 1}
 
 # ---------------------------------------------------------------------------
 # Bad input

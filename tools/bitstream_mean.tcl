@@ -224,6 +224,32 @@ proc ::bitstream_mean::measure {args} {
     return [error_pct [lrange $bits $settle $last] [dict get $options target]]
 }
 
+# The loop starts railed from its operating point and repeats one decision
+# until an integrator leaves its rail. The count is the periods before the
+# first decision that differs from the first one.
+proc ::bitstream_mean::start_periods {path vddd {threshold ""}} {
+    set vddd [number -vddd $vddd]
+    if {$vddd <= 0.0} {
+        error "-vddd must be more than 0 V, got $vddd"
+    }
+    if {$threshold eq ""} {
+        set threshold [expr {$vddd / 2.0}]
+    }
+    lassign [sample_bits [read_waveform $path] $vddd $threshold] bits
+    if {[llength $bits] < 2} {
+        error "[llength $bits] rising CKS edges in \"$path\", at least 2 needed"
+    }
+    set first [lindex $bits 0]
+    set index 0
+    foreach bit $bits {
+        if {$bit != $first} {
+            return $index
+        }
+        incr index
+    }
+    error "the decision never changes in the [llength $bits] periods of \"$path\""
+}
+
 # ---------------------------------------------------------------------------
 # Command line
 # ---------------------------------------------------------------------------

@@ -16,6 +16,23 @@ proc ::modulator_figures::setting {name} {
     return $::env($name)
 }
 
+# The bench's input is 5 uA, half of full scale, unless a run sets iin.
+proc ::modulator_figures::target {} {
+    if {![info exists ::env(SIGNOFF_IIN)] || $::env(SIGNOFF_IIN) eq ""} {
+        return 0.5
+    }
+    set text [string trim $::env(SIGNOFF_IIN)]
+    if {![regexp {^([-+]?[0-9]*\.?[0-9]+(?:[eE][-+]?[0-9]+)?)(u?)$} $text -> number unit]} {
+        error "SIGNOFF_IIN \"$text\" is not a current such as 5u or 5e-6"
+    }
+    set amps [expr {$unit eq "u" ? $number * 1e-6 : $number}]
+    set share [expr {$amps / 10e-6}]
+    if {abs($share) > 1.0} {
+        error "SIGNOFF_IIN \"$text\" is beyond the 10 uA full scale"
+    }
+    return $share
+}
+
 # A second rusage line means the log holds more than one transient.
 proc ::modulator_figures::timepoints {path} {
     if {![file isfile $path]} {
@@ -46,12 +63,15 @@ proc ::modulator_figures::figures {} {
         error "run folder \"$folder\" does not exist"
     }
 
-    set meanError [::bitstream_mean::measure [file join $folder bitstream.txt] -vddd $vddd]
+    set bitstream [file join $folder bitstream.txt]
+    set meanError [::bitstream_mean::measure $bitstream -vddd $vddd -target [target]]
+    set start [::bitstream_mean::start_periods $bitstream $vddd]
     set devices [::device_count::count [file join $folder run.sp]]
     set steps [timepoints [file join $folder run.log]]
 
     return [list \
             [format "mean_error_pct = %.4f" $meanError] \
+            "start_periods = $start" \
             "mos_devices = $devices" \
             "timepoints = $steps"]
 }
