@@ -20,7 +20,7 @@ cref  iref 0 2p
 xbias  vbp vcg vdda 0                                    bias_gm
 xdac1  iref s1p s1n 0 vdda 0 vdda vcg vpd vdda 0          rz_dac1
 xbref  vpd ib1 ib2 vdda 0                                 bias_ref
-xint1  s1p s1n s2p s2n vbp ib1 vcg cm1 cm1 vdda 0         integrator
+xint1  s1p s1n s2p s2n ib1 vcg cm1 cm1 vdda 0         integrator
 xdac2  s2p s2n 0 vdda 0 vdda vcg vpd vdda 0               rz_dac2
 xint2  s2p s2n o2p o2n ib2 vcg cm2 cm2 vdda 0            integrator2
 vo2p   o2p 0 {vdd/2}

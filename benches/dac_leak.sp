@@ -21,7 +21,7 @@ cref  iref 0 2p
 xbias  vbp vcg vdda 0                                bias_gm
 xdac1  iref s1p s1n u ub v vb vcg vpd vdda 0              rz_dac1
 xbref  vpd ib1 ib2 vdda 0                                 bias_ref
-xint1  s1p s1n o1p o1n vbp ib1 vcg cm1 cm1 vdda 0         integrator
+xint1  s1p s1n o1p o1n ib1 vcg cm1 cm1 vdda 0         integrator
 vm1p   o1p 0 1.83
 vm1n   o1n 0 1.83
 

@@ -36,7 +36,7 @@ cref  irefa 0 2p
 xbiasa  vbpa vcga vdda 0                                    bias_gm
 xdac1a  irefa s1p s1n 0 hi 0 hi vcga vpda vdda 0             rz_dac1
 xbrefa  vpda ib1a ib2a vdda 0                                bias_ref
-xint1a  s1p s1n o1p o1n vbpa ib1a vcga cm1a cm1a vdda 0      integrator
+xint1a  s1p s1n o1p o1n ib1a vcga cm1a cm1a vdda 0      integrator
 vm1p    o1p s2ap 0
 vm1n    o1n s2an 0
 xdac2a  s2ap s2an 0 hi 0 hi vcga vpda vdda 0                 rz_dac2

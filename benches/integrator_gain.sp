@@ -9,7 +9,6 @@
 * the inputs, so the servo does not bias it.
 
 .param vcgb  = 1.12
-.param vbob  = 1.88
 .param vnext = 1.87
 .param csrc  = 2p
 .param gs    = 1e-4
@@ -17,9 +16,8 @@
 vdda  vdda 0 {vdd}
 iib   ib   0 15u
 vcg   vcg  0 {vcgb}
-vbo   vbo  0 {vbob}
 
-xint  sp sn op on vbo ib vcg cm cm vdda 0  integrator
+xint  sp sn op on ib vcg cm cm vdda 0  integrator
 vop   op 0 {vnext}
 von   on 0 {vnext}
 

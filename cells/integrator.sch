@@ -12,20 +12,20 @@ integrator.sch   first integrator, current mode, low noise
 ------------------------------------------------------------} -40 -520 0 0 0.3 0.3 {}
 T {Input currents enter at the sources of MCP and MCN and integrate on XP and XN.} -40 -400 0 0 0.25 0.25 {}
 T {Summing-node sources and sinks carry 15 uA set by the IB current from bias_ref, so their noise does not follow the constant-gm bias.} -40 -370 0 0 0.25 0.25 {}
-T {The CMFB holds the sense pair at three bias units (MRF on VCG), so the output pair runs at four units and g_m/C follows 1/(R C).} -40 -340 0 0 0.25 0.25 {}
+T {The CMFB holds the sense pair at four bias units (three at MRF on VCG through 0.75 of MPD), so the output pair runs at four units and g_m/C follows 1/(R C).} -40 -340 0 0 0.25 0.25 {}
 T {MOF puts twice the sink current into the CMS diode; the loop trims the sinks around it.} -40 -310 0 0 0.25 0.25 {}
-T {CMS and CMC are joined outside the cell, the only place where the loop can be opened for a stability bench.} -40 -280 0 0 0.25 0.25 {}
-C {iopin.sym} -40 -230 0 0 {name=p1 lab=SP}
-C {iopin.sym} -40 -200 0 0 {name=p2 lab=SN}
-C {iopin.sym} -40 -170 0 0 {name=p3 lab=OP}
-C {iopin.sym} -40 -140 0 0 {name=p4 lab=ON}
-C {iopin.sym} -40 -110 0 0 {name=p5 lab=VBO}
-C {iopin.sym} -40 -80 0 0 {name=p6 lab=IB}
-C {iopin.sym} -40 -50 0 0 {name=p7 lab=VCG}
-C {iopin.sym} -40 -20 0 0 {name=p8 lab=CMS}
-C {iopin.sym} -40 10 0 0 {name=p9 lab=CMC}
-C {iopin.sym} -40 40 0 0 {name=p10 lab=VDDA}
-C {iopin.sym} -40 70 0 0 {name=p11 lab=VSS}
+T {The output sources mirror the sense diode, so a common-mode shift of the pair never reaches the next summing node.} -40 -280 0 0 0.25 0.25 {}
+T {CMS and CMC are joined outside the cell, the only place where the loop can be opened for a stability bench.} -40 -250 0 0 0.25 0.25 {}
+C {iopin.sym} -40 -200 0 0 {name=p1 lab=SP}
+C {iopin.sym} -40 -170 0 0 {name=p2 lab=SN}
+C {iopin.sym} -40 -140 0 0 {name=p3 lab=OP}
+C {iopin.sym} -40 -110 0 0 {name=p4 lab=ON}
+C {iopin.sym} -40 -80 0 0 {name=p5 lab=IB}
+C {iopin.sym} -40 -50 0 0 {name=p6 lab=VCG}
+C {iopin.sym} -40 -20 0 0 {name=p7 lab=CMS}
+C {iopin.sym} -40 10 0 0 {name=p8 lab=CMC}
+C {iopin.sym} -40 40 0 0 {name=p9 lab=VDDA}
+C {iopin.sym} -40 70 0 0 {name=p10 lab=VSS}
 C {sg13g2_pr/sg13_hv_pmos.sym} 100 250 0 0 {name=MBD w=13.5u l=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng as='@w * 0.34u' ad='@w * 0.34u' ps='2 * (@w + 0.34u)' pd='2 * (@w + 0.34u)'"}
 C {lab_pin.sym} 120 220 0 1 {name=l1 sig_type=std_logic lab=IB}
@@ -106,14 +106,14 @@ C {lab_pin.sym} 640 740 0 1 {name=l43 sig_type=std_logic lab=ON}
 C {lab_pin.sym} 600 770 0 0 {name=l44 sig_type=std_logic lab=XP}
 C {lab_pin.sym} 640 800 0 1 {name=l45 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 640 770 0 1 {name=l46 sig_type=std_logic lab=VSS}
-T {four units of M1 in bias_gm (40 uA, 155 uS), two fingers interleaved with MON} 730 750 0 0 0.2 0.2 {layer=8}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1140 770 0 0 {name=MDP w=53.3u l=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
+T {two 3 um fingers, four units of M1 in bias_gm, 40 uA, 155 uS} 730 750 0 0 0.2 0.2 {layer=8}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1140 770 0 0 {name=MDP w=10u l=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng as='@w * 0.34u' ad='@w * 0.34u' ps='2 * (@w + 0.34u)' pd='2 * (@w + 0.34u)'"}
 C {lab_pin.sym} 1160 740 0 1 {name=l47 sig_type=std_logic lab=OP}
-C {lab_pin.sym} 1120 770 0 0 {name=l48 sig_type=std_logic lab=VBO}
+C {lab_pin.sym} 1120 770 0 0 {name=l48 sig_type=std_logic lab=cs}
 C {lab_pin.sym} 1160 800 0 1 {name=l49 sig_type=std_logic lab=VDDA}
 C {lab_pin.sym} 1160 770 0 1 {name=l50 sig_type=std_logic lab=VDDA}
-T {40 uA, takes the pair DC off the next node} 1250 750 0 0 0.2 0.2 {layer=8}
+T {equal to MPD, so it carries the pair current} 1250 750 0 0 0.2 0.2 {layer=8}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1660 770 0 0 {name=MTN1 w=54u l=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng as='@w * 0.34u' ad='@w * 0.34u' ps='2 * (@w + 0.34u)' pd='2 * (@w + 0.34u)'"}
 C {lab_pin.sym} 1680 740 0 1 {name=l51 sig_type=std_logic lab=SN}
@@ -188,21 +188,21 @@ C {lab_pin.sym} 1640 1290 0 0 {name=l90 sig_type=std_logic lab=XN}
 C {lab_pin.sym} 1680 1320 0 1 {name=l91 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1680 1290 0 1 {name=l92 sig_type=std_logic lab=VSS}
 T {as MOP, drain on the shared centre strip} 1770 1270 0 0 0.2 0.2 {layer=8}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2180 1290 0 0 {name=MDN w=53.3u l=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_hv_pmos.sym} 2180 1290 0 0 {name=MDN w=10u l=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng as='@w * 0.34u' ad='@w * 0.34u' ps='2 * (@w + 0.34u)' pd='2 * (@w + 0.34u)'"}
 C {lab_pin.sym} 2200 1260 0 1 {name=l93 sig_type=std_logic lab=ON}
-C {lab_pin.sym} 2160 1290 0 0 {name=l94 sig_type=std_logic lab=VBO}
+C {lab_pin.sym} 2160 1290 0 0 {name=l94 sig_type=std_logic lab=cs}
 C {lab_pin.sym} 2200 1320 0 1 {name=l95 sig_type=std_logic lab=VDDA}
 C {lab_pin.sym} 2200 1290 0 1 {name=l96 sig_type=std_logic lab=VDDA}
 T {as MDP} 2290 1270 0 0 0.2 0.2 {layer=8}
-C {sg13g2_pr/sg13_hv_nmos.sym} 100 1550 0 0 {name=MSP w=1.5u l=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_hv_nmos.sym} 100 1550 0 0 {name=MSP w=3u l=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng as='@w * 0.34u' ad='@w * 0.34u' ps='2 * (@w + 0.34u)' pd='2 * (@w + 0.34u)'"}
 C {lab_pin.sym} 120 1520 0 1 {name=l97 sig_type=std_logic lab=cs}
 C {lab_pin.sym} 80 1550 0 0 {name=l98 sig_type=std_logic lab=XP}
 C {lab_pin.sym} 120 1580 0 1 {name=l99 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 120 1550 0 1 {name=l100 sig_type=std_logic lab=VSS}
-T {one unit senses the pair} 210 1530 0 0 0.2 0.2 {layer=8}
-C {sg13g2_pr/sg13_hv_nmos.sym} 620 1550 0 0 {name=MSN w=1.5u l=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
+T {one output finger senses the pair} 210 1530 0 0 0.2 0.2 {layer=8}
+C {sg13g2_pr/sg13_hv_nmos.sym} 620 1550 0 0 {name=MSN w=3u l=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng as='@w * 0.34u' ad='@w * 0.34u' ps='2 * (@w + 0.34u)' pd='2 * (@w + 0.34u)'"}
 C {lab_pin.sym} 640 1520 0 1 {name=l101 sig_type=std_logic lab=cs}
 C {lab_pin.sym} 600 1550 0 0 {name=l102 sig_type=std_logic lab=XN}
@@ -216,13 +216,13 @@ C {lab_pin.sym} 1120 1550 0 0 {name=l106 sig_type=std_logic lab=cs}
 C {lab_pin.sym} 1160 1580 0 1 {name=l107 sig_type=std_logic lab=VDDA}
 C {lab_pin.sym} 1160 1550 0 1 {name=l108 sig_type=std_logic lab=VDDA}
 T {short L keeps cs near the output drains} 1250 1530 0 0 0.2 0.2 {layer=8}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1660 1550 0 0 {name=MPM w=15u l=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_hv_pmos.sym} 1660 1550 0 0 {name=MPM w=7.5u l=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng as='@w * 0.34u' ad='@w * 0.34u' ps='2 * (@w + 0.34u)' pd='2 * (@w + 0.34u)'"}
 C {lab_pin.sym} 1680 1520 0 1 {name=l109 sig_type=std_logic lab=CMS}
 C {lab_pin.sym} 1640 1550 0 0 {name=l110 sig_type=std_logic lab=cs}
 C {lab_pin.sym} 1680 1580 0 1 {name=l111 sig_type=std_logic lab=VDDA}
 C {lab_pin.sym} 1680 1550 0 1 {name=l112 sig_type=std_logic lab=VDDA}
-T {1.5 times MPD, sets the CM crossover} 1770 1530 0 0 0.2 0.2 {layer=8}
+T {0.75 times MPD, sets the CM crossover} 1770 1530 0 0 0.2 0.2 {layer=8}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2180 1550 0 0 {name=MRF w=4.5u l=2u ng=3 m=1 model=sg13_hv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng as='@w * 0.34u' ad='@w * 0.34u' ps='2 * (@w + 0.34u)' pd='2 * (@w + 0.34u)'"}
 C {lab_pin.sym} 2200 1520 0 1 {name=l113 sig_type=std_logic lab=CMS}

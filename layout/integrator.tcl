@@ -78,10 +78,10 @@ proc capacitor {side} {
 # Generating a cell moves the edit cell, so every size is made before any is placed.
 set unitCap 45.75
 foreach {type w l nf} {
-    sg13_hv_pmos 54 10 1   sg13_hv_pmos 53.3 10 1  sg13_hv_pmos 27 10 1
-    sg13_hv_pmos 13.5 10 1 sg13_hv_pmos 10 2 1     sg13_hv_pmos 15 2 1
-    sg13_hv_pmos 60 0.5 1  sg13_hv_nmos 21 10 1    sg13_hv_nmos 42 10 1
-    sg13_hv_nmos 3 2 4     sg13_hv_nmos 1.5 2 1    sg13_hv_nmos 1.5 2 3
+    sg13_hv_pmos 54 10 1   sg13_hv_pmos 27 10 1    sg13_hv_pmos 13.5 10 1
+    sg13_hv_pmos 10 2 1    sg13_hv_pmos 7.5 2 1    sg13_hv_pmos 60 0.5 1
+    sg13_hv_nmos 21 10 1   sg13_hv_nmos 42 10 1    sg13_hv_nmos 3 2 4
+    sg13_hv_nmos 3 2 1     sg13_hv_nmos 1.5 2 3
 } {
     device $type $w $l $nf
 }
@@ -131,7 +131,7 @@ set yM      127.0
 set yN      {108.5 94.5 80.5 66.5}
 set lStack  10.0
 set yQ      128.0
-set ySense  123.0
+set ySense  122.0
 set yRef    119.0
 set refX    8.5
 set yVcg    120.6
@@ -146,7 +146,8 @@ proc row {list r} { return [lindex $list [expr {$r - 1}]] }
 # ---------------------------------------------------------------------------
 # Rows 1 to 4 of each column hold the source stacks, read A B B A on the
 # left and B A A B on the right (A = MTP, B = MTN), so both stacks share
-# one centroid on the axis. Row 5 holds the output sources MDP and MDN.
+# one centroid on the axis. Row 5 holds the output sources MDP and MDN,
+# short devices near the axis that mirror the sense diode.
 # N-taps lie between all rows.
 
 foreach r {1 2 3 4} {
@@ -154,8 +155,9 @@ foreach r {1 2 3 4} {
         lying sg13_hv_pmos 54 $lStack [expr {$side * $stackX}] [row $yP $r]
     }
 }
+set outX 24.0
 foreach side {-1 1} {
-    lying sg13_hv_pmos 53.3 $lStack [expr {$side * $stackX}] [row $yP 5]
+    lying sg13_hv_pmos 10 2 [expr {$side * $outX}] [row $yP 5]
 }
 
 set pTop    [expr {[row $yP 1] + $pitch / 2.0}]
@@ -202,12 +204,12 @@ set pNets {
     5 -1 VDDA OP      5 1 VDDA ON
 }
 foreach {r side top bottom} $pNets {
-    set x [expr {$side * $stackX}]
     set y [row $yP $r]
-    set w [expr {$r == 5 ? 53.3 : 54}]
+    lassign [expr {$r == 5 ? [list $outX 10 2] : [list $stackX 54 $lStack]}] xc w l
+    set x [expr {$side * $xc}]
     foreach s {1 -1} net [list $top $bottom] {
         if {$net eq "VDDA"} {
-            totap $x $w [strip $y $lStack $s] [expr {$y + $s * $pitch / 2.0}]
+            totap $x $w [strip $y $l $s] [expr {$y + $s * $pitch / 2.0}]
         }
     }
 }
@@ -259,15 +261,15 @@ foreach side {-1 1} name {SP SN} {
     pin $name metal2 $x [expr {$yM + 8.0}]
 }
 
-# MDP and MDN gates (VBO) from their inner ends across the empty row centre
+# MDP and MDN gates from their inner ends across the row centre to the cs spine
 set y [row $yP 5]
 foreach side {-1 1} {
-    set pad [gatepad [expr {$side * $stackX}] 53.3 [expr {-$side}]]
+    set pad [gatepad [expr {$side * $outX}] 10 [expr {-$side}]]
     rect metal1 $pad [expr {$y - 0.3}] [expr {$pad - $side * 0.6}] [expr {$y + 0.3}]
-    via via1 [expr {$side * 17.85}] $y
+    via via1 [expr {$pad - $side * 0.3}] $y
 }
-hline metal2 -17.85 17.85 $y
-pin VBO metal2 0 $y
+hline metal2 [expr {-[gatepad $outX 10 -1] + 0.3}] [expr {[gatepad $outX 10 -1] - 0.3}] $y
+stack $csX $y 2 4
 
 # ---------------------------------------------------------------------------
 # Bias devices on the axis
@@ -280,7 +282,7 @@ set y3 [row $yP 3]
 lying sg13_hv_pmos 13.5 $lStack 0 $y1
 lying sg13_hv_pmos 27 $lStack 0 $y2
 lying sg13_hv_pmos 10 2 -7.5 $y3
-lying sg13_hv_pmos 15 2 7.0 $y3
+lying sg13_hv_pmos 7.5 2 7.0 $y3
 
 # IB to the gate lines, MBD as a diode
 foreach side {-1 1} {
@@ -296,13 +298,13 @@ rect metal1 -6.5 [strip $y2 $lStack 1] 6.5 [strip $y1 $lStack -1]
 stack 0 [strip $y1 $lStack -1] 1 4
 set yb [expr {$y3 + $pitch / 2.0}]
 totap -7.5 10 [strip $y3 2 1] $yb
-totap 7.0 15 [strip $y3 2 1] $yb
+totap 7.0 7.5 [strip $y3 2 1] $yb
 stack 0 $yb 1 4
 stack 0 $pTop 1 4
 vline metal4 0 $yb $pTop
 
 # MPD diode and the cs gate pair
-rect metal1 [gatepad -7.5 10 1] [expr {$y3 - 0.5}] [gatepad 7.0 15 -1] [expr {$y3 + 0.5}]
+rect metal1 [gatepad -7.5 10 1] [expr {$y3 - 0.5}] [gatepad 7.0 7.5 -1] [expr {$y3 + 0.5}]
 rect metal1 [expr {[gatepad -7.5 10 -1] - 0.08}] [expr {[strip $y3 2 -1] - 0.13}] \
     -12.2 [expr {$y3 - 0.5}]
 
@@ -345,8 +347,8 @@ foreach side {-1 1} name {SP SN} {
 # unit, sits below them, its strips VSS, CMS, VSS, CMS.
 
 place [device sg13_hv_nmos 3 2 4] 0 $yQ
-place [device sg13_hv_nmos 1.5 2] -1.7 $ySense
-place [device sg13_hv_nmos 1.5 2] 1.7 $ySense
+place [device sg13_hv_nmos 3 2] -1.7 $ySense
+place [device sg13_hv_nmos 3 2] 1.7 $ySense
 place [device sg13_hv_nmos 1.5 2 3] $refX $yRef
 
 # poly-only dummies beside the fingers
@@ -354,7 +356,7 @@ foreach x {-5.6 5.6} {
     rect poly [expr {$x - 0.25}] [expr {$yQ - 1.87}] [expr {$x + 0.25}] [expr {$yQ + 1.87}]
 }
 foreach x {-3.9 3.9} {
-    rect poly [expr {$x - 0.25}] [expr {$ySense - 1.12}] [expr {$x + 0.25}] [expr {$ySense + 1.12}]
+    rect poly [expr {$x - 0.25}] [expr {$ySense - 1.87}] [expr {$x + 0.25}] [expr {$ySense + 1.87}]
 }
 
 # MOP gates (XP) bridged on metal2 above, MON gates (XN) joined below
@@ -381,7 +383,7 @@ foreach x {-4.76 4.76} {
     vline metal2 $x [expr {$yQ + 0.4}] [expr {$yOn + 0.2}]
 }
 hline metal2 -4.96 20.2 $yOn
-set yMd [strip [row $yP 5] $lStack -1]
+set yMd [strip [row $yP 5] 2 -1]
 vline metal2 20.0 [expr {$yOn - 0.2}] $yMd
 via via1 20.0 $yMd
 pin ON metal2 10.0 $yOn
@@ -396,7 +398,7 @@ stack -20.0 $yMd 1 3
 pin OP metal3 -10.0 $yOp
 
 # sense pair VSS strips, led out through the gaps between gate contacts
-rect metal1 -0.64 [expr {$ySense - 0.68}] 0.64 [expr {$ySense + 0.68}]
+rect metal1 -0.64 [expr {$ySense - 1.43}] 0.64 [expr {$ySense + 1.43}]
 rect metal1 -0.3 [expr {$nTop - 0.2}] 0.3 [expr {$yVss + 0.2}]
 
 # cs strips from the cs spine
@@ -407,7 +409,7 @@ via via1 2.89 $ySense
 
 # sense gates on their top contacts
 foreach x {-1.7 1.7} {
-    stack $x [expr {$ySense + 1.1}] 1 3
+    stack $x [expr {$ySense + 1.72}] 1 3
 }
 
 # MRF gates joined over the top to the VCG line, drains to the CMS spine
@@ -557,7 +559,7 @@ foreach side {-1 1} name {XP XN} {
     stack $x $yTrunk 3 4
     set spineTop [expr {$side < 0 ? $yQ + 1.9 : [strip $yM 0.5 -1]}]
     vline metal3 $x [expr {$yTrunk - 0.2}] [expr {$spineTop + 0.2}]
-    hline metal3 $x [expr {$side * 1.7}] [expr {$ySense + 1.1}]
+    hline metal3 $x [expr {$side * 1.7}] [expr {$ySense + 1.72}]
     pin $name metal3 $x 120.0
 }
 hline metal3 -26.0 -3.0 [expr {$yQ + 1.9}]

@@ -13,7 +13,7 @@
 xbias   vbp vcg VDDA VSS                                       bias_gm
 xdac1   IREF INP INN u ub v vb vcg vpd VDDA VSS                 rz_dac1
 xbref   vpd ib1 ib2 VDDA VSS                                    bias_ref
-xint1   INP INN s2p s2n vbp ib1 vcg cm1 cm1 VDDA VSS            integrator
+xint1   INP INN s2p s2n ib1 vcg cm1 cm1 VDDA VSS            integrator
 
 * second integrator; the comparator takes its output pair current
 xdac2   s2p s2n u ub v vb vcg vpd VDDA VSS                      rz_dac2

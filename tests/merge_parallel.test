@@ -58,16 +58,16 @@ test merge_parallel-1.1 {two units of one stack level become one device} -body {
     removeFile two.sp
     removeFile two.out
 } -result [list {0 {merge_parallel: 2 MOS devices in two.sp, 1 after merging} {}} \
-        ".subckt cell a b g vss\nX1 a g b vss sg13_hv_nmos ad=2e-12 pd=4e-06 as=2e-12 ps=4e-06 w=3.6e-05 l=10u\nC1 a vss 2f\n.ends cell\n"]
+        ".subckt cell a b g vss\nX1 a g b vss sg13_hv_nmos ad=2e-12 pd=4e-06 as=2e-12 ps=4e-06 w=3.6e-05 l=10u ng=2\nC1 a vss 2f\n.ends cell\n"]
 
 # Unequal widths in both orders and swapped drain and source give one sum.
 test merge_parallel-1.2 {swapped ends and either order give the same width} -body {
     set first [netlist forward.sp [join {
         {X1 a g b vss sg13_hv_pmos w=1.5u l=2u}
-        {X2 b g a vss sg13_hv_pmos w=4.5u l=2u}
+        {X2 b g a vss sg13_hv_pmos w=4.5u l=2u ng=3}
     } \n]]
     set second [netlist backward.sp [join {
-        {X1 b g a vss sg13_hv_pmos w=4.5u l=2u}
+        {X1 b g a vss sg13_hv_pmos w=4.5u l=2u ng=3}
         {X2 a g b vss sg13_hv_pmos w=1.5u l=2u}
     } \n]]
     set out1 [file join [temporaryDirectory] forward.out]
@@ -108,6 +108,35 @@ test merge_parallel-1.4 {a series stack keeps every level} -body {
     removeFile stack.sp
     removeFile stack.out
 } -result {4 2}
+
+test merge_parallel-1.6 {finger counts add up, so the finger width is kept} -body {
+    set input [netlist fingers.sp [join {
+        {X1 a g b vss sg13_hv_nmos w=3u l=2u ng=2}
+        {X2 a g b vss sg13_hv_nmos w=1.5u l=2u}
+        {X3 b g a vss sg13_hv_nmos w=1.5u l=2u ng=1}
+    } \n]]
+    set output [file join [temporaryDirectory] fingers.out]
+    ::merge_parallel::merge $input $output
+    regexp -inline {w=\S+ l=\S+ ng=\S+} [slurp $output]
+} -cleanup {
+    removeFile fingers.sp
+    removeFile fingers.out
+} -result {{w=6e-06 l=2u ng=4}}
+
+test merge_parallel-1.8 {another finger width keeps devices apart} -body {
+    set input [netlist widths.sp "X1 a g b vss sg13_hv_nmos w=3u l=2u\nX2 a g b vss sg13_hv_nmos w=1.5u l=2u"]
+    ::merge_parallel::merge $input [file join [temporaryDirectory] widths.out]
+} -cleanup {
+    removeFile widths.sp
+    removeFile widths.out
+} -result {2 2}
+
+test merge_parallel-1.7 {a multiplier is refused} -body {
+    set input [netlist multiplier.sp "X1 a g b vss sg13_hv_nmos w=1u l=1u m=2\nX2 a g b vss sg13_hv_nmos w=1u l=1u"]
+    ::merge_parallel::merge $input [file join [temporaryDirectory] multiplier.out]
+} -cleanup {
+    removeFile multiplier.sp
+} -returnCodes error -match glob -result {*line 3: X2 or X1 carries m, which is not merged}
 
 test merge_parallel-1.5 {continuation lines are read} -body {
     set input [netlist joined.sp "X1 a g b vss sg13_hv_nmos\n+ w=1u l=1u\nX2 a g b vss sg13_hv_nmos w=1u\n+ l=1u"]

@@ -96,8 +96,10 @@ proc ::merge_parallel::is_mos {line} {
 # Merge
 # ---------------------------------------------------------------------------
 
-# Devices of one model, gate, bulk and length whose drain and source nets
-# are the same pair, in either order, are one device of the summed width.
+# Devices of one model, gate, bulk, length and finger width whose drain and
+# source nets are the same pair, in either order, are one device of the summed
+# width. Their finger counts add up too, so the merged device keeps the finger
+# width that was drawn, which the model's narrow-width terms depend on.
 proc ::merge_parallel::merge {input output} {
     variable summed
     set lines [read_lines $input]
@@ -117,8 +119,15 @@ proc ::merge_parallel::merge {input output} {
         incr count
         lassign [parse_mos $line "$input line $number"] name drain gate source bulk model parameters
         set length [value [dict get $parameters l] "$input line $number"]
+        set fingers [expr {[dict exists $parameters ng]
+                ? [value [dict get $parameters ng] "$input line $number"] : 1}]
+        if {$fingers < 1} {
+            error "$input line $number: device $name has ng = $fingers"
+        }
+        set finger [expr {[value [dict get $parameters w] "$input line $number"] / $fingers}]
         set ends [lsort [list $drain $source]]
-        set key [list [string tolower $model] $gate $bulk $ends [format %.6g $length]]
+        set key [list [string tolower $model] $gate $bulk $ends [format %.6g $length] \
+                [format %.6g $finger]]
         if {![dict exists $groups $key]} {
             lappend order [list device $key]
             dict set groups $key [list $name $drain $gate $source $bulk $model $parameters]
@@ -136,6 +145,17 @@ proc ::merge_parallel::merge {input output} {
                 dict set total $parameter [format %.6g $sum]
             }
         }
+        foreach device [list $parameters $total] {
+            if {[dict exists $device m]} {
+                error "$input line $number: $name or [lindex $merged 0] carries m, which is not merged"
+            }
+        }
+        set fingers 0
+        foreach device [list $total $parameters] {
+            incr fingers [expr {[dict exists $device ng]
+                    ? round([value [dict get $device ng] "$input line $number"]) : 1}]
+        }
+        dict set total ng $fingers
         lset merged 6 $total
         dict set groups $key $merged
     }
