@@ -11,7 +11,7 @@ CONFIGS   := $(sort $(wildcard signoff/*.toml))
 CROSSINGS := benches/crossings.toml
 
 .PHONY: all netlists modulator test unit signoff integrator-ac-0pf dac-residual-200 \
-        crossings modulator-mismatch-16 modulator-start-8u clean
+        crossings crossings-schematic modulator-mismatch-16 modulator-start-8u clean
 
 all: netlists
 
@@ -70,15 +70,21 @@ CROSSING_RUNS := \
 	clock_path:ss_cold_bcs clock_path:ff_hot_low_wcs clock_path:ff_hot_low_bcs \
 	clock_path:ss_cold_shift clock_path:ff_hot_shift
 
+# Four runs at a time; each prints its figures, and a missed row or a run
+# that fails makes the target fail.
+CROSSING_OUT   ?= build/crossings
+CROSSING_FLAGS ?=
+
 crossings: netlists layout
-	@mkdir -p build/crossings
-	@status=0; for run in $(CROSSING_RUNS); do \
-	  bench=$${run%%:*}; corner=$${run##*:}; \
-	  echo "$$bench $$corner"; \
-	  signoff sim $(CROSSINGS) $$bench --corner $$corner --out build/crossings/$$bench.$$corner \
-	    > build/crossings/$$bench.$$corner.log 2>&1 || status=1; \
-	  grep -h "^row " build/crossings/$$bench.$$corner.log || status=1; \
-	done; exit $$status
+	@mkdir -p $(CROSSING_OUT)
+	@printf '%s\n' $(CROSSING_RUNS) | xargs -P 4 -I RUN sh -c ' \
+	  bench=$${1%%:*}; corner=$${1##*:}; log=$(CROSSING_OUT)/$$bench.$$corner.log; \
+	  signoff sim $(CROSSINGS) $$bench --corner $$corner --samples 0 $(CROSSING_FLAGS) \
+	    --out $(CROSSING_OUT)/$$bench.$$corner > $$log 2>&1 || exit 1; \
+	  grep -h "^$$bench $$corner" $$log; ! grep -q "^row .*, missed" $$log' sh RUN
+
+crossings-schematic:
+	$(MAKE) crossings CROSSING_FLAGS=--schematic CROSSING_OUT=build/crossings-schematic
 
 modulator-mismatch-16: netlists layout
 	signoff sim $(CONFIG) modulator --corner typical --samples 16

@@ -8,9 +8,14 @@ abi_rzsigmadelta design review record
 The plan was read, before any design work, by reviewers who had no part in it
 and were given only the specification and the plan. They worked concrete cases
 through it and reported the faults they could show. A second reading of the
-plan and the specification added cases C1 and C2. The table below keeps each
-fault with its failing case, its severity, the fix, and the test or run that
-covers it. Status refers to the schematic design in cells/ and netlist/.
+plan and the specification added cases C1 and C2. The first landed schematic
+was then read again, netlists and waveforms, which gave cases S1 to S5
+(section 3). The bias and integrator changes that came out of them changed the
+plan, and the changed plan was read by a reviewer who had no part in it and
+was given only the specification and the changed plan (section 4). Each table
+keeps the failing case, its severity, the fix, and the test or run that covers
+it. Figures name their run and say whether the schematic or the extracted
+layout of the drawn cells (rz_dac1, integrator) was simulated.
 
 2. Findings
 ===========
@@ -42,18 +47,20 @@ The findings are listed in the order in which they were reported.
      - serious
      - The bias is a beta multiplier built on the unit device of the output
        pair, so g_m follows 1/R at every corner, and the typical UGF is centred
-       at 1.98 MHz. The switched-capacitor bias stays the fallback.
-     - integrator_ac at the three corners (CI); the passive crossings are
-       not run yet.
+       at 1.98 MHz. The switched-capacitor bias stays the fallback; the
+       crossings did not call for it (section 5).
+     - integrator_ac at the three corners (CI) and at the crossings
+       (``make crossings``, section 5).
    * - R3
      - Sized without the current-factor term, DAC1 reached a true 3 sigma of
        0.52% and a 30-sample run failed about half the time.
      - serious
-     - Each NMOS source is a 5 x 10 um stack of 1800 um2 and each PMOS source a
-       3 x 10 um stack of 540 um2.
-     - dac_residual with 30 samples (CI); ``make dac-residual-200`` outside CI
-       gave mean +- 3 sigma of -0.409 and +0.402% (200 samples, typical,
-       schematic).
+     - Each NMOS source is an 8 x 10 um stack of 57.6 um (4608 um2) and each
+       PMOS source a 4 x 10 um stack of 24 um (960 um2). With the kit's
+       mismatch the threshold term dominates, and it falls with the stack's
+       total length at a fixed current (see A1).
+     - dac_residual with 30 samples on the extracted DAC1 (CI);
+       ``make dac-residual-200`` outside CI (section 5).
    * - R4
      - The first integrator's outputs drained into the second integrating
        node and lost their headroom; at ff, 85 C and 3.0 V the node reached
@@ -77,10 +84,13 @@ The findings are listed in the order in which they were reported.
        the sign-off default, and a fault on that bench would add three more.
      - serious
      - Device budgets per cell, minutes = 45 on the modulator bench, and no
-       planted fault on that bench.
+       planted fault on that bench. The drawn cells are simulated from Magic's
+       extraction with the parallel units of each matched array merged back
+       into one device of the same finger width (tools/merge_parallel.tcl),
+       so a unit grid costs no simulation time and keeps every capacitance.
      - The modulator bench prints its MOS count and accepted timepoints,
        held by the project's rows under 250 and 250,000; README records them
-       per corner.
+       per corner and the CI wall time.
    * - R7
      - The model could not agree within 1.5% when it read figures from other
        benches and no bench measured DAC1's charge per pulse.
@@ -136,3 +146,155 @@ The findings are listed in the order in which they were reported.
      - The noise bench runs the zero state and a pulse state with the servo
        balancing the pulse current, and weights the powers 1/4 and 3/4.
      - input_noise (CI). At typical the zero state alone gives 0.621 nA, the pulse state 0.669 nA and the weighted figure 0.657 nA.
+
+3. Review of the landed schematic
+=================================
+
+The cases below came from reading the netlists and waveforms of the first
+landing and from runs outside the project.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - Input noise tracked the constant-gm current, which is about 40% above
+       typical at fast_hot: 0.758 nA at fast_hot and 0.749 nA at (ff, 85 C,
+       3.0 V), against 0.7 nA.
+     - serious
+     - The summing-node sources and sinks of both integrators take their
+       current from IREF through bias_ref and a source-line diode in each
+       integrator, 15 uA per side in the first and 40 uA in the second. Only
+       the output pair follows the constant-gm bias, through the CMFB
+       reference. The first integrator's sinks became 4 x 10 um stacks.
+     - input_noise at every corner (CI) and at the crossings. Extracted,
+       run of 2026-12-22: 0.513, 0.477 and 0.535 nA at typical, slow_cold
+       and fast_hot.
+   * - S2
+     - No bench applied the loop's input current at a summing node, so the
+       second integrator's common-gate device could turn off at slow_cold
+       (failure 1.5) without failing any row.
+     - serious
+     - integrator_ac passes 24.5 uA (first) and 60.8 uA (second) differential
+       through the common-gate devices in both directions, each with the
+       output at 0 and +-35 uA, and takes it back at the integrating node. A
+       dead side costs up to 6 dB of gain, which the gain row alone would
+       not see, so the bench also prints the fall of the gain under that
+       current, held to 1 dB by the project's rows summing_node_first and
+       summing_node_second. The second integrator's summing node now carries
+       40 uA per side.
+     - summing_node_first and summing_node_second at every corner (CI). The
+       first landing's schematic with this bench gives 6.1 dB at slow_cold
+       (miss) and 0.61 dB at typical; the present design 0.003 dB or less
+       (extracted). The planted fault fault.circuit is caught by the same row.
+   * - S3
+     - The loop starts railed from its operating point. A +8 uA run at
+       slow_cold left the rail only after 92 periods, so its 384-period record
+       held 28 railed periods.
+     - moderate
+     - The modulator bench prints start_periods, the periods before the first
+       decision change, held to 48 or fewer at every corner by the project's
+       row loop_start.
+     - loop_start (CI); ``make modulator-start-8u`` outside CI (section 5).
+   * - S4
+     - bias_startup settled during its 100 us ramp and printed 0, which says
+       nothing about a fast power-up.
+     - moderate
+     - The bench ramps VDDA in 100 us and then in 1 us and holds the worse.
+       It probes VBP, VCG, VPD and both integrator source lines.
+     - bias_startup at every corner (CI). Extracted, run of 2026-12-22:
+       7.9, 7.2 and 8.6 us after the 1 us ramp at typical, slow_cold and
+       fast_hot, the source lines of the integrators last.
+   * - S5
+     - The UGF moved from 1.68 MHz (slow_cold) to 2.40 MHz (fast_hot) on the
+       schematic, most of the 25% window, before any extracted capacitance.
+     - moderate
+     - None beyond R2; the crossings and the extracted rows show the window
+       holds, so the switched-capacitor bias was not needed.
+     - integrator1_ugf and integrator2_ugf on the extracted integrator at
+       every corner (CI) and at the crossings (section 5).
+
+4. Review of the changed plan
+=============================
+
+The reviewer worked hand calculations through the changed plan. The
+findings below are entered as reported, with the fix that was made.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - A1
+     - With 5 x 36/10 NMOS and 4 x 24/10 PMOS sources the residual spread
+       is about 0.14% at typical and 0.16% at slow_cold, so 3 sigma reaches
+       the 0.5% row and a fixed 30-sample set fails about half the time.
+       The extracted array gave 0.526% with one seed set.
+     - serious
+     - NMOS sources and the IREF mirror lengthened to 8-device stacks at the
+       same W/L (57.6 and 86.4 um wide). The extra units cost no simulation
+       time because the drawn units are merged (R6). 200 seeds of the
+       schematic give a standard deviation of 0.103%.
+     - dac_residual, 30 samples, extracted (CI): -0.343 / +0.256%.
+       ``make dac-residual-200`` outside CI (section 5).
+   * - A2
+     - Four whole-modulator mismatch decks add about 90 CPU minutes to CI.
+     - serious
+     - Kept, because a whole-circuit mismatch row is required; the decks run
+       in parallel with the corners, and the CI wall time is recorded in the
+       README. 16 samples run outside CI.
+     - CI wall time (README); ``make modulator-mismatch-16``.
+   * - A3
+     - Each mismatch sample is held to the 2% typical row, while the DC-mean
+       budget already spends 1.6% without an offset line.
+     - moderate
+     - No change: the typical DC-mean figure of the nominal run is 0.00%, and
+       the model_offset row will give the offset budget its own line.
+     - modulator_mismatch (CI).
+   * - A4
+     - A common-mode current at the first summing node moved the first
+       integrator's pair current, and with its output sources on VBP the
+       difference reached the second summing node: 0.5 uA moved the second
+       integrator's g_m by 3.3% (schematic, typical).
+     - moderate
+     - The first integrator's output sources mirror the CMFB sense diode, so
+       they follow the pair. The same 0.5 uA now moves the second
+       integrator's sense current by 0.05%. The sense pair and the output
+       pair share the 3 um finger, so the mirror is exact.
+     - integrator_ac, UGF2 at every corner (CI).
+   * - A5
+     - The IREF node and its stacked gates take several microseconds to
+       charge, so a settle time taken on VBP and VCG alone passes while the
+       core is unbiased.
+     - minor
+     - bias_startup probes VPD and both integrator source lines as well, with
+       IREF present from the start of the ramp. The modulator bench starts
+       from its operating point, as stated in the bench.
+     - bias_startup (CI).
+   * - A6
+     - The plan's device table summed to 214, not 211.
+     - minor
+     - Counts taken from the netlists: 226 MOS on the schematic, and the
+       same count simulated with both drawn cells merged.
+     - modulator_devices (CI).
+   * - A7
+     - "+5 uA" input could be read as 5 uA on each pin.
+     - minor
+     - Already fixed as C1.
+     - noise_input_scale (CI).
+   * - A8
+     - A 100 mV margin per device fails by construction on series stacks.
+     - minor
+     - The margin is taken per stack, on its top device; the gain rows with
+       the summing-node and output set points are the check.
+     - integrator_ac (CI).
+

@@ -123,3 +123,101 @@ At reltol = 1e-4 the modulator bench needed 274,379 accepted timepoints and
 23 minutes at typical, over the budget of 250,000. The bench now runs at
 reltol = 1e-3, which halves the timepoints. The typical DC-mean error was
 0.00% at both tolerances.
+
+2. Corners, mismatch and the drawn core
+=======================================
+
+Each failure met while the corners and mismatch were closed and the first
+integrator and DAC1 were drawn is listed with its cause and fix. Figures name
+their run and say whether the schematic or the extracted layout was simulated.
+
+2.1 Input noise at fast_hot
+---------------------------
+
+The noise bench gave 0.758 nA at fast_hot on the first landing (schematic),
+against 0.7 nA. The summing-node sources and sinks carried the constant-gm
+current, about 40% above typical there, and their flicker noise scales with
+that current. They now carry 15 uA per side from IREF through bias_ref and a
+source-line diode in the integrator. Only the output pair follows the
+constant-gm bias, through a CMFB that compares the sense pair with units of
+the bias on VCG. The figure is 0.535 nA at fast_hot (extracted).
+
+2.2 Reference line slow after a fast ramp
+-----------------------------------------
+
+With the integrator sources hung directly on VPD, the 1 us ramp of
+bias_startup took 23 us to settle (schematic, typical). MK pulled 6.67 uA out
+of some tens of pF of stacked PMOS gate. Each integrator now has its own source
+line and diode, fed from bias_ref, and the worst line settles in 8.6 us
+(extracted, fast_hot).
+
+2.3 Second integrator common-gate device at slow_cold
+-----------------------------------------------------
+
+Failure 1.5 is closed. With the summing-node current applied in the new
+integrator_ac set points, the first landing's second integrator lost 6.1 dB
+of gain at slow_cold, one side of the pair cut off (schematic). Its summing
+node now carries 40 uA per side, and the fall of the gain is 0.002 dB or less
+(extracted).
+
+2.4 Mismatch draws moved by an unrelated change
+-----------------------------------------------
+
+Removing five devices from bias_gm renumbered the mismatch draws, and the
+30-sample DAC1 residual went from -0.376 / +0.332% to -0.493 / +0.505%
+(schematic). 200 samples gave a standard deviation of 0.156%, so the true
+3 sigma was about 0.47% and the row was a coin toss. The NMOS sources are now
+8 x 10 um stacks and the PMOS sources 4 x 10 um stacks, which gives 0.103%
+(200 seeds, schematic) and -0.343 / +0.256% on the extracted 30-sample row.
+
+2.5 Device budget of the drawn arrays
+-------------------------------------
+
+Magic's extraction keeps every unit of a common-centroid array, so DAC1 alone
+came to 114 simulated devices and the whole modulator would have passed the
+budget of 250. Parallel units are now merged back into one device of the same
+finger count and finger width before simulation (tools/merge_parallel.tcl),
+and the dummies are poly only. A first merge that dropped the finger count
+turned two 3 um fingers into one 6 um device and moved the slow_cold UGF by
+4%, so the merge keeps the finger width and refuses a multiplier.
+
+2.6 Timestep collapse at slow_cold
+----------------------------------
+
+The whole-modulator run at slow_cold stopped at 0.57 us with "timestep too
+small" on the bias node n1, which is quiet there. Any small change of the
+numerics (a finer step, abstol, a shunt) let it pass. The deck now sets
+rshunt = 1 TOhm on every node.
+
+2.7 Common-mode current between the integrators
+-----------------------------------------------
+
+With the first integrator's output sources on VBP, a common-mode current of
+0.5 uA at its summing node moved the second integrator's g_m by 3.3%
+(schematic, typical), because the new CMFB puts that current into the output
+pair. The output sources now mirror the CMFB sense diode. The sense devices
+were made one 3 um finger, the finger of the drawn output pair, so the mirror
+holds exactly; the same current now moves the second integrator by 0.05%.
+
+2.8 Layout traps
+----------------
+
+The following were met while the two cells were drawn in Magic:
+
+- Magic's generator moves the edit cell, so the first placement after each
+  new size was dropped. Every size is now generated before any is placed.
+- A painted hvpsc or hvnsc area gets its cuts at its own edge (Cnt.c, Cnt.g2).
+  The diffusion is drawn 0.2 um beyond the contact area.
+- Latch-up ties (LU.a, LU.b) needed a substrate tap between every two rows of
+  the NMOS array and n-taps between the PMOS rows.
+- Unused gate contacts needed metal1 pads (M1.d), and the n-well must enclose
+  a thick-oxide tie by 0.62 um (NW.e1).
+- The kit's cap_cmim generator clamps a unit to 30 um a side unless wmax and
+  lmax are given.
+- With XP on TopMetal1 and XN on TopMetal2, XP had 103.7 fF to VSS against
+  74.0 fF. Both now run on TopMetal2 with symmetric crossings (77.8 and
+  77.6 fF).
+- The sense pair grown to 3 um put its gate contacts on the VSS line of the
+  output pair, which LVS showed as XP and XN on VSS. The pair moved down 1 um.
+- A planted layout fault whose build also ran the extraction failed in its
+  build, which is no catch. The fault's build stops at the GDS.

@@ -17,7 +17,9 @@ LAYER_PROPERTIES = "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp"
 
 # layers drawn; markers and implants would hide the devices
 SHOWN = {(1, 0), (5, 0), (6, 0), (8, 0), (10, 0), (19, 0), (29, 0), (30, 0),
-         (31, 0), (14, 0), (44, 0), (8, 25), (10, 25), (30, 25)}
+         (31, 0), (14, 0), (44, 0), (8, 25), (10, 25), (30, 25),
+         (36, 0), (49, 0), (50, 0), (66, 0), (67, 0), (125, 0), (126, 0),
+         (129, 0), (133, 0), (134, 0)}
 
 
 def fail(message):
