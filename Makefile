@@ -57,7 +57,8 @@ integrator-ac-0pf: netlists
 	signoff sim $(CONFIG) integrator_ac --corner typical --at csrc=0
 
 dac-residual-200: netlists layout
-	signoff sim $(CONFIG) dac_residual --corner typical --samples 200
+	signoff sim $(CONFIG) dac_residual --corner typical --samples 200 --out build/signoff/dac-residual-200
+	signoff sim $(CONFIG) dac_residual --corner slow_cold --samples 200 --out build/signoff/dac-residual-200-cold
 
 # Each block's shortest bench at the corner crossings; figures in build/crossings
 CROSSING_RUNS := \

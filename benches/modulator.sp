@@ -10,10 +10,8 @@
 .include $ROOT/netlist/modulator.spice
 
 * The whole-loop run takes reltol = 1e-3: at 1e-4 it needs 274,000 accepted
-* timepoints at typical, over its budget of 250,000, with the same mean. The
-* 1 TOhm shunt on every node stops a timestep collapse seen at slow_cold on
-* the quiet bias node n1; it moves no current that the figures can see.
-.options reltol=1e-3 rshunt=1e12
+* timepoints at typical, over its budget of 250,000, with the same mean.
+.options reltol=1e-3
 
 .param tper = 78.125n
 .param iin  = 5u

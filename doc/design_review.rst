@@ -190,7 +190,7 @@ landing and from runs outside the project.
        40 uA per side.
      - summing_node_first and summing_node_second at every corner (CI). The
        first landing's schematic with this bench gives 6.1 dB at slow_cold
-       (miss) and 0.61 dB at typical; the present design 0.003 dB or less
+       (miss) and 0.61 dB at typical; the present design 0.007 dB or less
        (extracted). The planted fault fault.circuit is caught by the same row.
    * - S3
      - The loop starts railed from its operating point. A +8 uA run at
@@ -244,7 +244,7 @@ findings below are entered as reported, with the fix that was made.
        same W/L (57.6 and 86.4 um wide). The extra units cost no simulation
        time because the drawn units are merged (R6). 200 seeds of the
        schematic give a standard deviation of 0.103%.
-     - dac_residual, 30 samples, extracted (CI): -0.343 / +0.256%.
+     - dac_residual, 30 samples, extracted (CI): -0.302 / +0.348%.
        ``make dac-residual-200`` outside CI (section 5).
    * - A2
      - Four whole-modulator mismatch decks add about 90 CPU minutes to CI.
@@ -298,3 +298,61 @@ findings below are entered as reported, with the fix that was made.
        the summing-node and output set points are the check.
      - integrator_ac (CI).
 
+
+5. Runs outside CI
+==================
+
+Each block's shortest bench was run at the crossings of the specification's
+ranges, once with every block as a schematic (``make crossings-schematic``)
+and once with the drawn cells extracted (``make crossings``), on 2026-12-22.
+Every row held in both. The smallest margins of the extracted run are listed
+below; the schematic run differs by less than 1% in each.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Figure
+     - Value
+     - Limit
+   * - ss, -40 C, 3.0 V, bcs passives
+     - UGF of integrator 1 / 2
+     - 2.438 / 2.486 MHz
+     - 2.546 MHz
+   * - ff, 85 C, 3.0 V, wcs passives
+     - UGF of integrator 1 / 2
+     - 1.621 / 1.618 MHz
+     - 1.528 MHz
+   * - ff, 85 C, 3.0 V, wcs passives
+     - DC gain of integrator 2
+     - 55.7 dB
+     - 50 dB
+   * - ff, 85 C, 3.0 V, bcs passives
+     - CMFB phase margin, integrator 1
+     - 54.1 deg
+     - 45 deg
+   * - ff, 85 C, 3.0 V, wcs passives
+     - input noise
+     - 0.535 nA
+     - 0.7 nA
+   * - ff, 85 C, 3.0 V, wcs passives
+     - in-loop leak of DAC1
+     - 0.30 per mille
+     - 1 per mille
+   * - ff, 85 C, 3.0 V, wcs passives
+     - bias start-up after the 1 us ramp
+     - 8.7 us
+     - 20 us
+   * - ss, -40 C, VDDD 1.08 V, VDDA 3.6 V
+     - level_up delay, window error U
+     - 0.54 ns, -0.009 ns
+     - 0.25 ns window error
+
+The UGF window holds at every crossing, so the switched-capacitor bias was
+not needed.
+
+The DAC1 residual with 200 mismatch samples (``make dac-residual-200``,
+extracted) lies between -0.302 and +0.321% at typical and between -0.329 and
++0.350% at slow_cold (mean +- 3 sigma).
+
+MODULATOR_RUNS

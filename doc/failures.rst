@@ -168,7 +168,7 @@ Removing five devices from bias_gm renumbered the mismatch draws, and the
 (schematic). 200 samples gave a standard deviation of 0.156%, so the true
 3 sigma was about 0.47% and the row was a coin toss. The NMOS sources are now
 8 x 10 um stacks and the PMOS sources 4 x 10 um stacks, which gives 0.103%
-(200 seeds, schematic) and -0.343 / +0.256% on the extracted 30-sample row.
+(200 seeds, schematic) and -0.302 / +0.348% on the extracted 30-sample row.
 
 2.5 Device budget of the drawn arrays
 -------------------------------------
@@ -181,13 +181,19 @@ and the dummies are poly only. A first merge that dropped the finger count
 turned two 3 um fingers into one 6 um device and moved the slow_cold UGF by
 4%, so the merge keeps the finger width and refuses a multiplier.
 
-2.6 Timestep collapse at slow_cold
-----------------------------------
+2.6 Timestep collapse in the whole-modulator run
+-------------------------------------------------
 
-The whole-modulator run at slow_cold stopped at 0.57 us with "timestep too
-small" on the bias node n1, which is quiet there. Any small change of the
-numerics (a finer step, abstol, a shunt) let it pass. The deck now sets
-rshunt = 1 TOhm on every node.
+Once the drawn cells were in, the whole-modulator run stopped with "timestep
+too small" in four of seven runs (extracted), at times from 0.57 to 33 us,
+always naming the bias node n1, which was flat to six digits. A 1 TOhm shunt,
+abstol, vntol, trapezoidal integration and a 1 pF capacitor on n1 each moved
+the failure without removing it. Every failure fell 1 to 3 ns after a CK4
+edge. The cause was the removal of the route estimates on the nets that reach
+the drawn cells, among them the steering lines U, UB, V and VB, which left
+their edges far faster than the undrawn routes allow. The estimates are back,
+since the routes between blocks are not drawn, and the runs complete. The
+capacitor on n1 was kept as decoupling of the bias core.
 
 2.7 Common-mode current between the integrators
 -----------------------------------------------

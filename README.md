@@ -4,45 +4,72 @@ abi_rzsigmadelta is the sensor-input converter of a microcontroller on IHP SG13G
 
 Two current-mode integrators take their inputs at low-impedance summing nodes, the sources of common-gate devices, and integrate on their own nodes. A latched current comparator decides once a period, and two return-to-zero DACs feed the decision back. Each DAC pulse is off for the first quarter of the period and on for the last three quarters, which gives the coefficients -4/3 into the first integrator and -13/6 into the second ("A Current-Mode Continuous-Time Sigma-Delta Modulator with Delayed Return-to-Zero Feedback", section II, eq. 9).
 
+Two bias systems feed the core. Everything that carries signal current at a summing node (both DACs and the summing-node sources and sinks of both integrators) is set by IREF, which does not move with process or temperature. The constant-gm bias sets only the integrators' output pairs, through the reference of their common-mode feedback, so g_m/C follows 1/(R C) at every corner.
+
 ```
-               IREF 10 uA --> [rz_dac1, 6.67 uA]            [rz_dac2, 10.83 uA]
-                                   |                               |
-  INP, INN --> (summing node) [integrator] --> (summing node) [integrator] --> [comparator]
-                                   ^                               ^                |
-                                   +------- U, UB, V, VB ----------+----------------+
+               IREF 10 uA --> [rz_dac1, 6.67 uA] --VPD--> [bias_ref] --> IB1 15 uA, IB2 20 uA
+                                   |                                 [rz_dac2, 10.83 uA]
+                                   |                                        |
+  INP, INN --> (summing node) [integrator] --> (summing node) [integrator2] --> [comparator]
+                                   ^                                        ^         |
+                                   +----------- U, UB, V, VB ---------------+---------+
   CK4 (1.2 V) --> [level_up] --> [clock_phases] --> STROBE, window, q
-  q, CKS ------> [level_down] x 2 --> BS, CKS (1.2 V)          [bias_gm] --> every block
+  q, CKS ------> [level_down] x 2 --> BS, CKS (1.2 V)     [bias_gm] --> VCG (CMFB reference, common gates)
 ```
+
+The first integrator (integrator) and the first DAC with its mirrors (rz_dac1) are drawn in Magic. Every other block is an xschem schematic.
 
 ## 1. Results
 
-The table below gives every binding row at the three corners. All figures are schematic simulations (xschem netlists of cells/ under ngspice) made by `signoff sim signoff/modulator.toml BENCH --corner CORNER` with the bench named in the last column. Nothing is drawn or extracted yet, and the loop model is not built.
+The table below gives every binding row at the three corners. The figures come from `signoff sim signoff/modulator.toml BENCH --corner CORNER` runs of 2026-12-22 with the bench named in the last column. In every run marked "extracted" the drawn cells are simulated from their Magic extraction (parallel units merged, every capacitance kept) and the other blocks from their schematics. The loop model is not built yet.
 
-| row | limit | typical | slow_cold | fast_hot | bench |
-|---|---|---|---|---|---|
-| DC mean error at +5 uA, 384 periods | 2% FS (typical), 3% FS | 0.00 | 0.00 | 0.00 | modulator |
-| power, VDDA and VDDD | 3 mW (typical) | 2.28 | 1.59 | 3.30 | modulator |
-| integrator 1 DC gain, worst of 0 and +-35 uA | 50 dB min | 63.7 | 64.0 | 61.4 | integrator_ac |
-| integrator 2 DC gain, worst of 0 and +-35 uA | 50 dB min | 64.1 | 64.3 | 61.8 | integrator_ac |
-| integrator 1 UGF | 1.528 to 2.546 MHz | 1.982 | 1.682 | 2.386 | integrator_ac |
-| integrator 2 UGF | 1.528 to 2.546 MHz | 1.987 | 1.682 | 2.396 | integrator_ac |
-| input noise, 20 Hz to 50 kHz (.noise estimate) | 0.7 nA rms | 0.657 | 0.559 | 0.758 | noise |
-| DAC1 zero-state residual, mean +- 3 sigma, 30 samples | +-0.5% | -0.376 / +0.332 | - | - | dac_residual |
-| CMFB phase margin, integrator 1 / 2 | 45 deg min | 57.2 / 57.1 | 60.0 / 59.9 | 54.0 / 53.9 | cmfb_loop |
-| bias start-up after a 100 us ramp | 20 us | 0 | 0 | 0 | bias_startup |
+| row | limit | typical | slow_cold | fast_hot | source | bench |
+|---|---|---|---|---|---|---|
+| DC mean error at +5 uA, 384 periods | 2% FS (typical), 3% FS | MEAN_T | MEAN_S | MEAN_F | extracted | modulator |
+| power, VDDA and VDDD | 3 mW (typical) | POWER_T | POWER_S | POWER_F | extracted | modulator |
+| integrator 1 DC gain, least over the set points | 50 dB min | 71.3 | 68.9 | 73.2 | extracted | integrator_ac |
+| integrator 2 DC gain, least over the set points | 50 dB min | 59.4 | 57.2 | 61.2 | extracted | integrator_ac |
+| integrator 1 UGF | 1.528 to 2.546 MHz | 1.976 | 1.656 | 2.381 | extracted | integrator_ac |
+| integrator 2 UGF | 1.528 to 2.546 MHz | 1.992 | 1.691 | 2.397 | extracted | integrator_ac |
+| input noise, 20 Hz to 50 kHz (.noise estimate) | 0.7 nA rms | 0.513 | 0.477 | 0.535 | extracted | noise |
+| DAC1 zero-state residual, mean +- 3 sigma, 30 samples | +-0.5% | -0.302 / +0.348 | - | - | extracted | dac_residual |
+| CMFB phase margin, integrator 1 / 2 | 45 deg min | 60.7 / 73.4 | 67.0 / 77.4 | 53.7 / 68.5 | extracted | cmfb_loop |
+| bias start-up, worse of a 100 us and a 1 us ramp | 20 us | 7.9 | 7.2 | 8.6 | extracted | bias_startup |
 
-The power row holds at typical only. The input noise at fast_hot misses its limit and stands open in signoff/pending. The model rows (offset, peak SNDR, agreement) and the decimator rows wait for their parts. With 200 mismatch samples (`make dac-residual-200`) the DAC1 residual lies between -0.409 and +0.402% (mean +- 3 sigma, typical).
+The set points of integrator_ac hold the output at 0 and +-35 uA, each with and without the largest summing-node current of the loop at -3 dBFS (24.5 uA and 60.8 uA differential, in both directions). With 200 mismatch samples (`make dac-residual-200`) the DAC1 residual lies between -0.302 and +0.321% at typical and between -0.329 and +0.350% at slow_cold (mean +- 3 sigma, extracted).
 
 The project adds rows of its own, also held by sign-off:
 
-| row | limit | typical | slow_cold | fast_hot | bench |
+| row | limit | typical | slow_cold | fast_hot | source | bench |
+|---|---|---|---|---|---|---|
+| gain lost under the summing-node current, integrator 1 / 2 | 1 dB | 0.003 / 0.001 | 0.003 / 0.000 | 0.007 / 0.002 | extracted | integrator_ac |
+| whole modulator with mismatch, 4 samples, each | 2% FS | MISMATCH_T | - | - | extracted | modulator |
+| periods to the first decision change | 48 | START_T | START_S | START_F | extracted | modulator |
+| in-loop leak of DAC1 switching, per g_m | 1 per mille | 0.24 | 0.28 | 0.20 | extracted | dac_leak |
+| noise bench input scale, I(INP) - I(INN) per source unit | 1 | 1 | 1 | 1 | extracted | noise |
+| steering window error, U and V | +-0.25 ns | -0.019 / -0.026 | +0.086 / +0.078 | -0.082 / -0.087 | schematic | clock_path |
+| comparator decision time, 0.2 uA | 9.8 ns | 3.42 | 2.78 | 4.04 | schematic | comparator_tran |
+| MOS devices in the whole-modulator run | 250 | 226 | - | - | extracted | modulator |
+| accepted timepoints of the whole-modulator run | 250,000 | POINTS_T | POINTS_S | POINTS_F | extracted | modulator |
+
+The drawn cells have configurations of their own, each with one row on the cell alone, zero DRC errors and an LVS match:
+
+| configuration | row | limit | typical | slow_cold | fast_hot |
 |---|---|---|---|---|---|
-| in-loop leak of DAC1 switching, per g_m | 1 per mille | 0.55 | 0.48 | 0.72 | dac_leak |
-| noise bench input scale, I(INP) - I(INN) per source unit | 1 | 1 | 1 | 1 | noise |
-| steering window error, U and V | +-0.25 ns | -0.019 / -0.026 | +0.086 / +0.078 | -0.082 / -0.087 | clock_path |
-| comparator decision time, 0.2 uA | 9.8 ns | 3.42 | 2.78 | 4.04 | comparator_tran |
-| MOS devices in the whole-modulator run | 250 | 210 | - | - | modulator |
-| accepted timepoints of the whole-modulator run | 250,000 | 139,791 | 136,089 | 140,064 | modulator |
+| signoff/rz_dac1.toml | DAC1 pulse per IREF against 4/3 | +-0.3% | 0.000 | -0.001 | 0.000 |
+| signoff/integrator.toml | first integrator DC gain, cell alone | 50 dB min | 71.7 | 70.8 | 71.7 |
+
+Each block's shortest bench was also run outside CI at the crossings of the specification's ranges (`make crossings`, extracted, and `make crossings-schematic`). Every row held. The closest margins, extracted, are listed below.
+
+| crossing | figure | value | limit | margin |
+|---|---|---|---|---|
+| ss, -40 C, 3.0 V, bcs passives | integrator 2 UGF | 2.486 MHz | 2.546 MHz | 2.4% |
+| ss, -40 C, 3.0 V, bcs passives | integrator 1 UGF | 2.438 MHz | 2.546 MHz | 4.2% |
+| ff, 85 C, 3.0 V, wcs passives | integrator 2 UGF | 1.618 MHz | 1.528 MHz | 5.9% |
+| ff, 85 C, 3.0 V, wcs passives | integrator 2 DC gain | 55.7 dB | 50 dB | 5.7 dB |
+| ff, 85 C, 3.0 V, bcs passives | CMFB 1 phase margin | 54.1 deg | 45 deg | 9.1 deg |
+| ff, 85 C, 3.0 V, either passives | input noise | 0.535 nA | 0.7 nA | 24% |
+| ss, -40 C, VDDD 1.08 V, VDDA 3.6 V | window error, U | -0.009 ns | 0.25 ns | |
 
 ## 2. Ports
 
@@ -51,37 +78,54 @@ The top level is netlist/modulator.spice. Its ports are listed below.
 | port | direction | domain | function |
 |---|---|---|---|
 | INP, INN | current input | VDDA | differential input I(INP) - I(INN); full scale is 10 uA differential peak, +5 uA into INP with 5 uA out of INN; pins sit near 1.83 V (typical) and take a source capacitance of 0 to 2 pF |
-| IREF | current input | VDDA | 10 uA reference sunk by the IP; it sets both DAC levels and so the full scale; the pin sits near 1.97 V |
+| IREF | current input | VDDA | 10 uA reference sunk by the IP; it sets both DAC levels, the summing-node currents and so the full scale; the pin sits near 1.97 V (2.13 V at slow_cold) |
 | CK4 | input | VDDD | 51.2 MHz clock, four times the sample rate |
 | BS | output | VDDD | bitstream; 1 when DAC1 sinks from the INP summing node |
 | CKS | output | VDDD | 12.8 MHz sample clock; BS is stable at its rising edge |
 | VDDA, VDDD, VSS | supply | | 3.3 V analog, 1.2 V interface, common ground |
 
-The bitstream figure is mean(2 BS - 1). At +5 uA input it is +0.5, and the DC-mean row reads 100 |mean(2 BS - 1) - 0.5| in % of full scale.
+The bitstream figure is mean(2 BS - 1). At +5 uA input it is +0.5, and the DC-mean row reads 100 |mean(2 BS - 1) - 0.5| in % of full scale. A common-mode current into both input pins moves the first integrator's g_m by about 3% per 0.5 uA (schematic, typical), so the source should keep it well under 1 uA.
 
 ## 3. Use
 
-The project needs the IHP SG13G2 kit under $PDK_ROOT, xschem, ngspice, tclsh with tcllib, make, and `signoff`, the sign-off command that judges every row. Only a run whose last line is SIGNOFF PASS is signed off. While parts are still missing, `signoff run` ends in SIGNOFF OPEN and prints signoff/pending, the list of what is not met.
+The project needs the IHP SG13G2 kit under $PDK_ROOT, xschem, ngspice, Magic, KLayout with its Python module ($PYTHON_EXE), tclsh with tcllib, make, and `signoff`, the sign-off command that judges every row. Only a run whose last line is SIGNOFF PASS is signed off. While parts are still missing, `signoff run` ends in SIGNOFF OPEN and prints signoff/pending, the list of what is not met.
 
 Two commands do all the work from a clean clone:
 
 ```
-make modulator    # netlists, then the whole modulator at typical: bitstream mean, power
-make test         # netlists, unit tests, signoff run on signoff/modulator.toml, signoff/pending
+make modulator    # netlists and layouts, then the whole modulator at typical: bitstream mean, power
+make test         # unit tests, then signoff run on every configuration in signoff/, then signoff/pending
 ```
 
-`.ci/run` installs what it needs and calls `make test`. `make integrator-ac-0pf` repeats the integrator bench without source capacitance and `make dac-residual-200` repeats the DAC1 residual with 200 samples. `tclsh tools/coefficients.tcl` prints the loop coefficients and the mirror ratios 12 : 8 : 13 from which the DAC sizes follow.
+`.ci/run` installs what it needs and calls `make test`. The longer runs below are make targets whose results are recorded in this file or in doc/design_review.rst.
 
-## 4. Simulation budget
+| target | what it runs |
+|---|---|
+| `make layout` | Magic scripts in layout/ into build/layout, extraction and merged netlists into build/merged |
+| `make plots` | the layout pictures in doc/plots |
+| `make crossings`, `make crossings-schematic` | each block's shortest bench at the corner crossings |
+| `make dac-residual-200` | the DAC1 residual with 200 samples at typical and slow_cold |
+| `make modulator-mismatch-16` | the whole modulator with 16 mismatch samples at typical |
+| `make modulator-start-8u` | the whole modulator at +8 uA, slow_cold, for the start-up periods |
+| `make integrator-ac-0pf` | integrator_ac without source capacitance |
 
-The whole-modulator bench simulates 448 periods (35 us). It is held to 250 MOS devices and 250,000 accepted timepoints and runs at reltol = 1e-3. The figures below come from the modulator bench, with the three corners run side by side on one machine. The 384-period mean moves in steps of 0.52% of full scale (one decision), so the DC-mean figure resolves nothing finer.
+`tclsh tools/coefficients.tcl` prints the loop coefficients and the mirror ratios 12 : 8 : 13 from which the DAC sizes follow.
 
-| corner | MOS devices | accepted timepoints | wall time |
-|---|---|---|---|
-| typical | 210 | 139,791 | 12.4 min |
-| slow_cold | 210 | 136,089 | 14.2 min |
-| fast_hot | 210 | 140,064 | 12.5 min |
+## 4. Layout
 
-## 5. Documents
+The two drawn cells are built by one Magic script each, from the kit's device generators with every wire drawn in the script. Their pictures are doc/plots/rz_dac1.png and doc/plots/integrator.png.
 
-doc/design_review.rst keeps the faults found in the plan and how they are covered. doc/failures.rst keeps the design failures met on the way, with their causes and fixes.
+| cell | area | matching |
+|---|---|---|
+| rz_dac1 | 80,143 um2 | the four switched NMOS sources and the IREF stack as eleven 8 x 28.8/10 unit stacks on one common-centroid grid, with poly-only dummies and a guard ring; the PMOS sources and their diode interdigitated about the P/N axis |
+| integrator | 52,010 um2 | the halves mirrored about one axis; source and sink stacks in A B B A order; output pair fingers interleaved; each 12.6 pF capacitor as four MIM units, cross-coupled; the sense pair on the axis |
+
+Magic's extraction keeps every unit of an array as a device. tools/merge_parallel.tcl merges parallel units of equal finger width back into one device with their finger count, so the simulated netlists hold the schematic's device count and all the extracted capacitance.
+
+## 5. Simulation budget
+
+The whole-modulator bench simulates 448 periods (35 us). It is held to 250 MOS devices and 250,000 accepted timepoints and runs at reltol = 1e-3. The 384-period mean moves in steps of 0.52% of full scale (one decision), so the DC-mean figure resolves nothing finer. CI_TIME
+
+## 6. Documents
+
+doc/design_review.rst keeps the faults found in the plan, the landed schematic and the changed plan, and how they are covered. doc/failures.rst keeps the design failures met on the way, with their causes and fixes.
