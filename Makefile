@@ -88,10 +88,10 @@ crossings-schematic:
 	$(MAKE) crossings CROSSING_FLAGS=--schematic CROSSING_OUT=build/crossings-schematic
 
 modulator-mismatch-16: netlists layout
-	signoff sim $(CONFIG) modulator --corner typical --samples 16
+	signoff sim $(CONFIG) modulator --corner typical --samples 16 --out build/signoff/modulator-mismatch-16
 
 modulator-start-8u: netlists layout
-	signoff sim $(CONFIG) modulator --corner slow_cold --at iin=8u
+	signoff sim $(CONFIG) modulator --corner slow_cold --samples 0 --at iin=8u --out build/signoff/modulator-start-8u
 
 clean:
 	rm -rf build spec

@@ -177,7 +177,7 @@ Magic's extraction keeps every unit of a common-centroid array, so DAC1 alone
 came to 114 simulated devices and the whole modulator would have passed the
 budget of 250. Parallel units are now merged back into one device of the same
 finger count and finger width before simulation (tools/merge_parallel.tcl),
-and the dummies are poly only. A first merge that dropped the finger count
+and the dummies are poly only, tied to VSS. A first merge that dropped the finger count
 turned two 3 um fingers into one 6 um device and moved the slow_cold UGF by
 4%, so the merge keeps the finger width and refuses a multiplier.
 
@@ -185,15 +185,17 @@ turned two 3 um fingers into one 6 um device and moved the slow_cold UGF by
 -------------------------------------------------
 
 Once the drawn cells were in, the whole-modulator run stopped with "timestep
-too small" in four of seven runs (extracted), at times from 0.57 to 33 us,
-always naming the bias node n1, which was flat to six digits. A 1 TOhm shunt,
-abstol, vntol, trapezoidal integration and a 1 pF capacitor on n1 each moved
-the failure without removing it. Every failure fell 1 to 3 ns after a CK4
-edge. The cause was the removal of the route estimates on the nets that reach
-the drawn cells, among them the steering lines U, UB, V and VB, which left
-their edges far faster than the undrawn routes allow. The estimates are back,
-since the routes between blocks are not drawn, and the runs complete. The
-capacitor on n1 was kept as decoupling of the bias core.
+too small" in most runs (extracted), at times from 0.57 to 33 us, naming the
+bias node n1 or VCG, both flat to six digits. A 1 TOhm shunt, abstol, vntol,
+itl4, trapezoidal integration and a 1 pF capacitor on n1 each moved the
+failure without removing it, and every failure fell 1 to 3 ns after a CK4
+edge. The poly-only dummies of both cells were floating nets, which the
+extraction ties to ground through 1e15 Ohm and nothing else, so the circuit
+matrix was close to singular. Every dummy stripe now has a contact to VSS and
+the extracted netlists hold no floating net. The route estimates on the nets
+that reach the drawn cells, removed at first, are back as well, because the
+routes between blocks are not drawn. The capacitor on n1 was kept as
+decoupling of the bias core.
 
 2.7 Common-mode current between the integrators
 -----------------------------------------------

@@ -351,12 +351,20 @@ place [device sg13_hv_nmos 3 2] -1.7 $ySense
 place [device sg13_hv_nmos 3 2] 1.7 $ySense
 place [device sg13_hv_nmos 1.5 2 3] $refX $yRef
 
-# poly-only dummies beside the fingers
+# poly-only dummies beside the fingers, each tied to the VSS line between
+# the rows so that no net floats
+set yVss [expr {$yQ - 3.2}]
 foreach x {-5.6 5.6} {
     rect poly [expr {$x - 0.25}] [expr {$yQ - 1.87}] [expr {$x + 0.25}] [expr {$yQ + 1.87}]
+    rect poly [expr {$x - 0.45}] [expr {$yVss + 0.3}] [expr {$x + 0.45}] [expr {$yQ - 1.87}]
+    rect pc [expr {$x - 0.2}] [expr {$yVss + 0.5}] [expr {$x + 0.2}] [expr {$yVss + 0.9}]
+    rect metal1 [expr {$x - 0.35}] [expr {$yVss - 0.2}] [expr {$x + 0.35}] [expr {$yVss + 1.05}]
 }
 foreach x {-3.9 3.9} {
     rect poly [expr {$x - 0.25}] [expr {$ySense - 1.87}] [expr {$x + 0.25}] [expr {$ySense + 1.87}]
+    rect poly [expr {$x - 0.45}] [expr {$ySense + 1.87}] [expr {$x + 0.45}] [expr {$yVss - 0.2}]
+    rect pc [expr {$x - 0.2}] [expr {$yVss - 0.9}] [expr {$x + 0.2}] [expr {$yVss - 0.5}]
+    rect metal1 [expr {$x - 0.35}] [expr {$yVss - 1.05}] [expr {$x + 0.35}] [expr {$yVss + 0.2}]
 }
 
 # MOP gates (XP) bridged on metal2 above, MON gates (XN) joined below
@@ -367,9 +375,8 @@ foreach x {-3.57 3.57} {
 hline metal2 -3.77 3.77 [expr {$yQ + 1.9}]
 rect metal1 -2.17 [expr {$yQ - 2.1}] 2.17 [expr {$yQ - 1.64}]
 
-# VSS strips down to a metal1 line shared with the sense pair
-set yVss [expr {$yQ - 3.2}]
-hline metal1 -3.0 3.0 $yVss
+# VSS strips down to a metal1 line shared with the sense pair and dummies
+hline metal1 -5.95 5.95 $yVss
 foreach x {-2.38 2.38} {
     via via1 $x [expr {$yQ - 0.8}]
     vline metal2 $x $yVss [expr {$yQ - 0.6}]

@@ -96,8 +96,8 @@ proc gate {x y w l dir} {
 # ---------------------------------------------------------------------------
 # Every unit is a stack of eight 28.8/10 devices along x; the rows are ordered
 # so that MR (3 units) and each switched source (2 units) share one centroid.
-# Rows 0 and 12 are poly-only dummies, which keep the gate pattern of the edge
-# units without adding devices to the simulated netlist. A substrate tap runs
+# Rows 0 and 12 are poly-only dummies on VSS, which keep the gate pattern of
+# the edge units without adding devices to the simulated netlist. A substrate tap runs
 # between every two rows, so no device is far from a tie.
 
 set unitW    28.8
@@ -121,10 +121,18 @@ for {set r 0} {$r < [llength $rows]} {incr r} {
     set kind [lindex $rows $r]
     set y [expr {$row0 + $r * $pitchY}]
     if {$kind eq "dummy"} {
+        # each stripe tied to the ring beside it, so no net floats
+        set side [expr {$r == 0 ? -1 : 1}]
+        set ring [expr {$r == 0 ? $ringB + 0.6 : $ringT - 0.6}]
         for {set k 0} {$k < $stack} {incr k} {
             set x [expr {$k * $pitchX}]
             rect poly [expr {$x - $unitL / 2.0}] [expr {$y - $unitW / 2.0 - 0.2}] \
                 [expr {$x + $unitL / 2.0}] [expr {$y + $unitW / 2.0 + 0.2}]
+            set end [expr {$y + $side * ($unitW / 2.0 + 0.2)}]
+            set cut [expr {$end + $side * 0.7}]
+            rect poly [expr {$x - 0.45}] $end [expr {$x + 0.45}] [expr {$cut + $side * 0.45}]
+            rect pc [expr {$x - 0.2}] [expr {$cut - 0.2}] [expr {$x + 0.2}] [expr {$cut + 0.2}]
+            rect metal1 [expr {$x - 0.35}] [expr {$cut - $side * 0.35}] [expr {$x + 0.35}] $ring
         }
         if {$r < 12} {
             set ty [expr {$y + $pitchY / 2.0}]

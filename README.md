@@ -117,7 +117,7 @@ The two drawn cells are built by one Magic script each, from the kit's device ge
 
 | cell | area | matching |
 |---|---|---|
-| rz_dac1 | 80,143 um2 | the four switched NMOS sources and the IREF stack as eleven 8 x 28.8/10 unit stacks on one common-centroid grid, with poly-only dummies and a guard ring; the PMOS sources and their diode interdigitated about the P/N axis |
+| rz_dac1 | 80,143 um2 | the four switched NMOS sources and the IREF stack as eleven 8 x 28.8/10 unit stacks on one common-centroid grid, with poly-only dummies tied to VSS and a guard ring; the PMOS sources and their diode interdigitated about the P/N axis |
 | integrator | 52,010 um2 | the halves mirrored about one axis; source and sink stacks in A B B A order; output pair fingers interleaved; each 12.6 pF capacitor as four MIM units, cross-coupled; the sense pair on the axis |
 
 Magic's extraction keeps every unit of an array as a device. tools/merge_parallel.tcl merges parallel units of equal finger width back into one device with their finger count, so the simulated netlists hold the schematic's device count and all the extracted capacitance.
