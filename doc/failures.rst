@@ -194,8 +194,10 @@ extraction ties to ground through 1e15 Ohm and nothing else, so the circuit
 matrix was close to singular. Every dummy stripe now has a contact to VSS and
 the extracted netlists hold no floating net. The route estimates on the nets
 that reach the drawn cells, removed at first, are back as well, because the
-routes between blocks are not drawn. The capacitor on n1 was kept as
-decoupling of the bias core.
+routes between blocks are not drawn. One mismatch sample in seven still
+stopped at 14.9 us on n1. The deck now runs with abstol = 100 pA instead of
+1 pA, which carried that sample through; 100 pA is 0.001% of full scale. The
+capacitor on n1 was kept as decoupling of the bias core.
 
 2.7 Common-mode current between the integrators
 -----------------------------------------------

@@ -25,8 +25,8 @@ The table below gives every binding row at the three corners. The figures come f
 
 | row | limit | typical | slow_cold | fast_hot | source | bench |
 |---|---|---|---|---|---|---|
-| DC mean error at +5 uA, 384 periods | 2% FS (typical), 3% FS | MEAN_T | MEAN_S | MEAN_F | extracted | modulator |
-| power, VDDA and VDDD | 3 mW (typical) | POWER_T | POWER_S | POWER_F | extracted | modulator |
+| DC mean error at +5 uA, 384 periods | 2% FS (typical), 3% FS | 0.00 | 0.00 | 0.00 | extracted | modulator |
+| power, VDDA and VDDD | 3 mW (typical) | 2.45 | 1.88 | 3.22 | extracted | modulator |
 | integrator 1 DC gain, least over the set points | 50 dB min | 71.3 | 68.9 | 73.2 | extracted | integrator_ac |
 | integrator 2 DC gain, least over the set points | 50 dB min | 59.4 | 57.2 | 61.2 | extracted | integrator_ac |
 | integrator 1 UGF | 1.528 to 2.546 MHz | 1.976 | 1.656 | 2.381 | extracted | integrator_ac |
@@ -44,13 +44,13 @@ The project adds rows of its own, also held by sign-off:
 |---|---|---|---|---|---|---|
 | gain lost under the summing-node current, integrator 1 / 2 | 1 dB | 0.003 / 0.001 | 0.003 / 0.000 | 0.007 / 0.002 | extracted | integrator_ac |
 | whole modulator with mismatch, 4 samples, each | 2% FS | MISMATCH_T | - | - | extracted | modulator |
-| periods to the first decision change | 48 | START_T | START_S | START_F | extracted | modulator |
+| periods to the first decision change | 48 | 42 | 45 | 41 | extracted | modulator |
 | in-loop leak of DAC1 switching, per g_m | 1 per mille | 0.24 | 0.28 | 0.20 | extracted | dac_leak |
 | noise bench input scale, I(INP) - I(INN) per source unit | 1 | 1 | 1 | 1 | extracted | noise |
 | steering window error, U and V | +-0.25 ns | -0.019 / -0.026 | +0.086 / +0.078 | -0.082 / -0.087 | schematic | clock_path |
 | comparator decision time, 0.2 uA | 9.8 ns | 3.42 | 2.78 | 4.04 | schematic | comparator_tran |
 | MOS devices in the whole-modulator run | 250 | 226 | - | - | extracted | modulator |
-| accepted timepoints of the whole-modulator run | 250,000 | POINTS_T | POINTS_S | POINTS_F | extracted | modulator |
+| accepted timepoints of the whole-modulator run | 250,000 | 140,550 | 135,140 | 139,630 | extracted | modulator |
 
 The drawn cells have configurations of their own, each with one row on the cell alone, zero DRC errors and an LVS match:
 
