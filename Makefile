@@ -7,7 +7,7 @@ XSCHEMRC  := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 CELLS     := bias_gm bias_ref integrator integrator2 rz_dac1 rz_dac2 comparator clock_phases level_up level_down
 NETLISTS  := $(CELLS:%=build/cells/%.spice)
 CONFIG    := signoff/modulator.toml
-CONFIGS   := $(sort $(wildcard signoff/*.toml))
+CONFIGS   := $(filter-out %.limits.toml,$(sort $(wildcard signoff/*.toml)))
 CROSSINGS := benches/crossings.toml
 
 .PHONY: all netlists modulator test unit signoff integrator-ac-0pf dac-residual-200 \

@@ -355,4 +355,11 @@ The DAC1 residual with 200 mismatch samples (``make dac-residual-200``,
 extracted) lies between -0.302 and +0.321% at typical and between -0.329 and
 +0.350% at slow_cold (mean +- 3 sigma).
 
-MODULATOR_RUNS
+The whole modulator at +8 uA and slow_cold (``make modulator-start-8u``,
+extracted) changes its first decision after 93 periods, so 29 of its 384
+measured periods are still railed; its mean reads 0.73% of full scale from the
+0.8 it should read. At the +5 uA of the CI runs the first change comes after
+42, 45 and 41 periods at typical, slow_cold and fast_hot (loop_start, limit
+48).
+
+MISMATCH_16
