@@ -11,9 +11,7 @@
 
 * The whole-loop run takes reltol = 1e-3: at 1e-4 it needs 274,000 accepted
 * timepoints at typical, over its budget of 250,000, with the same mean.
-* abstol = 100 pA, against 1 pA by default, stops rare timestep collapses on
-* the bias nodes a few ns after a CK4 edge; 100 pA is 0.001% of full scale.
-.options reltol=1e-3 abstol=1e-10
+.options reltol=1e-3
 
 .param tper = 78.125n
 .param iin  = 5u

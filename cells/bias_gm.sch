@@ -83,7 +83,7 @@ C {lab_pin.sym} 1120 730 0 0 {name=l56 sig_type=std_logic lab=su}
 C {lab_pin.sym} 1160 760 0 1 {name=l57 sig_type=std_logic lab=n1}
 C {lab_pin.sym} 1160 730 0 1 {name=l58 sig_type=std_logic lab=VSS}
 T {kick current from n2 into n1} 1250 710 0 0 0.2 0.2 {layer=8}
-C {sg13g2_pr/cap_cmim.sym} 1660 730 0 0 {name=CN1 w=26u l=26u model=cap_cmim spiceprefix=X m=1}
-C {lab_pin.sym} 1660 700 0 1 {name=l90 sig_type=std_logic lab=n1}
-C {lab_pin.sym} 1660 760 0 1 {name=l91 sig_type=std_logic lab=VSS}
-T {1 pF holds the core node against clock and supply coupling} 1770 710 0 0 0.2 0.2 {layer=8}
+C {sg13g2_pr/cap_cmim.sym} 1660 730 0 0 {name=CBP w=26u l=26u model=cap_cmim spiceprefix=X m=1}
+C {lab_pin.sym} 1660 700 0 1 {name=l90 sig_type=std_logic lab=VDDA}
+C {lab_pin.sym} 1660 760 0 1 {name=l91 sig_type=std_logic lab=VBP}
+T {1 pF slows the VBP side of the core loop, which no longer drives other cells} 1770 710 0 0 0.2 0.2 {layer=8}

@@ -185,19 +185,25 @@ turned two 3 um fingers into one 6 um device and moved the slow_cold UGF by
 -------------------------------------------------
 
 Once the drawn cells were in, the whole-modulator run stopped with "timestep
-too small" in most runs (extracted), at times from 0.57 to 33 us, naming the
-bias node n1 or VCG, both flat to six digits. A 1 TOhm shunt, abstol, vntol,
-itl4, trapezoidal integration and a 1 pF capacitor on n1 each moved the
-failure without removing it, and every failure fell 1 to 3 ns after a CK4
-edge. The poly-only dummies of both cells were floating nets, which the
-extraction ties to ground through 1e15 Ohm and nothing else, so the circuit
-matrix was close to singular. Every dummy stripe now has a contact to VSS and
-the extracted netlists hold no floating net. The route estimates on the nets
-that reach the drawn cells, removed at first, are back as well, because the
-routes between blocks are not drawn. One mismatch sample in seven still
-stopped at 14.9 us on n1. The deck now runs with abstol = 100 pA instead of
-1 pA, which carried that sample through; 100 pA is 0.001% of full scale. The
-capacitor on n1 was kept as decoupling of the bias core.
+too small" in about one run in three (extracted), at times from 0.57 to
+33 us, naming the bias node n1 or VCG, both flat to six digits. Every failure
+fell 1 to 3 ns after a CK4 edge. A 1 TOhm shunt, abstol, vntol, itl4,
+trapezoidal integration and a 1 pF capacitor on n1 each moved the failure
+without removing it. Three faults were found on the way and fixed:
+
+- The poly-only dummies of both cells were floating nets, which the
+  extraction ties to ground through 1e15 Ohm and nothing else. Every dummy
+  stripe now has a contact to VSS.
+- The route estimates on the nets that reach the drawn cells had been
+  removed. They are back, because the routes between blocks are not drawn.
+- Once the first integrator's output sources moved from VBP to the sense
+  diode, VBP drove only the three PMOS of the bias core and its side of the
+  core's positive-feedback loop became fast. A 1 pF MIM from VDDA to VBP
+  removed the failure in every deck that had shown it (runs to past the
+  failure time at typical and slow_cold); without it, or with the capacitor
+  on n1 instead, the typical deck still failed at 23.5 us.
+
+The bias start-up is unchanged by the capacitor (8.6 us worst, extracted).
 
 2.7 Common-mode current between the integrators
 -----------------------------------------------

@@ -43,7 +43,7 @@ The project adds rows of its own, also held by sign-off:
 | row | limit | typical | slow_cold | fast_hot | source | bench |
 |---|---|---|---|---|---|---|
 | gain lost under the summing-node current, integrator 1 / 2 | 1 dB | 0.003 / 0.001 | 0.003 / 0.000 | 0.007 / 0.002 | extracted | integrator_ac |
-| whole modulator with mismatch, 4 samples, each | 2% FS | MISMATCH_T | - | - | extracted | modulator |
+| whole modulator with mismatch, 4 samples, each | 2% FS | 0.00 in each | - | - | extracted | modulator |
 | periods to the first decision change | 48 | 42 | 45 | 41 | extracted | modulator |
 | in-loop leak of DAC1 switching, per g_m | 1 per mille | 0.24 | 0.28 | 0.20 | extracted | dac_leak |
 | noise bench input scale, I(INP) - I(INN) per source unit | 1 | 1 | 1 | 1 | extracted | noise |
