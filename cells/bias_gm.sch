@@ -80,9 +80,9 @@ C {sg13g2_pr/sg13_hv_nmos.sym} 1140 730 0 0 {name=MS3 w=1u l=1u ng=1 m=1 model=s
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng as='@w * 0.34u' ad='@w * 0.34u' ps='2 * (@w + 0.34u)' pd='2 * (@w + 0.34u)'"}
 C {lab_pin.sym} 1160 700 0 1 {name=l55 sig_type=std_logic lab=VBP}
 C {lab_pin.sym} 1120 730 0 0 {name=l56 sig_type=std_logic lab=su}
-C {lab_pin.sym} 1160 760 0 1 {name=l57 sig_type=std_logic lab=n1}
+C {lab_pin.sym} 1160 760 0 1 {name=l57 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1160 730 0 1 {name=l58 sig_type=std_logic lab=VSS}
-T {kick current from n2 into n1} 1250 710 0 0 0.2 0.2 {layer=8}
+T {pulls VBP down until the core conducts} 1250 710 0 0 0.2 0.2 {layer=8}
 C {sg13g2_pr/cap_cmim.sym} 1660 730 0 0 {name=CBP w=26u l=26u model=cap_cmim spiceprefix=X m=1}
 C {lab_pin.sym} 1660 700 0 1 {name=l90 sig_type=std_logic lab=VDDA}
 C {lab_pin.sym} 1660 760 0 1 {name=l91 sig_type=std_logic lab=VBP}

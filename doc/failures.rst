@@ -197,13 +197,15 @@ without removing it. Three faults were found on the way and fixed:
 - The route estimates on the nets that reach the drawn cells had been
   removed. They are back, because the routes between blocks are not drawn.
 - Once the first integrator's output sources moved from VBP to the sense
-  diode, VBP drove only the three PMOS of the bias core and its side of the
-  core's positive-feedback loop became fast. A 1 pF MIM from VDDA to VBP
-  removed the failure in every deck that had shown it (runs to past the
-  failure time at typical and slow_cold); without it, or with the capacitor
-  on n1 instead, the typical deck still failed at 23.5 us.
+  diode, VBP drove only the three PMOS of the bias core. A 1 pF MIM from
+  VDDA to VBP carried the typical deck past its failure at 23.5 us, but a
+  mismatch sample still stopped at 8.5 us on n1.
+- The start-up device MS3 had its source on n1, so in operation its gate sat
+  1.07 V below its source with VBP on its drain. The failures stopped
+  whenever MS3 was removed. MS3 now pulls VBP down from VSS, the usual
+  start-up, and the failing sample runs through.
 
-The bias start-up is unchanged by the capacitor (8.6 us worst, extracted).
+The bias start-up is unchanged by both changes (8.6 us worst, extracted).
 
 2.7 Common-mode current between the integrators
 -----------------------------------------------
