@@ -251,7 +251,7 @@ findings below are entered as reported, with the fix that was made.
      - serious
      - Kept, because a whole-circuit mismatch row is required; the decks run
        in parallel with the corners, and the CI wall time is recorded in the
-       README. 16 samples run outside CI.
+       README. A 16-sample target exists outside CI and has not been run yet.
      - CI wall time (README); ``make modulator-mismatch-16``.
    * - A3
      - Each mismatch sample is held to the 2% typical row, while the DC-mean
@@ -362,4 +362,5 @@ measured periods are still railed; its mean reads 0.73% of full scale from the
 42, 45 and 41 periods at typical, slow_cold and fast_hot (loop_start, limit
 48).
 
-MISMATCH_16
+The 16-sample whole-modulator run (``make modulator-mismatch-16``) has not
+been run yet, so no figure of it is recorded; CI runs four samples.

@@ -21,12 +21,12 @@ The first integrator (integrator) and the first DAC with its mirrors (rz_dac1) a
 
 ## 1. Results
 
-The table below gives every binding row at the three corners. The figures come from `signoff sim signoff/modulator.toml BENCH --corner CORNER` runs of 2026-12-22 with the bench named in the last column. In every run marked "extracted" the drawn cells are simulated from their Magic extraction (parallel units merged, every capacitance kept) and the other blocks from their schematics. The loop model is not built yet.
+The table below gives every binding row at the three corners. The figures come from `signoff sim signoff/modulator.toml BENCH --corner CORNER` runs of 2026-12-22 with the bench named in the last column; the whole-modulator rows are those of the clean-clone `.ci/run` of the same day. In every run marked "extracted" the drawn cells are simulated from their Magic extraction (parallel units merged, every capacitance kept) and the other blocks from their schematics. The loop model is not built yet.
 
 | row | limit | typical | slow_cold | fast_hot | source | bench |
 |---|---|---|---|---|---|---|
 | DC mean error at +5 uA, 384 periods | 2% FS (typical), 3% FS | 0.00 | 0.00 | 0.00 | extracted | modulator |
-| power, VDDA and VDDD | 3 mW (typical) | 2.45 | 1.88 | 3.22 | extracted | modulator |
+| power, VDDA and VDDD | 3 mW (typical) | 2.44 | 1.88 | 3.22 | extracted | modulator |
 | integrator 1 DC gain, least over the set points | 50 dB min | 71.3 | 68.9 | 73.2 | extracted | integrator_ac |
 | integrator 2 DC gain, least over the set points | 50 dB min | 59.4 | 57.2 | 61.2 | extracted | integrator_ac |
 | integrator 1 UGF | 1.528 to 2.546 MHz | 1.976 | 1.656 | 2.381 | extracted | integrator_ac |
@@ -50,7 +50,7 @@ The project adds rows of its own, also held by sign-off:
 | steering window error, U and V | +-0.25 ns | -0.019 / -0.026 | +0.086 / +0.078 | -0.082 / -0.087 | schematic | clock_path |
 | comparator decision time, 0.2 uA | 9.8 ns | 3.42 | 2.78 | 4.04 | schematic | comparator_tran |
 | MOS devices in the whole-modulator run | 250 | 226 | - | - | extracted | modulator |
-| accepted timepoints of the whole-modulator run | 250,000 | 140,550 | 135,140 | 139,630 | extracted | modulator |
+| accepted timepoints of the whole-modulator run | 250,000 | 140,436 | 135,116 | 139,668 | extracted | modulator |
 
 The drawn cells have configurations of their own, each with one row on the cell alone, zero DRC errors and an LVS match:
 
@@ -124,7 +124,9 @@ Magic's extraction keeps every unit of an array as a device. tools/merge_paralle
 
 ## 5. Simulation budget
 
-The whole-modulator bench simulates 448 periods (35 us). It is held to 250 MOS devices and 250,000 accepted timepoints and runs at reltol = 1e-3. The 384-period mean moves in steps of 0.52% of full scale (one decision), so the DC-mean figure resolves nothing finer. CI_TIME
+The whole-modulator bench simulates 448 periods (35 us). It is held to 250 MOS devices and 250,000 accepted timepoints and runs at reltol = 1e-3. The 384-period mean moves in steps of 0.52% of full scale (one decision), so the DC-mean figure resolves nothing finer.
+
+The three corners and the four mismatch samples of the modulator bench run in parallel. A clean clone's `.ci/run` took 21 minutes on 8 cores (2026-12-22), of which the modulator configuration took 20; it ended SIGNOFF PASS for rz_dac1 and integrator and SIGNOFF OPEN for modulator, whose open items are those in signoff/pending.
 
 ## 6. Documents
 
