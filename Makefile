@@ -37,12 +37,13 @@ modulator: netlists layout
 
 test: netlists unit signoff
 
-unit:
+unit: model
 	tclsh tests/run.tcl
+	python3 -m unittest discover -s tests -p 'test_*.py'
 
 # Every configuration runs whatever the verdict of the one before; signoff/pending
 # is printed at the end and the worst verdict is returned.
-signoff: netlists layout
+signoff: netlists layout model
 	@status=0; for config in $(CONFIGS); do \
 	  echo "==== signoff run $$config"; \
 	  signoff run $$config || status=1; \
@@ -92,6 +93,50 @@ modulator-mismatch-16: netlists layout
 
 modulator-start-8u: netlists layout
 	signoff sim $(CONFIG) modulator --corner slow_cold --samples 0 --at iin=8u --out build/signoff/modulator-start-8u
+
+# ---------------------------------------------------------------------------
+# Loop model
+# ---------------------------------------------------------------------------
+
+.PHONY: model model-sndr model-transfer model-jitter
+
+MODEL_SOURCES := model/loop_model.sv model/model_run.sv
+MODEL         := build/model/model_run.vvp
+MODEL_PARAMS  ?= tests/cases/model_ideal.params
+MODEL_SWEEP    = python3 tools/model_sweep.py --model $(MODEL) --folder build/model/runs --params $(MODEL_PARAMS)
+
+model: $(MODEL)
+
+$(MODEL): $(MODEL_SOURCES)
+	@mkdir -p build/model
+	iverilog -g2012 -o $@ $(MODEL_SOURCES)
+
+model-sndr: $(MODEL)
+	@mkdir -p build/model/runs
+	$(MODEL_SWEEP) sndr --amplitudes -60,-40,-20,-12,-6,-4,-2,-1 --periods 32768
+
+model-transfer: $(MODEL)
+	@mkdir -p build/model/runs
+	$(MODEL_SWEEP) transfer --from -0.9 --to 0.9 --steps 37 --periods 32768
+
+model-jitter: $(MODEL)
+	@mkdir -p build/model/runs
+	$(MODEL_SWEEP) jitter --rms 0,3,10,30,100 --amplitude -4 --periods 32768
+
+# ---------------------------------------------------------------------------
+# Decimator
+# ---------------------------------------------------------------------------
+
+.PHONY: decimator decimator-flow decimator-cases
+
+decimator:
+	tclsh tb/decimator_bench.tcl
+
+decimator-flow:
+	tclsh flow/run_flow.tcl
+
+decimator-cases:
+	tclsh tb/make_cases.tcl
 
 clean:
 	rm -rf build spec

@@ -4,8 +4,9 @@
 * ---------------------------------------------------------------------------
 * 448 periods: 64 to settle, 384 measured. The input is I(INP) - I(INN), so
 * +2.5 uA flows into INP and 2.5 uA out of INN. IREF comes from its own bench
-* supply, so the power figure holds VDDA and VDDD alone. The bitstream figure
-* is computed after the run by tools/modulator_figures.tcl.
+* supply, so the power figure holds VDDA and VDDD alone. The bitstream figures
+* are computed after the run by tools/modulator_figures.tcl, and the loop model
+* starts from states.txt (tools/loop_bench.py).
 
 .include $ROOT/netlist/modulator.spice
 
@@ -45,7 +46,7 @@ ccks  cks 0 3f
 
 .control
 set num_threads=1
-save v(bs) v(cks) v(iref) v(vdda) v(vddd) i(vdda) i(vddd) v(xdut.xint1.xp) v(xdut.xint1.xn) v(xdut.xint2.xp) v(xdut.xint2.xn) v(xdut.u) v(xdut.v) v(inp) v(inn)
+save v(bs) v(cks) v(iref) v(vdda) v(vddd) i(vdda) i(vddd) v(xdut.xint1.xp) v(xdut.xint1.xn) v(xdut.xint2.xp) v(xdut.xint2.xn) v(xdut.u) v(xdut.v) v(xdut.strobe) v(inp) v(inn)
 tran 1n 35u
 rusage all
 meas tran ia avg i(vdda) from=5u to=35u
@@ -61,6 +62,6 @@ echo "iref_pin_v = $&vi"
 set wr_singlescale
 set wr_vecnames
 wrdata bitstream.txt v(bs) v(cks)
-wrdata states.txt v(xdut.xint1.xp) v(xdut.xint1.xn) v(xdut.xint2.xp) v(xdut.xint2.xn) v(xdut.u) v(xdut.v)
+wrdata states.txt v(xdut.xint1.xp) v(xdut.xint1.xn) v(xdut.xint2.xp) v(xdut.xint2.xn) v(xdut.u) v(xdut.v) v(xdut.strobe)
 .endc
 .end

@@ -7,7 +7,9 @@
 * pulse state (last three quarters), and the two powers are weighted 1/4 and
 * 3/4. A noiseless servo in the bench balances the DC of the pulse state.
 * One test source drives half its current into INP and half out of INN, so the
-* figure refers to the differential input I(INP) - I(INN).
+* figure refers to the differential input I(INP) - I(INN). The input-referred
+* density of each state is written to noise_zero.txt and noise_pulse.txt, from
+* which the loop model's noise sequence is shaped.
 
 .include $ROOT/netlist/modulator.spice
 .param gs = 1e-4
@@ -80,6 +82,8 @@ ac lin 1 1k 1k
 let scale = real(i(vtp) + i(vtn))
 echo "input_scale = $&scale"
 noise v(op, on) vtst dec 50 20 50k
+setplot noise1
+wrdata noise_zero.txt inoise_spectrum
 setplot noise2
 let zero_na = inoise_total * 1e9
 set zero = "$&zero_na"
@@ -95,6 +99,8 @@ if e1 > 0.2u
   quit 1
 end
 noise v(op, on) vtst dec 50 20 50k
+setplot noise1
+wrdata noise_pulse.txt inoise_spectrum
 setplot noise2
 let pulse_na = inoise_total * 1e9
 set pulse = "$&pulse_na"

@@ -1,0 +1,149 @@
+# ---------------------------------------------------------------------------
+# test_loop_bench.py   waveform measures of the command benches
+# ---------------------------------------------------------------------------
+
+import os
+import sys
+import tempfile
+import unittest
+
+import numpy as np
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))),
+                                "tools"))
+import loop_bench  # noqa: E402
+
+PERIOD = loop_bench.PERIOD
+VDD = 3.3
+
+
+def write_table(path, columns, names):
+    with open(path, "w") as handle:
+        handle.write(" ".join(names) + "\n")
+        for row in np.column_stack(columns):
+            handle.write(" ".join(f"{value:.12e}" for value in row) + "\n")
+
+
+def dac_waveform(path, high1, low1, zero1, high2, low2, opens, width, periods=24):
+    """STROBE rises at 20 ns plus whole periods; decisions alternate, high first."""
+    time = np.arange(0, periods * PERIOD, PERIOD / 4000)
+    strobe = np.zeros_like(time)
+    dac1 = np.full_like(time, zero1)
+    dac2 = np.zeros_like(time)
+    for k in range(periods):
+        edge = 20e-9 + k * PERIOD
+        strobe[(time >= edge) & (time < edge + PERIOD / 2)] = VDD
+        inside = (time >= edge + opens) & (time < edge + opens + width)
+        dac1[inside] = high1 if k % 2 == 0 else low1
+        dac2[inside] = high2 if k % 2 == 0 else low2
+    split = np.zeros_like(time)
+    write_table(path, [time, strobe, dac1 / 2, -dac1 / 2, dac2 / 2, -dac2 / 2, split, split,
+                       split, split], ["time"] + [f"v{index}" for index in range(9)])
+
+
+class DacFigures(unittest.TestCase):
+    def setUp(self):
+        self.folder = tempfile.mkdtemp()
+        self.path = os.path.join(self.folder, "dac.txt")
+
+    def test_levels_and_window(self):
+        dac_waveform(self.path, -13.0e-6, 13.6e-6, 50e-9, -21.5e-6, 22.0e-6,
+                     PERIOD / 4 + 0.5e-9, 3 * PERIOD / 4 - 1e-9)
+        figures = loop_bench.dac_figures(self.path, VDD)
+        self.assertAlmostEqual(figures["dac1_high_a"] * 1e6, -13.0, delta=0.02)
+        self.assertAlmostEqual(figures["dac1_low_a"] * 1e6, 13.6, delta=0.02)
+        self.assertAlmostEqual(figures["dac2_high_a"] * 1e6, -21.5, delta=0.03)
+        self.assertAlmostEqual(figures["dac2_low_a"] * 1e6, 22.0, delta=0.03)
+        self.assertAlmostEqual(figures["dac1_zero_a"] * 1e9, 50, delta=1)
+        self.assertAlmostEqual(figures["window_start_s"] * 1e9, PERIOD / 4 * 1e9 + 0.5,
+                               delta=0.1)
+        self.assertAlmostEqual(figures["window_width_s"] * 1e9, 3 * PERIOD / 4 * 1e9 - 1,
+                               delta=0.1)
+
+    def test_swapped_sign_swaps_the_states(self):
+        dac_waveform(self.path, 13.0e-6, -13.6e-6, 0, 21.5e-6, -22.0e-6, PERIOD / 4,
+                     3 * PERIOD / 4)
+        figures = loop_bench.dac_figures(self.path, VDD)
+        self.assertAlmostEqual(figures["dac1_high_a"] * 1e6, -13.6, delta=0.02)
+        self.assertAlmostEqual(figures["dac2_high_a"] * 1e6, -22.0, delta=0.03)
+
+    def test_missing_and_garbled_tables_fail(self):
+        with self.assertRaises(loop_bench.BenchError):
+            loop_bench.dac_figures(self.path, VDD)
+        with open(self.path, "w") as handle:
+            handle.write("time a b\n1 2 3\nx y z\n")
+        with self.assertRaises(loop_bench.BenchError):
+            loop_bench.dac_figures(self.path, VDD)
+
+    def test_no_pulse_fails(self):
+        dac_waveform(self.path, 0, 0, 0, 0, 0, PERIOD / 4, 3 * PERIOD / 4)
+        with self.assertRaises(loop_bench.BenchError):
+            loop_bench.dac_figures(self.path, VDD)
+
+
+class ComparatorOffset(unittest.TestCase):
+    def setUp(self):
+        self.folder = tempfile.mkdtemp()
+        self.path = os.path.join(self.folder, "comparator.txt")
+
+    def ramp(self, turn):
+        """Decision 1 from the STROBE rise of period turn on."""
+        time = np.arange(0, 130 * PERIOD, PERIOD / 200)
+        strobe = np.zeros_like(time)
+        decision = np.zeros_like(time)
+        for k in range(130):
+            edge = 20e-9 + k * PERIOD
+            strobe[(time >= edge) & (time < edge + PERIOD / 2)] = VDD
+            if k >= turn:
+                decision[(time >= edge + 5e-9) & (time < edge + PERIOD / 2)] = VDD
+        write_table(self.path, [time, strobe, decision], ["time", "strobe", "comp"])
+
+    def test_turn_in_the_middle(self):
+        # period 66 sees step 65, +250 nA; period 65 sees 0
+        self.ramp(66)
+        self.assertAlmostEqual(loop_bench.comparator_offset(self.path, VDD) * 1e9, 125,
+                               delta=0.01)
+
+    def test_negative_turn(self):
+        self.ramp(30)
+        self.assertAlmostEqual(loop_bench.comparator_offset(self.path, VDD) * 1e9, -8875,
+                               delta=0.01)
+
+    def test_no_turn_fails(self):
+        self.ramp(200)
+        with self.assertRaises(loop_bench.BenchError):
+            loop_bench.comparator_offset(self.path, VDD)
+
+
+class NoiseDensity(unittest.TestCase):
+    def test_weighted_states(self):
+        folder = tempfile.mkdtemp()
+        frequency = np.logspace(np.log10(20), np.log10(50e3), 20)
+        np.savetxt(os.path.join(folder, "noise_zero.txt"),
+                   np.column_stack([frequency, np.full(20, 2e-12)]))
+        np.savetxt(os.path.join(folder, "noise_pulse.txt"),
+                   np.column_stack([frequency, np.full(20, 1e-12)]))
+        path = loop_bench.noise_density(folder)
+        table = np.loadtxt(path)
+        self.assertTrue(np.allclose(table[:, 1], np.sqrt(0.25 * 4 + 0.75) * 1e-12, rtol=1e-5))
+
+    def test_missing_state_fails(self):
+        folder = tempfile.mkdtemp()
+        with self.assertRaises(loop_bench.BenchError):
+            loop_bench.noise_density(folder)
+
+
+class Crossings(unittest.TestCase):
+    def test_rising_only(self):
+        time = np.linspace(0, 1, 1001)
+        signal = np.sin(2 * np.pi * 2 * time)
+        edges = loop_bench.rising_crossings(time, signal, 0.0)
+        self.assertTrue(np.allclose(edges, [0.5], atol=1e-3))
+
+    def test_integral_of_a_ramp(self):
+        time = np.linspace(0, 1, 11)
+        self.assertAlmostEqual(loop_bench.integral(time, time, 0.25, 0.75), 0.25, places=9)
+
+
+if __name__ == "__main__":
+    unittest.main()
