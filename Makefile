@@ -98,18 +98,24 @@ modulator-start-8u: netlists layout
 # Loop model
 # ---------------------------------------------------------------------------
 
-.PHONY: model model-sndr model-transfer model-jitter
+.PHONY: model model-sndr model-transfer model-jitter model-long
 
 MODEL_SOURCES := model/loop_model.sv model/model_run.sv
 MODEL         := build/model/model_run.vvp
+MODEL_FAST    := build/model/verilator/Vmodel_run
 MODEL_PARAMS  ?= tests/cases/model_ideal.params
 MODEL_SWEEP    = python3 tools/model_sweep.py --model $(MODEL) --folder build/model/runs --params $(MODEL_PARAMS)
 
-model: $(MODEL)
+model: $(MODEL) $(MODEL_FAST)
 
 $(MODEL): $(MODEL_SOURCES)
 	@mkdir -p build/model
 	iverilog -g2012 -o $@ $(MODEL_SOURCES)
+
+# The benches and the long records run the same sources under Verilator, which
+# gives the same bits as Icarus about 50 times faster.
+$(MODEL_FAST): $(MODEL_SOURCES)
+	verilator --binary -j 1 --top-module model_run -Mdir build/model/verilator $(MODEL_SOURCES) > build/model/verilator.log
 
 model-sndr: $(MODEL)
 	@mkdir -p build/model/runs
@@ -123,11 +129,31 @@ model-jitter: $(MODEL)
 	@mkdir -p build/model/runs
 	$(MODEL_SWEEP) jitter --rms 0,3,10,30,100 --amplitude -4 --periods 32768
 
+# Long records at one corner, from the block figures and the noise estimate of
+# that corner's own model_sndr run; every result is kept in build/long/CORNER.
+LONG_CORNER ?= fast_hot
+LONG        := build/long/$(LONG_CORNER)
+LONG_BLOCKS  = $(LONG)/spec/model_sndr/$(LONG_CORNER)
+LONG_SWEEP   = python3 tools/model_sweep.py --model $(MODEL_FAST) --folder $(LONG)/runs \
+               --params $(LONG_BLOCKS)/blocks.params --density $(LONG_BLOCKS)/noise_density.txt
+LONG_AMPLITUDES := -90,-80,-70,-60,-50,-40,-30,-20,-15,-10,-8,-6,-5,-4,-3,-2.5,-2,-1.5,-1,-0.5
+
+model-long: netlists layout $(MODEL) $(MODEL_FAST)
+	signoff sim $(CONFIG) model_sndr --corner $(LONG_CORNER) --out $(LONG)
+	@mkdir -p $(LONG)/runs
+	$(LONG_SWEEP) sndr --amplitudes=$(LONG_AMPLITUDES) --periods 65536 > $(LONG)/sndr_amplitude.txt
+	peak=$$(awk '$$1 == "peak_amplitude_dbfs" {print $$3}' $(LONG)/sndr_amplitude.txt); \
+	  test -n "$$peak" && \
+	  $(LONG_SWEEP) sndr --amplitudes=$$peak --periods 262144 > $(LONG)/sndr_long.txt && \
+	  $(LONG_SWEEP) jitter --rms 0,5,10,20,30,50,100 --amplitude=$$peak --periods 65536 > $(LONG)/jitter.txt
+	$(LONG_SWEEP) transfer --from=-0.9 --to 0.9 --steps 37 --periods 65536 > $(LONG)/transfer.txt
+	@tail -n 3 $(LONG)/sndr_amplitude.txt $(LONG)/sndr_long.txt $(LONG)/jitter.txt $(LONG)/transfer.txt
+
 # ---------------------------------------------------------------------------
 # Decimator
 # ---------------------------------------------------------------------------
 
-.PHONY: decimator decimator-flow decimator-cases
+.PHONY: decimator decimator-flow decimator-cases decimator-model-case
 
 decimator:
 	tclsh tb/decimator_bench.tcl
@@ -135,8 +161,21 @@ decimator:
 decimator-flow:
 	tclsh flow/run_flow.tcl
 
-decimator-cases:
+decimator-cases: decimator-model-case
 	tclsh tb/make_cases.tcl
+
+# One case is written by the loop model with ideal blocks: a -6 dBFS sine of
+# 10 kHz, ten output words a cycle, 8192 bits.
+MODEL_CASE := tests/cases/model_sine_m6dbfs.bits
+
+decimator-model-case: $(MODEL)
+	@mkdir -p build/model/case
+	awk '$$1 == "periods" {$$2 = 8192} $$1 == "input_amp_a" {$$2 = 5.0118723e-6} \
+	     $$1 == "input_freq_hz" {$$2 = 10000} {print}' $(MODEL_PARAMS) > build/model/case/sine.params
+	vvp -n $(MODEL) +params=build/model/case/sine.params +bits=build/model/case/sine.bits
+	{ echo "# written by the loop model (make decimator-model-case): ideal blocks of $(MODEL_PARAMS),"; \
+	  echo "# a -6 dBFS sine at 10 kHz, 8192 periods"; \
+	  fold -w 64 build/model/case/sine.bits; echo; } > $(MODEL_CASE)
 
 clean:
 	rm -rf build spec

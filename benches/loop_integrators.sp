@@ -102,7 +102,9 @@ echo "state2_zero_v = $&w2"
 * Gain and unity-gain frequency
 * ---------------------------------------------------------------------------
 * The second integrator's input is the first one's output, so its gain is
-* the ratio of the two output currents.
+* the ratio of the two output currents. Both gains are kept in
+* integrator_ac.txt (frequency, then real and imaginary parts) for the
+* datasheet.
 ac dec 20 1 100meg
 let g1 = (i(vm1p) - i(vm1n)) / (1 - 2e-4 * v(sv1))
 let g2 = (i(vm2p) - i(vm2n)) / (i(vm1p) - i(vm1n) - 2e-4 * v(sv2))
@@ -116,6 +118,9 @@ meas ac u1 when vdb(g1)=0
 meas ac u2 when vdb(g2)=0
 let gain1 = s1 / abs(s1) * 10 ^ (a1 / 20)
 let gain2 = s2 / abs(s2) * 10 ^ (a2 / 20)
+set wr_singlescale
+wrdata integrator_ac.txt g1 g2
+unset wr_singlescale
 echo "gain1 = $&gain1"
 echo "gain2 = $&gain2"
 echo "ugf1_hz = $&u1"

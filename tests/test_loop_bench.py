@@ -133,6 +133,17 @@ class NoiseDensity(unittest.TestCase):
             loop_bench.noise_density(folder)
 
 
+class Coefficients(unittest.TestCase):
+    def test_nominal_and_short_window(self):
+        params = {"dac1_high_a": -40e-6 / 3, "dac1_low_a": 40e-6 / 3, "dac2_high_a": -65e-6 / 3,
+                  "dac2_low_a": 65e-6 / 3, "window_width_s": 3 * PERIOD / 4}
+        lines = loop_bench.coefficients(params)
+        self.assertEqual(lines, ["a2_coefficient = -1.33333", "a1_coefficient = -2.16667"])
+        params["window_width_s"] = 3 * PERIOD / 8
+        lines = loop_bench.coefficients(params)
+        self.assertEqual(lines, ["a2_coefficient = -0.66667", "a1_coefficient = -1.08333"])
+
+
 class Crossings(unittest.TestCase):
     def test_rising_only(self):
         time = np.linspace(0, 1, 1001)

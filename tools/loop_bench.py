@@ -20,7 +20,8 @@ FULL_SCALE = 10e-6
 HALF_SCALE_INPUT = 5e-6
 SETTLE_PERIODS = 64
 MEASURED_PERIODS = 384
-MODEL = os.path.join(ROOT, "build", "model", "model_run.vvp")
+# Verilator build of model/, the same bits as Icarus (make model)
+MODEL = os.path.join(ROOT, "build", "model", "verilator", "Vmodel_run")
 
 # Named seeds of the model runs
 NOISE_SEED = 7001
@@ -404,6 +405,7 @@ def bench_modulator(folder):
               f"model_mean = {values['model_mean']:.6f}",
               f"model_start_x1_ua = {x1 * 1e6:.4f}",
               f"model_start_x2_ua = {x2 * 1e6:.4f}",
+              f"model_start_us = {start * 1e6:.6f}",
               f"agreement_pct = {agreement:.4f}"]
     return lines
 
@@ -417,8 +419,18 @@ def bench_sndr(folder):
         if name not in values:
             raise BenchError(f"the model sweep printed no {name}")
     table = [line for line in text.split("\n") if line.strip() and " = " not in line]
-    return table + [f"peak_sndr_db = {values['peak_sndr_db']:.2f}",
+    return table + coefficients(params) + [f"peak_sndr_db = {values['peak_sndr_db']:.2f}",
                     f"peak_amplitude_dbfs = {values['peak_amplitude_dbfs']:.2f}"]
+
+
+def coefficients(params):
+    """Feedback coefficients: each DAC's pulse charge over full scale held for 3T/4."""
+    nominal = 3 * PERIOD / 4
+    lines = []
+    for dac, name in (("dac1", "a2"), ("dac2", "a1")):
+        charge = 0.5 * (params[f"{dac}_high_a"] - params[f"{dac}_low_a"]) * params["window_width_s"]
+        lines.append(f"{name}_coefficient = {charge / (FULL_SCALE * nominal):.5f}")
+    return lines
 
 
 def bench_offset(folder):
