@@ -209,5 +209,32 @@ build/merged/%.spice: build/layout/%.gds build/cells/%.spice tools/merge_paralle
 
 plots: $(LAYOUTS:%=doc/plots/%.png)
 
+# ---------------------------------------------------------------------------
+# Datasheet curves
+# ---------------------------------------------------------------------------
+
+# Each curve is drawn from a named run: the modulator and model_sndr benches at
+# typical (signoff sim ... --samples 0 --out build/datasheet/modulator_typical),
+# the long model records of make model-long and the 200 samples of
+# make dac-residual-200. The decimator picture is the flow's routed GDS.
+PLOT_MODULATOR ?= build/datasheet/modulator_typical/spec/modulator/typical
+PLOT_BLOCKS    ?= $(PLOT_MODULATOR)
+PLOT_LONG      ?= build/long/fast_hot
+PLOT_RESIDUAL  ?= build/signoff/dac-residual-200
+PLOT_FLOW_GDS  ?= build/flow/results/ihp-sg13g2/sinc3_decimator/base/6_final.gds
+
+.PHONY: datasheet-plots
+
+datasheet-plots: $(MODEL)
+	python3 -c "import matplotlib" 2>/dev/null || python3 -m pip install --quiet matplotlib
+	python3 tools/datasheet_plots.py states $(PLOT_MODULATOR) doc/plots/model_states.png
+	python3 tools/datasheet_plots.py gain $(PLOT_BLOCKS) doc/plots/integrator_gain.png
+	python3 tools/datasheet_plots.py amplitude $(PLOT_LONG)/sndr_amplitude.txt doc/plots/sndr_amplitude.png
+	peak=$$(awk '$$1 == "peak_amplitude_dbfs" {printf "%.2f", $$3}' $(PLOT_LONG)/sndr_long.txt); \
+	  test -n "$$peak" && \
+	  python3 tools/datasheet_plots.py spectrum $(PLOT_LONG)/runs/sndr_$$peak.bits doc/plots/spectrum.png
+	python3 tools/datasheet_plots.py residual $(PLOT_RESIDUAL) doc/plots/dac1_residual.png
+	$(PYTHON) tools/layout_png.py $(PLOT_FLOW_GDS) sinc3_decimator doc/plots/decimator.png 600
+
 doc/plots/%.png: build/layout/%.gds tools/layout_png.py
 	$(PYTHON) tools/layout_png.py $< $* $@

@@ -95,9 +95,10 @@ The findings are listed in the order in which they were reported.
      - The model could not agree within 1.5% when it read figures from other
        benches and no bench measured DAC1's charge per pulse.
      - serious
-     - The modulator command bench will run its own DAC1 charge and block runs
-       and start the model from the transistor states at cycle 64.
-     - Comes with the model (model_agreement, pending).
+     - The modulator command bench runs its own DAC1 charge and block runs
+       and starts the model from the transistor states at cycle 64.
+     - model_agreement at every corner: 0.00, 0.00 and 0.52% FS at typical,
+       slow_cold and fast_hot (modulator bench, extracted, 2026-12-22).
    * - R8
      - A 10 MOhm IREF source at a 1 V pin loses 1% of IREF, which with the
        other DC errors used most of the 2% row.
@@ -127,7 +128,9 @@ The findings are listed in the order in which they were reported.
        the 78 dB stretch.
      - moderate
      - Noise target of 0.4 nA and the UGF centring of R2.
-     - Comes with the model (model_sndr, pending).
+     - peak_sndr and peak_sndr_stretch (model_sndr). At the landed noise of
+       0.51 to 0.54 nA the model gives 79.96, 80.86 and 77.83 dB at typical,
+       slow_cold and fast_hot, so the stretch is still missed at fast_hot.
    * - C1
      - The input was only said to flow into INP and out of INN. Read as one
        floating source, full scale doubles, and a noise source that drives

@@ -80,7 +80,7 @@ def plot_states(run, out):
     lines += [f"periods {SHOWN_PERIODS}", f"x1_init_a {bench['model_start_x1_ua'] * 1e-6:.9g}",
               f"x2_init_a {bench['model_start_x2_ua'] * 1e-6:.9g}",
               f"input_dc_a {loop_bench.HALF_SCALE_INPUT:.9g}"]
-    folder = os.path.join(os.path.dirname(out), "states_run")
+    folder = os.path.join(ROOT, "build", "datasheet", "states_run")
     os.makedirs(folder, exist_ok=True)
     with open(os.path.join(folder, "states.params"), "w") as handle:
         handle.write("\n".join(lines) + "\n")
@@ -123,7 +123,7 @@ def plot_states(run, out):
 # ---------------------------------------------------------------------------
 
 def plot_spectrum(bits_path, out):
-    values = 2.0 * np.array(spectrum.read_bits(bits_path), dtype=float) - 1.0
+    values = np.asarray(spectrum.read_bits(bits_path), dtype=float)
     result = spectrum.analyse(values)
     power = spectrum.power_spectrum(values)
     frequency = np.arange(len(power)) * spectrum.FS_HZ / len(values)

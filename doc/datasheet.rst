@@ -1,0 +1,353 @@
+=====================================================
+abi_rzsigmadelta current-input sigma-delta modulator
+=====================================================
+
+1. Description
+==============
+
+abi_rzsigmadelta is the sensor-input converter of a microcontroller on IHP
+SG13G2. It is a second-order continuous-time current-mode sigma-delta
+modulator with delayed return-to-zero (RZ) feedback, sampled at 12.8 MHz for a
+50 kHz band (oversampling ratio 128). The analog core runs from a 3.3 V supply
+on sg13_hv devices. CK4, BS and CKS are in the 1.2 V core domain, where a
+sinc-cubed decimator by 128 (sg13g2_stdcell) turns the bitstream into 23-bit
+words at 100 kHz.
+
+Two current-mode integrators take their inputs at low-impedance summing nodes,
+the sources of common-gate devices, and integrate on their own nodes. A latched
+current comparator decides once a period, and two RZ DACs feed the decision
+back. Each DAC pulse is off for the first quarter of the period and on for the
+last three quarters, which gives the feedback coefficients a2 = -4/3 into the
+first integrator and a1 = -13/6 into the second ("A Current-Mode
+Continuous-Time Sigma-Delta Modulator with Delayed Return-to-Zero Feedback",
+section II, eq. 9). With these coefficients the loop samples exactly as the
+discrete-time loop with noise transfer (1 - z^-1)^2 ("Systematic Approach for
+Discrete-Time to Continuous-Time Transformation of Sigma-Delta Modulators",
+section III).
+
+Every current that meets at a summing node (both DACs and the summing-node
+sources and sinks) is set by IREF, so the full scale follows IREF and not the
+process. A constant-gm bias sets only the output pairs of the integrators, so
+their unity-gain frequency follows 1/(R C) over the corners.
+
+::
+
+     IREF 10 uA --> [rz_dac1, a2 = -4/3] --VPD--> [bias_ref]    [rz_dac2, a1 = -13/6]
+                          |                                            |
+     INP, INN --> (summing node) [integrator] --> (summing node) [integrator2] --> [comparator]
+                          ^                                            ^                 |
+                          +------------ U, UB, V, VB (window, q) ------+-----------------+
+     CK4 (1.2 V) --> [level_up] --> [clock_phases] --> STROBE, window, q
+     q, CKS -------> [level_down] x 2 --> BS, CKS (1.2 V)       [bias_gm] --> every block
+                                              |
+                                    BS, CKS --> [sinc3_decimator] --> data[22:0], valid
+
+2. Ports
+========
+
+The modulator (netlist/modulator.spice) and the decimator
+(rtl/sinc3_decimator.sv) have the ports listed below.
+
+============ ========== ======== ==============================================================
+Port         Direction  Domain   Function
+============ ========== ======== ==============================================================
+INP, INN     input      VDDA     differential input current I(INP) - I(INN), 10 uA full scale;
+                                 +5 uA is 2.5 uA into INP and 2.5 uA out of INN
+IREF         input      VDDA     10 uA reference current sunk by the IP
+CK4          input      VDDD     51.2 MHz clock, four times the sample rate
+BS           output     VDDD     bitstream, 1 when DAC1 sinks from the INP summing node
+CKS          output     VDDD     12.8 MHz sample clock, BS is stable at its rising edge
+VDDA         supply              3.3 V analog supply
+VDDD         supply              1.2 V interface supply
+VSS          supply              common ground
+clk          input      core     decimator clock, connected to CKS
+rst_n        input      core     decimator reset, asynchronous, active low, clears every register
+bs           input      core     bitstream, connected to BS
+data[22:0]   output     core     signed output word, +2^21 at full scale
+valid        output     core     one-clock strobe with each word, 100 kHz
+============ ========== ======== ==============================================================
+
+The bitstream's mean is mean(2 BS - 1), so +5 uA reads +0.5. A word of the
+decimator is 2^21 times the mean of the input bits over its sinc-cubed window.
+
+3. Timing
+=========
+
+clock_phases counts CK4 rising edges into four quarters Q0 to Q3 of each
+period T = 78.125 ns. The events of one period are listed below.
+
+========== ============== ====================================================
+Time       CK4 edge       Event
+========== ============== ====================================================
+0          rising, Q0     the comparator latches the second integrator's output
+T/8        falling        the decision register takes the comparator output (q, BS)
+T/4        rising, Q1     the RZ window opens and each DAC steers by q
+T/2        rising, Q2     the comparator returns to reset and CKS rises
+T          rising, Q0     the RZ window closes
+========== ============== ====================================================
+
+The window opens and closes on rising CK4 edges only, so its width does not
+depend on the CK4 duty cycle. The decimator takes BS at the rising edge of
+CKS. After reset is released, valid is high for one clock after every 128th
+CKS edge, and the first word (two clocks after reset) is zero.
+
+4. Conditions of use
+====================
+
+The user must provide the conditions below. The benches apply exactly these
+conditions, and every figure of section 5 holds under them.
+
+=============================== ============================================== ===========================
+Condition                       Value                                          Note
+=============================== ============================================== ===========================
+VDDA                            3.0 to 3.6 V
+VDDD                            1.08 to 1.32 V
+Temperature                     -40 to 85 C
+IREF                            10 uA, 1 GOhm or more, 2 pF or less            sets the full scale
+Input source                    10 MOhm or more and 0 to 2 pF per pin          input common mode under 1 uA
+CK4                             51.2 MHz, edges of 200 ps, 100 Ohm source      duty cycle free
+CK4 jitter                      50 ps rms or less                see below
+BS, CKS load                    one standard-cell input each
+=============================== ============================================== ===========================
+
+A common-mode current into both input pins moves the first integrator's g_m by
+about 3% per 0.5 uA (schematic, typical), so the source should keep it well
+under 1 uA.
+
+CK4 jitter moves both edges of every DAC pulse. The allowed jitter comes from
+the loop model at fast_hot with the block figures and noise estimate of that
+corner (`make model-long`, run of 2026-12-22), with seeded, independent
+Gaussian jitter on the rising and the falling edge of every pulse, at the
+peak-SNDR amplitude. The table below gives the model's peak SNDR against the
+rms jitter of each edge. At 50 ps rms the
+peak SNDR keeps 1.4 dB above the 70 dB that the specification requires.
+
+=============== =========
+Jitter (rms)    SNDR (dB)
+=============== =========
+0 ps            78.3
+5 ps            77.1
+10 ps           76.7
+20 ps           76.1
+30 ps           74.4
+50 ps           71.4
+100 ps          66.8
+=============== =========
+
+5. Electrical characteristics
+=============================
+
+The table below gives each figure as min, typ and max over the three corners:
+typical (tt, 3.3 V, 27 C), slow_cold (ss, 3.0 V, -40 C, wcs passives) and
+fast_hot (ff, 3.6 V, 85 C, bcs passives), with VDDD at 1.2, 1.08 and 1.32 V.
+"Extracted" means that the first integrator and DAC1 are simulated from their
+Magic extraction and the other blocks from their schematics. Each figure names
+the bench that made it; the runs are `signoff sim signoff/modulator.toml BENCH
+--corner CORNER` of 2026-12-22.
+
+======================================= ======== ======== ======== ============ ========= ===============
+Characteristic                          Min      Typ      Max      Limit        Source    Bench
+======================================= ======== ======== ======== ============ ========= ===============
+Peak SNDR, 20 Hz to 50 kHz (dB)         77.83    79.96    80.86    70 min       model     model_sndr
+Amplitude at peak SNDR (dBFS)           -4       -3       -2                    model     model_sndr
+Power, VDDA and VDDD (mW)               1.88     2.44     3.22     3 (typical)  extracted modulator
+Bitstream mean error at +5 uA (% FS)    0.00     0.00     0.00     2 / 3        extracted modulator
+Model against transistors (% FS)        0.00     0.00     0.52     1.5          extracted modulator
+Input noise, 20 Hz to 50 kHz (nA rms)   0.477    0.513    0.535    0.7          extracted noise
+Integrator 1 UGF (MHz)                  1.656    1.976    2.381    1.528-2.546  extracted integrator_ac
+Integrator 2 UGF (MHz)                  1.691    1.992    2.397    1.528-2.546  extracted integrator_ac
+Integrator 1 DC gain, worst (dB)        68.9     71.3     73.2     50 min       extracted integrator_ac
+Integrator 2 DC gain, worst (dB)        57.2     59.4     61.2     50 min       extracted integrator_ac
+Feedback coefficient a2                 -1.3324  -1.3304  -1.3294  -4/3 +-1%    extracted model_sndr
+Feedback coefficient a1                 -2.1854  -2.1661  -2.1324  -13/6 +-3%   extracted model_sndr
+Periods to the first decision change    41       42       45       48           extracted modulator
+======================================= ======== ======== ======== ============ ========= ===============
+
+The peak SNDR is lowest at fast_hot, where the noise estimate is highest. With
+this figure and the typical power, the Schreier figure of merit, peak SNDR +
+10 log10(50 kHz / power), is 77.83 + 73.12 = 150.9 dB.
+
+The noise figure is an estimate from .noise, because ngspice has no periodic
+noise analysis and its devices are silent in transient. The noise bench runs
+the first integrator with DAC1 in its zero state and in a pulse state and
+weights the two noise powers 1/4 and 3/4. The loop model injects a seeded
+noise sequence shaped to the same weighted density, so its SNDR includes this
+estimate and no other noise.
+
+6. Loop model
+=============
+
+The real-number model (model/) is written as the loop's equations: two
+integrators as g_m/C with their leak, output range and input offset, both DACs
+as delayed-RZ pulses with their measured charge and zero-interval current, the
+comparator with its offset, and the window timing. It is stepped at T/16 and
+integrates each step exactly, splitting it at any pulse edge. With ideal
+blocks, driven open loop, it gives the discrete-time loop's quantizer input at
+every sampling instant within 1e-13 of full scale (tests/model_loop.test).
+
+Each model bench runs its own block simulations at its corner through the
+sign-off header and netlists (tools/loop_bench.py): the integrators' gain,
+UGF, offset and range (benches/loop_integrators.sp), the charge per period of
+both DACs with the real IREF source and clock path (benches/loop_dac.sp), the
+comparator offset (benches/loop_comparator.sp) and the noise density
+(benches/noise.sp). The block figures of each corner are listed below.
+
+======================================== ========= ========= =========
+Block figure                             typical   slow_cold fast_hot
+======================================== ========= ========= =========
+Integrator 1 UGF (MHz)                   1.976     1.656     2.381
+Integrator 2 UGF (MHz)                   2.008     1.691     2.427
+Integrator 1 DC gain (dB)                72.9      71.9      74.2
+Integrator 2 DC gain (dB)                61.1      60.1      62.4
+Output range, both integrators (uA)      80        60        100
+DAC1 pulse, decision 1 / 0 (uA)          -13.305   -13.310   -13.297
+                                         / 13.302  / 13.305  / 13.295
+DAC2 pulse, decision 1 / 0 (uA)          -21.664   -21.303   -21.861
+                                         / 21.656  / 21.293  / 21.854
+Window opening after STROBE (ns)         19.45     19.38     19.45
+Window width (ns)                        58.59     58.66     58.58
+Input noise, weighted (nA rms)           0.513     0.477     0.535
+======================================== ========= ========= =========
+
+The output range is the largest set point on a 20 uA grid at which the
+bench's servo still holds the output and the gain from the last point stays
+above 20 dB. The comparator offset is found on a ramp in steps of 0.25 uA and
+reads one half step (0.125 uA) without mismatch. The window width is 3T/4
+(58.59 ns) to 0.1 ns at every corner, because it runs from one rising CK4
+edge to another. The figures are those of the model_sndr runs of 2026-12-22
+(`make model-long` at fast_hot and `signoff sim` at the other corners).
+
+The modulator bench starts the model from the transistors' integrator states
+at the decision of period 64 and runs it over the same 384 periods at the same
++5 uA input. The figure below shows both states at each decision for the first
+96 of those periods (typical, extracted).
+
+.. image:: plots/model_states.png
+
+The spectrum at the peak amplitude and the SNDR against amplitude come from
+`make model-long` at fast_hot, the corner with the lowest peak SNDR, with
+262,144 and 65,536 periods. The spectrum uses a 4-term Blackman-Harris window
+(sidelobes at -92 dB), and the signal is taken from the nine bins of its main
+lobe.
+
+.. image:: plots/spectrum.png
+
+.. image:: plots/sndr_amplitude.png
+
+The long records at fast_hot are listed below (run of 2026-12-22, model
+with the block figures and noise estimate of fast_hot).
+
+=============================================== ===========================
+Record                                          Result
+=============================================== ===========================
+SNDR against amplitude, 65,536 periods          78.3 dB peak at -4 dBFS
+Spectrum at -4 dBFS, 262,144 periods            77.2 dB SNDR
+DC transfer, -0.9 to +0.9 FS, 37 points         gain +0.26%, largest departure
+                                                from a straight line 0.002% FS
+=============================================== ===========================
+
+The gain error follows from the DAC1 pulse, 0.27% under 4/3 of IREF at
+fast_hot, and is common to every input, so it sets the full scale and adds no
+distortion.
+
+7. Integrators
+==============
+
+Both integrators use the same leaf design and are measured with their bench
+source and their next stage attached. The figure shows the current gain and
+phase of both at typical (model_sndr block run, extracted first integrator).
+
+.. image:: plots/integrator_gain.png
+
+8. Overload and recovery
+========================
+
+The states of both integrators clip at their output range (80 uA at
+typical, loop_integrators block run). An input beyond full scale rails them.
+The whole-modulator run starts from its operating point with both
+integrators railed and reaches its first decision change within
+41 to 45 periods (modulator bench, extracted, all corners), well inside
+the 64 periods that the DC rows allow to settle. The model clips each state at
+its measured range, so its DC transfer (section 6) shows the same behaviour
+near full scale.
+
+9. Matching
+===========
+
+The offset and the DAC1 residual are untrimmed. The modulator offset is the
+model's bitstream mean at zero input, with the DAC1 levels and residual, the
+first integrator's input offset and the comparator offset of each mismatch
+sample (model_offset, 30 samples at typical). The DAC1 residual is the
+differential current of DAC1 in its zero state (dac_residual). Both are given
+below as mean plus and minus 3 sigma.
+
+=============================================== ========= ========= ==========
+Figure                                          Mean -3s  Mean +3s  Limit
+=============================================== ========= ========= ==========
+Modulator offset, 30 samples (% FS)             -0.588    +0.612    +-1
+DAC1 zero-state residual, 30 samples (% Iref1)  -0.302    +0.348    +-0.5
+DAC1 zero-state residual, 200 samples (% Iref1) -0.302    +0.321    +-0.5
+=============================================== ========= ========= ==========
+
+The first integrator's input offset has a sigma of 19 nA and the DAC1
+residual one of 0.11% of Iref1 (7 nA in its quarter of each period) in the
+30-sample run. The comparator's offset (sigma about 2.6 uA) is divided by the
+gain of both integrators ahead of it and moves the bitstream mean by nothing
+that the model resolves.
+
+The distribution of the DAC1 residual over 200 samples at typical
+(`make dac-residual-200`, extracted) is shown below.
+
+.. image:: plots/dac1_residual.png
+
+10. Layout
+==========
+
+The first integrator and DAC1 with its mirrors, whose matching sets the
+offset, the residual and the noise, are drawn in Magic from the kit's device
+generators. Both pass DRC and LVS (signoff/rz_dac1.toml,
+signoff/integrator.toml). Every other block is a schematic.
+
+============ =========== ======================================================
+Cell         Area        Matching
+============ =========== ======================================================
+rz_dac1      80,143 um2  the switched NMOS sources and the IREF stack on one
+                         common-centroid grid of unit stacks with dummies and a
+                         guard ring
+integrator   52,010 um2  halves mirrored about one axis, stacks in A B B A
+                         order, each capacitor as four cross-coupled MIM units
+============ =========== ======================================================
+
+.. image:: plots/rz_dac1.png
+
+.. image:: plots/integrator.png
+
+11. Decimator
+=============
+
+The decimator is a third-order CIC filter by 128 (three integrators at the
+bit rate, three combs at the word rate) with 23-bit registers. Its gain is
+128^3 = 2^21, and an input of all ones gives exactly +2^21. Its testbench
+(tb/) compares every word with a direct convolution of the input with the
+sinc-cubed impulse response, for the bitstreams in tests/cases/ (one written
+by the loop model), and checks that no output bit is unknown after reset.
+The kit's stock OpenROAD flow (flow/, `tclsh flow/run_flow.tcl`) places and
+routes it on sg13g2_stdcell, and OpenSTA times the routed design at the slow
+and the fast corner with a 5% derate.
+
+The results of the decimator's bench (decimator_bench) and flow
+(decimator_flow) are listed below, from `signoff sim` runs of 2026-12-22.
+
+=============================================== ===========
+Figure                                          Value
+=============================================== ===========
+Words compared with the reference               194
+Failures, unknown output bits after reset       0, 0
+Route violations                                0
+Setup slack, slow / fast, 5% derate (ns)        58.56 / 60.73
+Hold slack, slow / fast, 5% derate (ns)         0.416 / 0.176
+Core area (um2)                                 57,497
+Cells, of which flip-flops                      1,586, 169
+=============================================== ===========
+
+.. image:: plots/decimator.png

@@ -1,6 +1,6 @@
 # abi_rzsigmadelta
 
-abi_rzsigmadelta is the sensor-input converter of a microcontroller on IHP SG13G2. It is a second-order continuous-time current-mode sigma-delta modulator with delayed return-to-zero feedback. It samples at 12.8 MHz for a 50 kHz band (oversampling ratio 128), runs from a 3.3 V analog supply on sg13_hv devices, and takes its clock and delivers its bitstream in the 1.2 V core domain. A sinc-cubed decimator in SystemVerilog on sg13g2_stdcell is to follow.
+abi_rzsigmadelta is the sensor-input converter of a microcontroller on IHP SG13G2. It is a second-order continuous-time current-mode sigma-delta modulator with delayed return-to-zero feedback. It samples at 12.8 MHz for a 50 kHz band (oversampling ratio 128), runs from a 3.3 V analog supply on sg13_hv devices, and takes its clock and delivers its bitstream in the 1.2 V core domain. A sinc-cubed decimator by 128 in SystemVerilog on sg13g2_stdcell turns the bitstream into 23-bit words at 100 kHz. The datasheet is doc/datasheet.rst.
 
 Two current-mode integrators take their inputs at low-impedance summing nodes, the sources of common-gate devices, and integrate on their own nodes. A latched current comparator decides once a period, and two return-to-zero DACs feed the decision back. Each DAC pulse is off for the first quarter of the period and on for the last three quarters, which gives the coefficients -4/3 into the first integrator and -13/6 into the second ("A Current-Mode Continuous-Time Sigma-Delta Modulator with Delayed Return-to-Zero Feedback", section II, eq. 9).
 
@@ -21,11 +21,14 @@ The first integrator (integrator) and the first DAC with its mirrors (rz_dac1) a
 
 ## 1. Results
 
-The table below gives every binding row at the three corners. The figures come from `signoff sim signoff/modulator.toml BENCH --corner CORNER` runs of 2026-12-22 with the bench named in the last column; the whole-modulator rows are those of the clean-clone `.ci/run` of the same day. In every run marked "extracted" the drawn cells are simulated from their Magic extraction (parallel units merged, every capacitance kept) and the other blocks from their schematics. The loop model is not built yet.
+The table below gives every binding row at the three corners. The figures come from `signoff sim signoff/modulator.toml BENCH --corner CORNER` runs of 2026-12-22 with the bench named in the last column; the whole-modulator rows are those of the clean-clone `.ci/run` of the same day. In every run marked "extracted" the drawn cells are simulated from their Magic extraction (parallel units merged, every capacitance kept) and the other blocks from their schematics. Rows marked "model" come from the real-number loop model (model/), fed with block figures that its bench simulates at the same corner, extracted where the cells are drawn, and with a seeded noise sequence shaped to the .noise estimate.
 
 | row | limit | typical | slow_cold | fast_hot | source | bench |
 |---|---|---|---|---|---|---|
 | DC mean error at +5 uA, 384 periods | 2% FS (typical), 3% FS | 0.00 | 0.00 | 0.00 | extracted | modulator |
+| model bitstream mean against the transistors', same 384 periods | 1.5% FS | 0.00 | 0.00 | 0.52 | model and extracted | modulator |
+| peak SNDR, 20 Hz to 50 kHz, with the noise estimate | 70 dB min (stretch 78 dB) | 79.96 | 80.86 | 77.83 | model | model_sndr |
+| modulator offset, mean +- 3 sigma, 30 samples | +-1% FS | -0.588 / +0.612 | - | - | model | model_offset |
 | power, VDDA and VDDD | 3 mW (typical) | 2.44 | 1.88 | 3.22 | extracted | modulator |
 | integrator 1 DC gain, least over the set points | 50 dB min | 71.3 | 68.9 | 73.2 | extracted | integrator_ac |
 | integrator 2 DC gain, least over the set points | 50 dB min | 59.4 | 57.2 | 61.2 | extracted | integrator_ac |
@@ -35,6 +38,11 @@ The table below gives every binding row at the three corners. The figures come f
 | DAC1 zero-state residual, mean +- 3 sigma, 30 samples | +-0.5% | -0.302 / +0.348 | - | - | extracted | dac_residual |
 | CMFB phase margin, integrator 1 / 2 | 45 deg min | 60.7 / 73.4 | 67.0 / 77.4 | 53.7 / 68.5 | extracted | cmfb_loop |
 | bias start-up, worse of a 100 us and a 1 us ramp | 20 us | 7.9 | 7.2 | 8.6 | extracted | bias_startup |
+| decimator bench: failures, words compared, unknown bits after reset | 0, 64 min, 0 | 0, 194, 0 | - | - | RTL | decimator_bench |
+| decimator routed: violations, setup slack slow / fast (5% derate) | 0, 0 ns min | 0, 58.56 / 60.73 ns | - | - | routed | decimator_flow |
+| decimator routed: hold slack slow / fast (5% derate) | 0 ns min | 0.416 / 0.176 ns | - | - | routed | decimator_flow |
+
+The stretch row of 78 dB peak SNDR is met at typical and slow_cold and missed at fast_hot (77.83 dB), where the noise estimate is highest. It is printed and gates nothing. The Schreier figure of merit, peak SNDR + 10 log10(50 kHz / power), is 150.9 dB from the worst-corner model SNDR (77.83 dB, fast_hot) and the typical transistor power (2.44 mW). The decimator and flow benches have no corners; the flow times its own slow and fast Liberty corners. Its routed core is 57,497 um2 with 1,586 cells, 169 of them flip-flops.
 
 The set points of integrator_ac hold the output at 0 and +-35 uA, each with and without the largest summing-node current of the loop at -3 dBFS (24.5 uA and 60.8 uA differential, in both directions). With 200 mismatch samples (`make dac-residual-200`) the DAC1 residual lies between -0.302 and +0.321% at typical and between -0.329 and +0.350% at slow_cold (mean +- 3 sigma, extracted).
 
@@ -47,6 +55,7 @@ The project adds rows of its own, also held by sign-off:
 | periods to the first decision change | 48 | 42 | 45 | 41 | extracted | modulator |
 | in-loop leak of DAC1 switching, per g_m | 1 per mille | 0.24 | 0.28 | 0.20 | extracted | dac_leak |
 | noise bench input scale, I(INP) - I(INN) per source unit | 1 | 1 | 1 | 1 | extracted | noise |
+| DAC1 and DAC2 coefficients a2, a1 from the pulse charge | -4/3 +-1%, -13/6 +-3% | -1.3304, -2.1661 | -1.3324, -2.1324 | -1.3294, -2.1854 | extracted | model_sndr |
 | steering window error, U and V | +-0.25 ns | -0.019 / -0.026 | +0.086 / +0.078 | -0.082 / -0.087 | schematic | clock_path |
 | comparator decision time, 0.2 uA | 9.8 ns | 3.42 | 2.78 | 4.04 | schematic | comparator_tran |
 | MOS devices in the whole-modulator run | 250 | 226 | - | - | extracted | modulator |
@@ -88,7 +97,7 @@ The bitstream figure is mean(2 BS - 1). At +5 uA input it is +0.5, and the DC-me
 
 ## 3. Use
 
-The project needs the IHP SG13G2 kit under $PDK_ROOT, xschem, ngspice, Magic, KLayout with its Python module ($PYTHON_EXE), tclsh with tcllib, make, and `signoff`, the sign-off command that judges every row. Only a run whose last line is SIGNOFF PASS is signed off. While parts are still missing, `signoff run` ends in SIGNOFF OPEN and prints signoff/pending, the list of what is not met.
+The project needs the IHP SG13G2 kit under $PDK_ROOT, xschem, ngspice, Magic, KLayout with its Python module ($PYTHON_EXE), Icarus Verilog 13, Verilator 5, Yosys, OpenROAD with OpenROAD-flow-scripts under $FLOW_HOME, python3 with NumPy, tclsh with tcllib, make, patch, and `signoff`, the sign-off command that judges every row. Only a run whose last line is SIGNOFF PASS is signed off. While parts are still missing, `signoff run` ends in SIGNOFF OPEN and prints signoff/pending, the list of what is not met.
 
 Two commands do all the work from a clean clone:
 
@@ -97,7 +106,7 @@ make modulator    # netlists and layouts, then the whole modulator at typical: b
 make test         # unit tests, then signoff run on every configuration in signoff/, then signoff/pending
 ```
 
-`.ci/run` installs what it needs and calls `make test`. The longer runs below are make targets whose results are recorded in this file or in doc/design_review.rst.
+`.ci/run` installs what it needs and calls `make test`. The longer runs below are make targets whose results are recorded in this file, in doc/datasheet.rst or in doc/design_review.rst.
 
 | target | what it runs |
 |---|---|
@@ -108,6 +117,11 @@ make test         # unit tests, then signoff run on every configuration in signo
 | `make modulator-mismatch-16` | the whole modulator with 16 mismatch samples at typical |
 | `make modulator-start-8u` | the whole modulator at +8 uA, slow_cold, for the start-up periods |
 | `make integrator-ac-0pf` | integrator_ac without source capacitance |
+| `make model` | the loop model under Icarus (build/model/model_run.vvp) and Verilator (build/model/verilator) |
+| `make model-long LONG_CORNER=fast_hot` | model_sndr at one corner, then from its block figures the SNDR against amplitude (65,536 periods), the spectrum at the peak (262,144 periods), the CK4 jitter sweep and the DC transfer from -0.9 to +0.9 FS, in build/long/CORNER |
+| `make decimator`, `make decimator-flow` | the decimator's Icarus bench and its ORFS flow with slow and fast timing |
+| `make decimator-cases` | the bitstream cases in tests/cases, one of them written by the loop model |
+| `make datasheet-plots` | the datasheet curves in doc/plots from the named runs given in the Makefile (installs matplotlib if missing) |
 
 `tclsh tools/coefficients.tcl` prints the loop coefficients and the mirror ratios 12 : 8 : 13 from which the DAC sizes follow.
 
@@ -130,4 +144,4 @@ The three corners and the four mismatch samples of the modulator bench run in pa
 
 ## 6. Documents
 
-doc/design_review.rst keeps the faults found in the plan, the landed schematic and the changed plan, and how they are covered. doc/failures.rst keeps the design failures met on the way, with their causes and fixes.
+doc/datasheet.rst is the datasheet, with its curves in doc/plots. doc/design_review.rst keeps the faults found in the plan, the landed schematic and the changed plan, and how they are covered. doc/failures.rst keeps the design failures met on the way, with their causes and fixes.
