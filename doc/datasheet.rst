@@ -94,8 +94,9 @@ CKS edge, and the first word (two clocks after reset) is zero.
 4. Conditions of use
 ====================
 
-The user must provide the conditions below. The benches apply exactly these
-conditions, and every figure of section 5 holds under them.
+The user must provide the conditions below. The benches apply them at their
+limits (10 MOhm and 2 pF on each input pin, 1 GOhm and 2 pF at IREF, 200 ps
+CK4 edges through 100 Ohm), and the figures of section 5 hold under them.
 
 =============================== ============================================== ===========================
 Condition                       Value                                          Note
@@ -183,7 +184,8 @@ as delayed-RZ pulses with their measured charge and zero-interval current, the
 comparator with its offset, and the window timing. It is stepped at T/16 and
 integrates each step exactly, splitting it at any pulse edge. With ideal
 blocks, driven open loop, it gives the discrete-time loop's quantizer input at
-every sampling instant within 1e-13 of full scale (tests/model_loop.test).
+every sampling instant. The test (tests/model_loop.test) holds it within 1e-9
+of full scale, and the error seen is about 1e-13.
 
 Each model bench runs its own block simulations at its corner through the
 sign-off header and netlists (tools/loop_bench.py): the integrators' gain,
@@ -263,13 +265,16 @@ phase of both at typical (model_sndr block run, extracted first integrator).
 ========================
 
 The states of both integrators clip at their output range (80 uA at
-typical, loop_integrators block run). An input beyond full scale rails them.
-The whole-modulator run starts from its operating point with both
-integrators railed and reaches its first decision change within
-41 to 45 periods (modulator bench, extracted, all corners), well inside
-the 64 periods that the DC rows allow to settle. The model clips each state at
-its measured range, so its DC transfer (section 6) shows the same behaviour
-near full scale.
+typical, 60 uA at slow_cold, loop_integrators block run). The whole-modulator
+run starts from its operating point with both integrators railed, the state
+that an overload leaves, and reaches its first decision change within 41 to
+45 periods (modulator bench, extracted, all corners), well inside the 64
+periods that the DC rows allow to settle. The model clips each state at its
+measured range. Its DC transfer stays within 0.002% of full scale of a
+straight line up to 0.9 of full scale (section 6), and its SNDR falls from
+75.4 dB at -1 dBFS to 62.8 dB at -0.5 dBFS at fast_hot, which marks the
+onset of overload. Recovery from an input held beyond full scale was not
+simulated on its own.
 
 9. Matching
 ===========

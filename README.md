@@ -21,7 +21,7 @@ The first integrator (integrator) and the first DAC with its mirrors (rz_dac1) a
 
 ## 1. Results
 
-The table below gives every binding row at the three corners. The figures come from `signoff sim signoff/modulator.toml BENCH --corner CORNER` runs of 2026-12-22 with the bench named in the last column; the whole-modulator rows are those of the clean-clone `.ci/run` of the same day. In every run marked "extracted" the drawn cells are simulated from their Magic extraction (parallel units merged, every capacitance kept) and the other blocks from their schematics. Rows marked "model" come from the real-number loop model (model/), fed with block figures that its bench simulates at the same corner, extracted where the cells are drawn, and with a seeded noise sequence shaped to the .noise estimate.
+The table below gives every binding row at the three corners. The figures come from `signoff sim signoff/modulator.toml BENCH --corner CORNER` runs of 2026-12-22 with the bench named in the last column; the whole-modulator, model and decimator rows are also those of the clean-clone `.ci/run` of the same day. In every run marked "extracted" the drawn cells are simulated from their Magic extraction (parallel units merged, every capacitance kept) and the other blocks from their schematics. Rows marked "model" come from the real-number loop model (model/), fed with block figures that its bench simulates at the same corner, extracted where the cells are drawn, and with a seeded noise sequence shaped to the .noise estimate.
 
 | row | limit | typical | slow_cold | fast_hot | source | bench |
 |---|---|---|---|---|---|---|
@@ -140,7 +140,7 @@ Magic's extraction keeps every unit of an array as a device. tools/merge_paralle
 
 The whole-modulator bench simulates 448 periods (35 us). It is held to 250 MOS devices and 250,000 accepted timepoints and runs at reltol = 1e-3. The 384-period mean moves in steps of 0.52% of full scale (one decision), so the DC-mean figure resolves nothing finer.
 
-The three corners and the four mismatch samples of the modulator bench run in parallel. A clean clone's `.ci/run` took 21 minutes on 8 cores (2026-12-22), of which the modulator configuration took 20; it ended SIGNOFF PASS for rz_dac1 and integrator and SIGNOFF OPEN for modulator, whose open items are those in signoff/pending.
+The modulator bench also runs its own block simulations (about 3 minutes) and the loop model after the transistor deck. Its three corners and four mismatch samples run in parallel with the other benches, and the model benches run the Verilator build of the model. A clean clone's `.ci/run` took 29 minutes on 8 cores (2026-12-22), of which the modulator configuration took 27 (21 for its rows, 6 for its three planted faults). It ended SIGNOFF PASS for all three configurations, with signoff/pending empty. The README and datasheet figures of the whole-modulator, model and decimator rows agree with that run.
 
 ## 6. Documents
 
