@@ -291,3 +291,13 @@ of CPU under Icarus, so the nine-point amplitude sweep took longer than the
 block runs. The benches now run the Verilator build of the same sources,
 which gives the same bits (checked with leak, jitter, noise and a sine on) in
 a fraction of a second. The known-answer tests still run under Icarus.
+
+3.5 Stretch SNDR at fast_hot
+----------------------------
+
+The model gives 77.83 dB peak SNDR at fast_hot against the 78 dB stretch
+(model_sndr, CI run of 2026-12-22), where the noise estimate is highest
+(0.535 nA against the 0.4 nA target of the plan). The binding 70 dB row holds
+at every corner. No fix was made. The stretch stands in signoff/pending with
+its figure, because only a lower flicker noise of the first integrator's
+sources and sinks would close it.

@@ -105,6 +105,14 @@ test bitstream_mean-1.3 {five of eight high, mean 0.25, reads 25} -body {
     removeFile eighths.txt
 } -result {0 {mean_error_pct = 25.0000} {}}
 
+test bitstream_mean-1.9 {the record keeps the sign of the mean and the first measured edge} -body {
+    set record [::bitstream_mean::record [stream signed.txt [pattern {0 0 1 0} 448]] -vddd 1.2]
+    list [dict get $record error_pct] [dict get $record mean] \
+            [format %.3f [expr {[dict get $record first_time] * 1e9}]]
+} -cleanup {
+    removeFile signed.txt
+} -result {100.0 -0.5 5039.162}
+
 test bitstream_mean-1.4 {every period high reads 50} -body {
     run_tool [stream high.txt [pattern 1 448]] -vddd 1.2
 } -cleanup {

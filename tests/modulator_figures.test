@@ -113,13 +113,15 @@ proc with_environment {settings script} {
 # Figures
 # ---------------------------------------------------------------------------
 
-test modulator_figures-1.1 {a complete run folder gives the four figures} -setup {
+test modulator_figures-1.1 {a complete run folder gives the six figures} -setup {
     set folder [run_folder complete]
 } -body {
     with_environment [list SIGNOFF_DIR $folder SIGNOFF_VDDD 1.2] {run_tool}
 } -cleanup {
     removeDirectory complete
 } -result {0 {mean_error_pct = 25.0000
+transistor_mean = 0.250000
+first_measured_us = 5.039100
 start_periods = 1
 mos_devices = 3
 timepoints = 3584} {}}

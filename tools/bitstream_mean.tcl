@@ -206,6 +206,12 @@ proc ::bitstream_mean::check_spacing {times} {
 }
 
 proc ::bitstream_mean::measure {args} {
+    return [dict get [record {*}$args] error_pct]
+}
+
+# The measured bits as a signed mean, its error against the target, and the
+# time of the first measured CKS edge (the loop model starts there).
+proc ::bitstream_mean::record {args} {
     set options [parse_options $args]
     set settle [dict get $options settle]
     set count  [dict get $options count]
@@ -221,7 +227,15 @@ proc ::bitstream_mean::measure {args} {
 
     set last [expr {$needed - 1}]
     check_spacing [lrange $times $settle $last]
-    return [error_pct [lrange $bits $settle $last] [dict get $options target]]
+    set measured [lrange $bits $settle $last]
+    set sum 0
+    foreach bit $measured {
+        incr sum [expr {2 * $bit - 1}]
+    }
+    return [dict create \
+            error_pct [error_pct $measured [dict get $options target]] \
+            mean [expr {double($sum) / $count}] \
+            first_time [lindex $times $settle]]
 }
 
 # The loop starts railed from its operating point and repeats one decision

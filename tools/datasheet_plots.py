@@ -94,7 +94,11 @@ def plot_states(run, out):
     # transistor states at each STROBE rise from the model's start on
     data = loop_bench.read_columns(os.path.join(run, "states.txt"), 8)
     time = data[:, 0]
-    vdd = 3.3 if "SIGNOFF_VDD" not in os.environ else float(os.environ["SIGNOFF_VDD"])
+    with open(os.path.join(run, "header.spice")) as handle:
+        found = re.search(r"^\.param vdd=(\S+)", handle.read(), re.MULTILINE)
+    if not found:
+        raise PlotError(f"{run}/header.spice sets no vdd")
+    vdd = float(found.group(1))
     edges = loop_bench.rising_crossings(time, data[:, 7], vdd / 2)
     if "model_start_us" not in bench:
         raise PlotError("the bench log gives no model_start_us")

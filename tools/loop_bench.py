@@ -17,6 +17,7 @@ sys.path.insert(0, os.path.join(ROOT, "tools"))
 
 PERIOD = 78.125e-9
 FULL_SCALE = 10e-6
+DAC1_SOURCE = 6.6667e-6
 HALF_SCALE_INPUT = 5e-6
 SETTLE_PERIODS = 64
 MEASURED_PERIODS = 384
@@ -358,30 +359,21 @@ def sweep(folder, params_path, command, *arguments, density=None):
 # Benches
 # ---------------------------------------------------------------------------
 
-def transistor_states(folder, params, blocks):
-    """Transistor bitstream mean and both states at the decision that the 65th bit holds."""
-    vddd = number(setting("SIGNOFF_VDDD"), "SIGNOFF_VDDD")
+def transistor_states(folder, blocks, first_measured):
+    """Both states at the STROBE rise that makes the first measured bit."""
     vdd = number(setting("SIGNOFF_VDD"), "SIGNOFF_VDD")
-    bits = read_columns(os.path.join(folder, "bitstream.txt"), 3)
-    clock_edges = rising_crossings(bits[:, 0], bits[:, 2], vddd / 2)
-    needed = SETTLE_PERIODS + MEASURED_PERIODS
-    if len(clock_edges) < needed:
-        raise BenchError(f"{len(clock_edges)} CKS rises in the transistor run, {needed} needed")
-    values = np.interp(clock_edges[SETTLE_PERIODS:needed], bits[:, 0], bits[:, 1]) > vddd / 2
-    transistor_mean = float(np.mean(2.0 * values - 1.0))
-
     states = read_columns(os.path.join(folder, "states.txt"), 8)
     time = states[:, 0]
     strobe_edges = rising_crossings(time, states[:, 7], vdd / 2)
-    before = strobe_edges[strobe_edges < clock_edges[SETTLE_PERIODS]]
-    if not len(before) or clock_edges[SETTLE_PERIODS] - before[-1] > 0.75 * PERIOD:
-        raise BenchError("no STROBE rise in the period before the 65th CKS rise")
+    before = strobe_edges[strobe_edges < first_measured]
+    if not len(before) or first_measured - before[-1] > 0.75 * PERIOD:
+        raise BenchError("no STROBE rise in the period before the first measured CKS rise")
     start = before[-1]
     state1 = np.interp(start, time, states[:, 1] - states[:, 2])
     state2 = np.interp(start, time, states[:, 3] - states[:, 4])
     x1 = blocks["state1_a_per_v"] * (state1 - blocks["state1_zero_v"])
     x2 = blocks["state2_a_per_v"] * (state2 - blocks["state2_zero_v"])
-    return transistor_mean, x1, x2, start
+    return x1, x2, start
 
 
 def bench_modulator(folder):
@@ -390,10 +382,16 @@ def bench_modulator(folder):
                             cwd=ROOT, capture_output=True, text=True)
     if result.returncode != 0:
         raise BenchError(f"modulator_figures: {result.stderr.strip()}")
+    figures = dict(re.findall(r"^(\w+) = (\S+)$", result.stdout, re.MULTILINE))
+    for name in ("transistor_mean", "first_measured_us"):
+        if name not in figures:
+            raise BenchError(f"modulator_figures printed no {name}")
+    transistor_mean = number(figures["transistor_mean"], "transistor_mean")
+    first_measured = number(figures["first_measured_us"], "first_measured_us") * 1e-6
     lines = [f"power_mw = {run['power_mw']:.4f}"] + result.stdout.strip().split("\n")
 
     params, blocks, density = block_runs(folder, transient_dac=True, noise=False)
-    transistor_mean, x1, x2, start = transistor_states(folder, params, blocks)
+    x1, x2, start = transistor_states(folder, blocks, first_measured)
     path = write_params(folder, params)
     values, text = sweep(folder, path, "mean", "--start-x1", f"{x1:.9g}", "--start-x2",
                          f"{x2:.9g}", "--input-dc", f"{HALF_SCALE_INPUT:.9g}",
@@ -401,8 +399,7 @@ def bench_modulator(folder):
     if "model_mean" not in values:
         raise BenchError("the model printed no model_mean")
     agreement = 100 * abs(values["model_mean"] - transistor_mean)
-    lines += [f"transistor_mean = {transistor_mean:.6f}",
-              f"model_mean = {values['model_mean']:.6f}",
+    lines += [f"model_mean = {values['model_mean']:.6f}",
               f"model_start_x1_ua = {x1 * 1e6:.4f}",
               f"model_start_x2_ua = {x2 * 1e6:.4f}",
               f"model_start_us = {start * 1e6:.6f}",
@@ -439,7 +436,7 @@ def bench_offset(folder):
     values, text = sweep(folder, path, "offset", "--periods", str(OFFSET_PERIODS))
     if "offset_pct" not in values:
         raise BenchError("the model printed no offset_pct")
-    return [f"dac1_zero_pct = {100 * params['dac1_zero_a'] / 6.6667e-6:.4f}",
+    return [f"dac1_zero_pct = {100 * params['dac1_zero_a'] / DAC1_SOURCE:.4f}",
             f"offset1_na = {params['offset1_a'] * 1e9:.3f}",
             f"comparator_offset_na = {-params['cmp_offset_a'] * 1e9:.2f}",
             f"offset_pct = {values['offset_pct']:.4f}"]

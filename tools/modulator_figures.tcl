@@ -64,13 +64,15 @@ proc ::modulator_figures::figures {} {
     }
 
     set bitstream [file join $folder bitstream.txt]
-    set meanError [::bitstream_mean::measure $bitstream -vddd $vddd -target [target]]
+    set record [::bitstream_mean::record $bitstream -vddd $vddd -target [target]]
     set start [::bitstream_mean::start_periods $bitstream $vddd]
     set devices [::device_count::count [file join $folder run.sp]]
     set steps [timepoints [file join $folder run.log]]
 
     return [list \
-            [format "mean_error_pct = %.4f" $meanError] \
+            [format "mean_error_pct = %.4f" [dict get $record error_pct]] \
+            [format "transistor_mean = %.6f" [dict get $record mean]] \
+            [format "first_measured_us = %.6f" [expr {[dict get $record first_time] * 1e6}]] \
             "start_periods = $start" \
             "mos_devices = $devices" \
             "timepoints = $steps"]
