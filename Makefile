@@ -98,13 +98,12 @@ modulator-start-8u: netlists layout
 # Loop model
 # ---------------------------------------------------------------------------
 
-.PHONY: model model-sndr model-transfer model-jitter model-long
+.PHONY: model model-long
 
 MODEL_SOURCES := model/loop_model.sv model/model_run.sv
 MODEL         := build/model/model_run.vvp
 MODEL_FAST    := build/model/verilator/Vmodel_run
 MODEL_PARAMS  ?= tests/cases/model_ideal.params
-MODEL_SWEEP    = python3 tools/model_sweep.py --model $(MODEL) --folder build/model/runs --params $(MODEL_PARAMS)
 
 model: $(MODEL) $(MODEL_FAST)
 
@@ -115,19 +114,8 @@ $(MODEL): $(MODEL_SOURCES)
 # The benches and the long records run the same sources under Verilator, which
 # gives the same bits as Icarus about 50 times faster.
 $(MODEL_FAST): $(MODEL_SOURCES)
+	@mkdir -p build/model
 	verilator --binary -j 1 --top-module model_run -Mdir build/model/verilator $(MODEL_SOURCES) > build/model/verilator.log
-
-model-sndr: $(MODEL)
-	@mkdir -p build/model/runs
-	$(MODEL_SWEEP) sndr --amplitudes -60,-40,-20,-12,-6,-4,-2,-1 --periods 32768
-
-model-transfer: $(MODEL)
-	@mkdir -p build/model/runs
-	$(MODEL_SWEEP) transfer --from -0.9 --to 0.9 --steps 37 --periods 32768
-
-model-jitter: $(MODEL)
-	@mkdir -p build/model/runs
-	$(MODEL_SWEEP) jitter --rms 0,3,10,30,100 --amplitude -4 --periods 32768
 
 # Long records at one corner, from the block figures and the noise estimate of
 # that corner's own model_sndr run; every result is kept in build/long/CORNER.
