@@ -95,8 +95,9 @@ bs2n  s2n 0 i = -0.5 * gp * (i(vm2p) - i(vm2n))
 .control
 set num_threads=1
 save v(strobe) i(vd1p) i(vd1n) i(vd2p) i(vd2n) i(vm1p) i(vm1n) i(vm2p) i(vm2n)
-* 26 periods, the last 16 whole ones measured, in steps of at most 0.25 ns
-tran 0.25n 2.03125u 0 0.25n
+* 16 periods, the whole ones from the seventh on measured (8), in steps of at
+* most 0.25 ns; the charge per period is within 1e-5 of its end value after six
+tran 0.25n 1.25u 0 0.25n
 set wr_singlescale
 set wr_vecnames
 wrdata dac.txt v(strobe) i(vd1p) i(vd1n) i(vd2p) i(vd2n) i(vm1p) i(vm1n) i(vm2p) i(vm2n)

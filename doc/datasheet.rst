@@ -159,12 +159,14 @@ Integrator 1 UGF (MHz)                  1.656    1.976    2.381    1.528-2.546  
 Integrator 2 UGF (MHz)                  1.691    1.992    2.397    1.528-2.546  extracted integrator_ac
 Integrator 1 DC gain, worst (dB)        68.9     71.3     73.2     50 min       extracted integrator_ac
 Integrator 2 DC gain, worst (dB)        57.2     59.4     61.2     50 min       extracted integrator_ac
-Feedback coefficient a2                 -1.3324  -1.3304  -1.3294  -4/3 +-1%    extracted model_sndr
-Feedback coefficient a1                 -2.1854  -2.1661  -2.1324  -13/6 +-3%   extracted model_sndr
+Feedback coefficient a2                 -1.3324  -1.3304  -1.3294  -4/3 +-1%    extracted model_coefficients
+Feedback coefficient a1                 -2.1854  -2.1661  -2.1324  -13/6 +-3%   extracted model_coefficients
 Periods to the first decision change    41       42       45       48           extracted modulator
 ======================================= ======== ======== ======== ============ ========= ===============
 
-The peak SNDR is lowest at fast_hot, where the noise estimate is highest. With
+The peak SNDR is lowest at fast_hot, where both integrator gains are 17% above
+1/(2 pi T) and the quantization noise rises above -4 dBFS (section 3.5 of
+doc/failures.rst has the model runs that show it). With
 this figure and the typical power, the Schreier figure of merit, peak SNDR +
 10 log10(50 kHz / power), is 77.83 + 73.12 = 150.9 dB.
 
@@ -192,7 +194,9 @@ sign-off header and netlists (tools/loop_bench.py): the integrators' gain,
 UGF, offset and range (benches/loop_integrators.sp), the charge per period of
 both DACs with the real IREF source and clock path (benches/loop_dac.sp), the
 comparator offset (benches/loop_comparator.sp) and the noise density
-(benches/noise.sp). The block figures of each corner are listed below.
+(benches/noise.sp). A short bench, model_coefficients, runs the DAC transient
+alone and gives the two feedback coefficients from it. The block figures of
+each corner are listed below.
 
 ======================================== ========= ========= =========
 Block figure                             typical   slow_cold fast_hot

@@ -260,7 +260,8 @@ DAC current and the second integrator started railed at 256 uA. It was still
 at 80 uA after 48 periods, and the zero-interval current read 70 nA with a
 sign that followed the previous pulse (schematic and extracted cells,
 typical). With a servo gain of 1 both states settle within four periods, and
-the run was cut from 48 to 26 periods (2.5 minutes at typical).
+the run was cut from 48 to 26 periods (2.5 minutes at typical), and later to
+16 (3.6).
 
 3.2 Comparator offset beyond its ramp
 -------------------------------------
@@ -296,8 +297,32 @@ a fraction of a second. The known-answer tests still run under Icarus.
 ----------------------------
 
 The model gives 77.83 dB peak SNDR at fast_hot against the 78 dB stretch
-(model_sndr, CI run of 2026-12-22), where the noise estimate is highest
-(0.535 nA against the 0.4 nA target of the plan). The binding 70 dB row holds
-at every corner. No fix was made. The stretch stands in signoff/pending with
-its figure, because only a lower flicker noise of the first integrator's
-sources and sinks would close it.
+(model_sndr, CI run of 2026-12-22). The binding 70 dB row holds at every
+corner. To find the cause, tools/model_sweep.py sndr (Verilator build, 32768
+periods, the bench's noise seed) was run on the fast_hot block figures of
+that run (its blocks.params and noise_density.txt), with one figure changed
+at a time. SNDR in dB, the peak taken over -6 to -1 dBFS:
+
+==============================  =====  =======  =======  =======  =====
+fast_hot block figures          noise  -4 dBFS  -3 dBFS  -2 dBFS  peak
+==============================  =====  =======  =======  =======  =====
+as measured                     off    84.11    80.82    77.65    84.15
+as measured                     on     77.83    77.64    77.82    77.83
+both UGFs at 2.037 MHz          off    85.11    84.13    85.12    85.12
+both UGFs at 2.037 MHz          on     78.59    79.34    79.64    79.64
+first UGF alone at 2.037 MHz    off    86.03    86.15    84.86    86.15
+no output range limit           off    84.11    84.39    80.88    84.39
+no output range limit           on     77.83    77.46    76.92    77.87
+==============================  =====  =======  =======  =======  =====
+
+The miss comes from the integrator gain. At fast_hot both unity-gain
+frequencies are 17% above 1/(2 pi T) (2.381 and 2.397 MHz, inside the 25%
+row); the loop then drives its states harder, the quantization noise rises
+above -4 dBFS, and with the noise estimate added the peak stays under 78 dB.
+With both at the nominal 2.037 MHz the same noise gives 79.64 dB. The range
+of the second state (100 uA) matters only without noise. The spread, 1.656
+to 2.381 MHz over the corners, is that of the bias resistor and the MIM
+capacitors, which the constant-g_m bias does not cancel. Closing the stretch
+needs a trimmed integration capacitor or a bias that follows the capacitor,
+a change of the architecture that the specification does not ask for, so no
+fix was made. The stretch stands in signoff/pending with its figure.

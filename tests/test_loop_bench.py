@@ -75,6 +75,12 @@ class DacFigures(unittest.TestCase):
         with self.assertRaises(loop_bench.BenchError):
             loop_bench.dac_figures(self.path, VDD)
 
+    def test_too_few_periods_fail(self):
+        dac_waveform(self.path, -13.0e-6, 13.6e-6, 0, -21.5e-6, 22.0e-6, PERIOD / 4,
+                     3 * PERIOD / 4, periods=9)
+        with self.assertRaises(loop_bench.BenchError):
+            loop_bench.dac_figures(self.path, VDD)
+
     def test_no_pulse_fails(self):
         dac_waveform(self.path, 0, 0, 0, 0, 0, PERIOD / 4, 3 * PERIOD / 4)
         with self.assertRaises(loop_bench.BenchError):

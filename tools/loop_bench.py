@@ -171,7 +171,7 @@ def crossing_after(time, signal, level, start, rising):
     return time[i] + (level - signal[i]) / (signal[i + 1] - signal[i]) * (time[i + 1] - time[i])
 
 
-def dac_figures(path, vdd, measured=16):
+def dac_figures(path, vdd, measured=8):
     """Charge per period of both DACs against the STROBE rise that starts it.
 
     The zero current is taken in the middle of the zero interval. The window
@@ -430,6 +430,14 @@ def coefficients(params):
     return lines
 
 
+def bench_coefficients(folder):
+    """The DAC transient alone: the pulse figures that the model takes, and both coefficients."""
+    vdd = number(setting("SIGNOFF_VDD"), "SIGNOFF_VDD")
+    run_deck("loop_dac.sp", "loop_dac", folder)
+    figures = dac_figures(os.path.join(folder, "dac.txt"), vdd)
+    return [f"{name} = {value:.6g}" for name, value in figures.items()] + coefficients(figures)
+
+
 def bench_offset(folder):
     params, blocks, density = block_runs(folder, transient_dac=False, noise=False)
     path = write_params(folder, params)
@@ -442,7 +450,8 @@ def bench_offset(folder):
             f"offset_pct = {values['offset_pct']:.4f}"]
 
 
-BENCHES = {"modulator": bench_modulator, "sndr": bench_sndr, "offset": bench_offset}
+BENCHES = {"modulator": bench_modulator, "sndr": bench_sndr, "offset": bench_offset,
+           "coefficients": bench_coefficients}
 
 
 def main(arguments):

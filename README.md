@@ -42,7 +42,7 @@ The table below gives every binding row at the three corners. The figures come f
 | decimator routed: violations, setup slack slow / fast (5% derate) | 0, 0 ns min | 0, 58.56 / 60.73 ns | - | - | routed | decimator_flow |
 | decimator routed: hold slack slow / fast (5% derate) | 0 ns min | 0.416 / 0.176 ns | - | - | routed | decimator_flow |
 
-The stretch row of 78 dB peak SNDR is met at typical and slow_cold and missed at fast_hot (77.83 dB), where the noise estimate is highest. It is printed and gates nothing. The Schreier figure of merit, peak SNDR + 10 log10(50 kHz / power), is 150.9 dB from the worst-corner model SNDR (77.83 dB, fast_hot) and the typical transistor power (2.44 mW). The decimator and flow benches have no corners; the flow times its own slow and fast Liberty corners. Its routed core is 57,497 um2 with 1,586 cells, 169 of them flip-flops.
+The stretch row of 78 dB peak SNDR is met at typical and slow_cold and missed at fast_hot (77.83 dB), where both integrator gains are 17% above 1/(2 pi T); with both at nominal the model gives 79.64 dB there with the same noise (doc/failures.rst, 3.5). It is printed and gates nothing. The Schreier figure of merit, peak SNDR + 10 log10(50 kHz / power), is 150.9 dB from the worst-corner model SNDR (77.83 dB, fast_hot) and the typical transistor power (2.44 mW). The decimator and flow benches have no corners; the flow times its own slow and fast Liberty corners. Its routed core is 57,497 um2 with 1,586 cells, 169 of them flip-flops.
 
 The set points of integrator_ac hold the output at 0 and +-35 uA, each with and without the largest summing-node current of the loop at -3 dBFS (24.5 uA and 60.8 uA differential, in both directions). With 200 mismatch samples (`make dac-residual-200`) the DAC1 residual lies between -0.302 and +0.321% at typical and between -0.329 and +0.350% at slow_cold (mean +- 3 sigma, extracted).
 
@@ -55,7 +55,7 @@ The project adds rows of its own, also held by sign-off:
 | periods to the first decision change | 48 | 42 | 45 | 41 | extracted | modulator |
 | in-loop leak of DAC1 switching, per g_m | 1 per mille | 0.24 | 0.28 | 0.20 | extracted | dac_leak |
 | noise bench input scale, I(INP) - I(INN) per source unit | 1 | 1 | 1 | 1 | extracted | noise |
-| DAC1 and DAC2 coefficients a2, a1 from the pulse charge | -4/3 +-1%, -13/6 +-3% | -1.3304, -2.1661 | -1.3324, -2.1324 | -1.3294, -2.1854 | extracted | model_sndr |
+| DAC1 and DAC2 coefficients a2, a1 from the pulse charge | -4/3 +-1%, -13/6 +-3% | -1.3304, -2.1661 | -1.3324, -2.1324 | -1.3294, -2.1854 | extracted | model_coefficients |
 | steering window error, U and V | +-0.25 ns | -0.019 / -0.026 | +0.086 / +0.078 | -0.082 / -0.087 | schematic | clock_path |
 | comparator decision time, 0.2 uA | 9.8 ns | 3.42 | 2.78 | 4.04 | schematic | comparator_tran |
 | MOS devices in the whole-modulator run | 250 | 226 | - | - | extracted | modulator |
