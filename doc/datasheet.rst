@@ -119,20 +119,21 @@ CK4 jitter moves both edges of every DAC pulse. The allowed jitter comes from
 the loop model at fast_hot with the block figures and noise estimate of that
 corner (`make model-long`, run of 2026-12-22), with seeded, independent
 Gaussian jitter on the rising and the falling edge of every pulse, at the
-peak-SNDR amplitude. The table below gives the model's peak SNDR against the
-rms jitter of each edge. At 50 ps rms the
-peak SNDR keeps 1.4 dB above the 70 dB that the specification requires.
+peak-SNDR amplitude, four records of 65,536 periods for each jitter. The
+table below gives the model's peak SNDR against the rms jitter of each edge.
+At 50 ps rms the peak SNDR keeps 1.6 dB above the 70 dB that the
+specification requires.
 
 =============== =========
 Jitter (rms)    SNDR (dB)
 =============== =========
-0 ps            78.3
-5 ps            77.1
-10 ps           76.7
-20 ps           76.1
-30 ps           74.4
-50 ps           71.4
-100 ps          66.8
+0 ps            77.3
+5 ps            77.2
+10 ps           77.1
+20 ps           75.7
+30 ps           74.3
+50 ps           71.6
+100 ps          66.1
 =============== =========
 
 5. Electrical characteristics
@@ -149,8 +150,8 @@ the bench that made it; the runs are `signoff sim signoff/modulator.toml BENCH
 ======================================= ======== ======== ======== ============ ========= ===============
 Characteristic                          Min      Typ      Max      Limit        Source    Bench
 ======================================= ======== ======== ======== ============ ========= ===============
-Peak SNDR, 20 Hz to 50 kHz (dB)         77.83    79.96    80.86    70 min       model     model_sndr
-Amplitude at peak SNDR (dBFS)           -4       -3       -2                    model     model_sndr
+Peak SNDR, 20 Hz to 50 kHz (dB)         77.75    80.13    80.90    70 min       model     model_sndr
+Amplitude at peak SNDR (dBFS)           -4       -2       -2                    model     model_sndr
 Power, VDDA and VDDD (mW)               1.88     2.44     3.22     3 (typical)  extracted modulator
 Bitstream mean error at +5 uA (% FS)    0.00     0.00     0.00     2 / 3        extracted modulator
 Model against transistors (% FS)        0.00     0.00     0.52     1.5          extracted modulator
@@ -168,14 +169,16 @@ The peak SNDR is lowest at fast_hot, where both integrator gains are 17% above
 1/(2 pi T) and the quantization noise rises above -4 dBFS (section 3.5 of
 doc/failures.rst has the model runs that show it). With
 this figure and the typical power, the Schreier figure of merit, peak SNDR +
-10 log10(50 kHz / power), is 77.83 + 73.12 = 150.9 dB.
+10 log10(50 kHz / power), is 77.75 + 73.11 = 150.9 dB.
 
 The noise figure is an estimate from .noise, because ngspice has no periodic
 noise analysis and its devices are silent in transient. The noise bench runs
 the first integrator with DAC1 in its zero state and in a pulse state and
 weights the two noise powers 1/4 and 3/4. The loop model injects a seeded
 noise sequence shaped to the same weighted density, so its SNDR includes this
-estimate and no other noise.
+estimate and no other noise. Each amplitude's SNDR in model_sndr sums the signal and
+noise powers of eight records of 32768 periods with their own noise seeds,
+because one record's figure moves by about 0.5 dB with its noise sequence.
 
 6. Loop model
 =============
@@ -246,8 +249,8 @@ with the block figures and noise estimate of fast_hot).
 =============================================== ===========================
 Record                                          Result
 =============================================== ===========================
-SNDR against amplitude, 65,536 periods          78.3 dB peak at -4 dBFS
-Spectrum at -4 dBFS, 262,144 periods            77.2 dB SNDR
+SNDR against amplitude, 4 x 65,536 periods      77.3 dB peak at -4 dBFS
+Spectrum at -4 dBFS, 262,144 periods            77.4 dB SNDR
 DC transfer, -0.9 to +0.9 FS, 37 points         gain +0.26%, largest departure
                                                 from a straight line 0.002% FS
 =============================================== ===========================

@@ -261,7 +261,7 @@ at 80 uA after 48 periods, and the zero-interval current read 70 nA with a
 sign that followed the previous pulse (schematic and extracted cells,
 typical). With a servo gain of 1 both states settle within four periods, and
 the run was cut from 48 to 26 periods (2.5 minutes at typical), and later to
-16 (3.6).
+16 (3.7).
 
 3.2 Comparator offset beyond its ramp
 -------------------------------------
@@ -296,33 +296,50 @@ a fraction of a second. The known-answer tests still run under Icarus.
 3.5 Stretch SNDR at fast_hot
 ----------------------------
 
-The model gives 77.83 dB peak SNDR at fast_hot against the 78 dB stretch
-(model_sndr, CI run of 2026-12-22). The binding 70 dB row holds at every
-corner. To find the cause, tools/model_sweep.py sndr (Verilator build, 32768
-periods, the bench's noise seed) was run on the fast_hot block figures of
-that run (its blocks.params and noise_density.txt), with one figure changed
-at a time. SNDR in dB, the peak taken over -6 to -1 dBFS:
+The model gives 77.75 dB peak SNDR at fast_hot against the 78 dB stretch
+(model_sndr, eight records per amplitude, run of 2026-12-22). The binding
+70 dB row holds at every corner. To find the cause, tools/model_sweep.py sndr
+(Verilator build, 32768 periods, eight records with the bench's noise seeds
+where the noise is on) was run on the fast_hot block figures of that run (its
+blocks.params and noise_density.txt), with one figure changed at a time. SNDR
+in dB, the peak taken over -6 to -1 dBFS:
 
 ==============================  =====  =======  =======  =======  =====
 fast_hot block figures          noise  -4 dBFS  -3 dBFS  -2 dBFS  peak
 ==============================  =====  =======  =======  =======  =====
-as measured                     off    84.11    80.82    77.65    84.15
-as measured                     on     77.83    77.64    77.82    77.83
-both UGFs at 2.037 MHz          off    85.11    84.13    85.12    85.12
-both UGFs at 2.037 MHz          on     78.59    79.34    79.64    79.64
-first UGF alone at 2.037 MHz    off    86.03    86.15    84.86    86.15
-no output range limit           off    84.11    84.39    80.88    84.39
-no output range limit           on     77.83    77.46    76.92    77.87
+as measured                     off    80.94    81.98    78.56    83.50
+as measured                     on     77.75    77.36    77.23    77.75
+both UGFs at 2.037 MHz          off    86.55    85.21    85.05    87.50
+both UGFs at 2.037 MHz          on     78.58    79.11    80.18    80.18
+first UGF alone at 2.037 MHz    off    86.55    84.43    85.05    87.29
+first UGF alone at 2.037 MHz    on     78.71    79.24    79.80    79.80
+no output range limit           off    80.94    81.34    76.90    83.50
+no output range limit           on     77.75    77.74    77.63    77.75
 ==============================  =====  =======  =======  =======  =====
 
-The miss comes from the integrator gain. At fast_hot both unity-gain
-frequencies are 17% above 1/(2 pi T) (2.381 and 2.397 MHz, inside the 25%
-row); the loop then drives its states harder, the quantization noise rises
-above -4 dBFS, and with the noise estimate added the peak stays under 78 dB.
-With both at the nominal 2.037 MHz the same noise gives 79.64 dB. The range
-of the second state (100 uA) matters only without noise. The spread, 1.656
-to 2.381 MHz over the corners, is that of the bias resistor and the MIM
-capacitors, which the constant-g_m bias does not cancel. Closing the stretch
-needs a trimmed integration capacitor or a bias that follows the capacitor,
-a change of the architecture that the specification does not ask for, so no
-fix was made. The stretch stands in signoff/pending with its figure.
+The miss comes from the integrator gain, the first integrator's above all.
+At fast_hot both unity-gain frequencies are 17% above 1/(2 pi T) (2.381 and
+2.397 MHz, inside the 25% row); the loop then drives its states harder and
+the quantization noise rises above -6 dBFS, so with the noise estimate added
+the peak stays under 78 dB. With the first integrator at the nominal
+2.037 MHz the same noise gives 79.80 dB, with both 80.18 dB. The range of the
+second state (100 uA) does not set the peak. The spread, 1.656 to 2.381 MHz
+over the corners, is that of the bias resistor and the MIM capacitors, which
+the constant-g_m bias does not cancel. Closing the stretch needs a trimmed
+integration capacitor or a bias that follows the capacitor, a change of the
+architecture that the specification does not ask for, so no fix was made. The
+stretch stands in signoff/pending with its figure.
+
+3.6 Peak SNDR from one record
+-----------------------------
+
+model_sndr first took each amplitude's SNDR from one record of 32768 periods
+with one noise sequence, and that figure moved by about 0.5 dB with the
+sequence: when the DAC transient was cut to 16 periods (3.7), the DAC1 zero
+residual read 2 pA differently and the fast_hot peak went from 77.83 to
+78.21 dB, over the stretch (clean-clone CI runs of 2026-12-22). Six noise
+seeds at 131072 periods gave 77.27 to 78.29 dB on the same block figures. The
+bench now sums the signal and noise powers of eight records per amplitude,
+noise seeds 7001 to 7008; five such sweeps, with first seeds 7001, 7101,
+7201, 7301 and 7401, gave 77.66 to 78.06 dB at fast_hot. `make model-long`
+sums four records of 65536 periods per amplitude.

@@ -31,6 +31,9 @@ JITTER_SEED = 7002
 # Amplitudes of the CI sweep, dBFS
 SWEEP_AMPLITUDES = "-60,-40,-20,-10,-6,-4,-3,-2,-1"
 SWEEP_PERIODS = 32768
+# Records per amplitude, noise seeds NOISE_SEED to NOISE_SEED + 7: one record's
+# SNDR moves by about 0.5 dB with its noise sequence, eight records' by about 0.2
+SWEEP_RECORDS = 8
 OFFSET_PERIODS = 32768
 
 # Comparator ramp of loop_comparator.sp: I_P - I_N from -RAMP_SPAN to +RAMP_SPAN
@@ -411,13 +414,15 @@ def bench_sndr(folder):
     params, blocks, density = block_runs(folder, transient_dac=True, noise=True)
     path = write_params(folder, params)
     values, text = sweep(folder, path, "sndr", "--amplitudes", SWEEP_AMPLITUDES,
-                         "--periods", str(SWEEP_PERIODS), density=density)
+                         "--periods", str(SWEEP_PERIODS), "--records", str(SWEEP_RECORDS),
+                         density=density)
     for name in ("peak_sndr_db", "peak_amplitude_dbfs"):
         if name not in values:
             raise BenchError(f"the model sweep printed no {name}")
     table = [line for line in text.split("\n") if line.strip() and " = " not in line]
     return table + coefficients(params) + [f"peak_sndr_db = {values['peak_sndr_db']:.2f}",
-                    f"peak_amplitude_dbfs = {values['peak_amplitude_dbfs']:.2f}"]
+                    f"peak_amplitude_dbfs = {values['peak_amplitude_dbfs']:.2f}",
+                    f"records = {SWEEP_RECORDS}"]
 
 
 def coefficients(params):
