@@ -119,8 +119,8 @@ $(MODEL_FAST): $(MODEL_SOURCES)
 
 # Long records at one corner, from the block figures and the noise estimate of
 # that corner's own model_sndr run; every result is kept in build/long/CORNER.
-# The amplitude and jitter sweeps sum four records per point; the spectrum at
-# the peak is one record, so that it can be drawn.
+# The amplitude and jitter sweeps take 2^20 periods a point, the spectrum at the
+# peak 2^21, so that their noise bins start at 61 and 31 Hz.
 LONG_CORNER ?= fast_hot
 LONG        := build/long/$(LONG_CORNER)
 LONG_BLOCKS  = $(LONG)/spec/model_sndr/$(LONG_CORNER)
@@ -131,11 +131,11 @@ LONG_AMPLITUDES := -90,-80,-70,-60,-50,-40,-30,-20,-15,-10,-8,-6,-5,-4,-3,-2.5,-
 model-long: netlists layout $(MODEL) $(MODEL_FAST)
 	signoff sim $(CONFIG) model_sndr --corner $(LONG_CORNER) --out $(LONG)
 	@mkdir -p $(LONG)/runs
-	$(LONG_SWEEP) sndr --amplitudes=$(LONG_AMPLITUDES) --periods 65536 --records 4 > $(LONG)/sndr_amplitude.txt
+	$(LONG_SWEEP) sndr --amplitudes=$(LONG_AMPLITUDES) --periods 1048576 > $(LONG)/sndr_amplitude.txt
 	peak=$$(awk '$$1 == "peak_amplitude_dbfs" {print $$3}' $(LONG)/sndr_amplitude.txt); \
 	  test -n "$$peak" && \
-	  $(LONG_SWEEP) sndr --amplitudes=$$peak --periods 262144 > $(LONG)/sndr_long.txt && \
-	  $(LONG_SWEEP) jitter --rms 0,5,10,20,30,50,100 --amplitude=$$peak --periods 65536 --records 4 \
+	  $(LONG_SWEEP) sndr --amplitudes=$$peak --periods 2097152 > $(LONG)/sndr_long.txt && \
+	  $(LONG_SWEEP) jitter --rms 0,5,10,20,30,50,100 --amplitude=$$peak --periods 1048576 \
 	    > $(LONG)/jitter.txt
 	$(LONG_SWEEP) transfer --from=-0.9 --to 0.9 --steps 37 --periods 65536 > $(LONG)/transfer.txt
 	@tail -n 3 $(LONG)/sndr_amplitude.txt $(LONG)/sndr_long.txt $(LONG)/jitter.txt $(LONG)/transfer.txt

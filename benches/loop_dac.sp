@@ -92,12 +92,18 @@ bs1n  s1n 0 i = -0.5 * gp * (i(vm1p) - i(vm1n))
 bs2p  0 s2p i = -0.5 * gp * (i(vm2p) - i(vm2n))
 bs2n  s2n 0 i = -0.5 * gp * (i(vm2p) - i(vm2n))
 
+* The charge run takes reltol = 1e-3, as the whole-loop run does: against 1e-4
+* both DAC levels move by less than 1e-4 of their value, the window by less
+* than 4 ps and the zero current by less than 60 pA (6e-6 of full scale) at
+* the three corners, in 40% of the time.
+.options reltol=1e-3
+
 .control
 set num_threads=1
 save v(strobe) i(vd1p) i(vd1n) i(vd2p) i(vd2n) i(vm1p) i(vm1n) i(vm2p) i(vm2n)
-* 16 periods, the whole ones from the seventh on measured (8), in steps of at
-* most 0.25 ns; the charge per period is within 1e-5 of its end value after six
-tran 0.25n 1.25u 0 0.25n
+* 12 periods, four whole ones from the seventh on measured, in steps of at most
+* 0.25 ns; the charge per period is within 1e-5 of its end value after six
+tran 0.25n 0.9375u 0 0.25n
 set wr_singlescale
 set wr_vecnames
 wrdata dac.txt v(strobe) i(vd1p) i(vd1n) i(vd2p) i(vd2n) i(vm1p) i(vm1n) i(vm2p) i(vm2n)

@@ -119,21 +119,21 @@ CK4 jitter moves both edges of every DAC pulse. The allowed jitter comes from
 the loop model at fast_hot with the block figures and noise estimate of that
 corner (`make model-long`, run of 2026-12-22), with seeded, independent
 Gaussian jitter on the rising and the falling edge of every pulse, at the
-peak-SNDR amplitude, four records of 65,536 periods for each jitter. The
+peak-SNDR amplitude, one record of 2^20 periods for each jitter. The
 table below gives the model's peak SNDR against the rms jitter of each edge.
-At 50 ps rms the peak SNDR keeps 1.6 dB above the 70 dB that the
+At 50 ps rms the peak SNDR keeps 1.9 dB above the 70 dB that the
 specification requires.
 
 =============== =========
 Jitter (rms)    SNDR (dB)
 =============== =========
-0 ps            77.3
-5 ps            77.2
+0 ps            77.4
+5 ps            77.4
 10 ps           77.1
-20 ps           75.7
-30 ps           74.3
-50 ps           71.6
-100 ps          66.1
+20 ps           75.8
+30 ps           74.5
+50 ps           72.0
+100 ps          67.1
 =============== =========
 
 5. Electrical characteristics
@@ -150,7 +150,7 @@ the bench that made it; the runs are `signoff sim signoff/modulator.toml BENCH
 ======================================= ======== ======== ======== ============ ========= ===============
 Characteristic                          Min      Typ      Max      Limit        Source    Bench
 ======================================= ======== ======== ======== ============ ========= ===============
-Peak SNDR, 20 Hz to 50 kHz (dB)         77.75    80.13    80.90    70 min       model     model_sndr
+Peak SNDR, 61 Hz to 50 kHz (dB)         77.14    79.53    80.36    70 min       model     model_sndr
 Amplitude at peak SNDR (dBFS)           -4       -2       -2                    model     model_sndr
 Power, VDDA and VDDD (mW)               1.88     2.44     3.22     3 (typical)  extracted modulator
 Bitstream mean error at +5 uA (% FS)    0.00     0.00     0.00     2 / 3        extracted modulator
@@ -169,16 +169,17 @@ The peak SNDR is lowest at fast_hot, where both integrator gains are 17% above
 1/(2 pi T) and the quantization noise rises above -4 dBFS (section 3.5 of
 doc/failures.rst has the model runs that show it). With
 this figure and the typical power, the Schreier figure of merit, peak SNDR +
-10 log10(50 kHz / power), is 77.75 + 73.11 = 150.9 dB.
+10 log10(50 kHz / power), is 77.14 + 73.11 = 150.3 dB.
 
 The noise figure is an estimate from .noise, because ngspice has no periodic
 noise analysis and its devices are silent in transient. The noise bench runs
 the first integrator with DAC1 in its zero state and in a pulse state and
 weights the two noise powers 1/4 and 3/4. The loop model injects a seeded
 noise sequence shaped to the same weighted density, so its SNDR includes this
-estimate and no other noise. Each amplitude's SNDR in model_sndr sums the signal and
-noise powers of eight records of 32768 periods with their own noise seeds,
-because one record's figure moves by about 0.5 dB with its noise sequence.
+estimate and no other noise. Each amplitude's SNDR in model_sndr comes from one record
+of 2^20 periods, so that its noise bins start at 61 Hz, above the window's
+DC bins; the part of the .noise estimate under 61 Hz, 0.12 dB of the in-band
+noise at fast_hot, is left out.
 
 6. Loop model
 =============
@@ -208,12 +209,12 @@ Integrator 1 UGF (MHz)                   1.976     1.656     2.381
 Integrator 2 UGF (MHz)                   2.008     1.691     2.427
 Integrator 1 DC gain (dB)                72.9      71.9      74.2
 Integrator 2 DC gain (dB)                61.1      60.1      62.4
-Output range, both integrators (uA)      80        60        100
-DAC1 pulse, decision 1 / 0 (uA)          -13.305   -13.310   -13.297
-                                         / 13.302  / 13.305  / 13.295
-DAC2 pulse, decision 1 / 0 (uA)          -21.664   -21.303   -21.861
-                                         / 21.656  / 21.293  / 21.854
-Window opening after STROBE (ns)         19.45     19.38     19.45
+Output range, integrator 1 / 2 (uA)      80 / 80   60 / 60   120 / 100
+DAC1 pulse, decision 1 / 0 (uA)          -13.306   -13.311   -13.298
+                                         / 13.302  / 13.306  / 13.295
+DAC2 pulse, decision 1 / 0 (uA)          -21.666   -21.305   -21.863
+                                         / 21.656  / 21.295  / 21.855
+Window opening after STROBE (ns)         19.45     19.39     19.45
 Window width (ns)                        58.59     58.66     58.58
 Input noise, weighted (nA rms)           0.513     0.477     0.535
 ======================================== ========= ========= =========
@@ -235,7 +236,7 @@ at the decision of period 64 and runs it over the same 384 periods at the same
 
 The spectrum at the peak amplitude and the SNDR against amplitude come from
 `make model-long` at fast_hot, the corner with the lowest peak SNDR, with
-262,144 and 65,536 periods. The spectrum uses a 4-term Blackman-Harris window
+2^21 and 2^20 periods. The spectrum uses a 4-term Blackman-Harris window
 (sidelobes at -92 dB), and the signal is taken from the nine bins of its main
 lobe.
 
@@ -249,13 +250,13 @@ with the block figures and noise estimate of fast_hot).
 =============================================== ===========================
 Record                                          Result
 =============================================== ===========================
-SNDR against amplitude, 4 x 65,536 periods      77.3 dB peak at -4 dBFS
-Spectrum at -4 dBFS, 262,144 periods            77.4 dB SNDR
-DC transfer, -0.9 to +0.9 FS, 37 points         gain +0.26%, largest departure
+SNDR against amplitude, 2^20 periods            77.4 dB peak at -3 dBFS
+Spectrum at -3 dBFS, 2^21 periods               77.2 dB SNDR, noise from 31 Hz
+DC transfer, -0.9 to +0.9 FS, 37 points         gain +0.27%, largest departure
                                                 from a straight line 0.002% FS
 =============================================== ===========================
 
-The gain error follows from the DAC1 pulse, 0.27% under 4/3 of IREF at
+The gain error follows from the DAC1 pulse, 0.28% under 4/3 of IREF at
 fast_hot, and is common to every input, so it sets the full scale and adds no
 distortion.
 

@@ -111,7 +111,7 @@ The findings are listed in the order in which they were reported.
      - The bitstream had no mapping: BS is 0 or 1 and a swapped pin pair
        reads -0.5.
      - moderate
-     - The figure is 100 |mean(2 BS - 1) - 0.5|; positive input flows into
+     - The figure is 100 abs(mean(2 BS - 1) - 0.5); positive input flows into
        INP; BS = 1 sinks DAC1 from INP.
      - Unit tests of tools/bitstream_mean.tcl and the +5 uA modulator run.
    * - R10
@@ -129,7 +129,7 @@ The findings are listed in the order in which they were reported.
      - moderate
      - Noise target of 0.4 nA and the UGF centring of R2.
      - peak_sndr and peak_sndr_stretch (model_sndr). At the landed noise of
-       0.51 to 0.54 nA the model gives 80.13, 80.90 and 77.75 dB at typical,
+       0.51 to 0.54 nA the model gives 79.53, 80.36 and 77.14 dB at typical,
        slow_cold and fast_hot, so the stretch is still missed at fast_hot.
    * - C1
      - The input was only said to flow into INP and out of INN. Read as one

@@ -261,7 +261,7 @@ at 80 uA after 48 periods, and the zero-interval current read 70 nA with a
 sign that followed the previous pulse (schematic and extracted cells,
 typical). With a servo gain of 1 both states settle within four periods, and
 the run was cut from 48 to 26 periods (2.5 minutes at typical), and later to
-16 (3.7).
+12 (3.7).
 
 3.2 Comparator offset beyond its ramp
 -------------------------------------
@@ -296,33 +296,33 @@ a fraction of a second. The known-answer tests still run under Icarus.
 3.5 Stretch SNDR at fast_hot
 ----------------------------
 
-The model gives 77.75 dB peak SNDR at fast_hot against the 78 dB stretch
-(model_sndr, eight records per amplitude, run of 2026-12-22). The binding
-70 dB row holds at every corner. To find the cause, tools/model_sweep.py sndr
-(Verilator build, 32768 periods, eight records with the bench's noise seeds
-where the noise is on) was run on the fast_hot block figures of that run (its
-blocks.params and noise_density.txt), with one figure changed at a time. SNDR
-in dB, the peak taken over -6 to -1 dBFS:
+The model gives 77.14 dB peak SNDR at fast_hot against the 78 dB stretch
+(model_sndr, one record of 2^20 periods per amplitude, run of 2026-12-22).
+The binding 70 dB row holds at every corner. To find the cause,
+tools/model_sweep.py sndr (Verilator build, 2^20 periods, the bench's noise
+seed where the noise is on) was run on the fast_hot block figures of that run
+(its blocks.params and noise_density.txt), with one figure changed at a time.
+SNDR in dB, the peak taken over -6 to -1 dBFS:
 
 ==============================  =====  =======  =======  =======  =====
 fast_hot block figures          noise  -4 dBFS  -3 dBFS  -2 dBFS  peak
 ==============================  =====  =======  =======  =======  =====
-as measured                     off    80.94    81.98    78.56    83.50
-as measured                     on     77.75    77.36    77.23    77.75
-both UGFs at 2.037 MHz          off    86.55    85.21    85.05    87.50
-both UGFs at 2.037 MHz          on     78.58    79.11    80.18    80.18
-first UGF alone at 2.037 MHz    off    86.55    84.43    85.05    87.29
-first UGF alone at 2.037 MHz    on     78.71    79.24    79.80    79.80
-no output range limit           off    80.94    81.34    76.90    83.50
-no output range limit           on     77.75    77.74    77.63    77.75
+as measured                     off    82.82    81.39    78.67    84.70
+as measured                     on     77.14    77.09    76.67    77.14
+both UGFs at 2.037 MHz          off    85.82    85.31    84.86    85.82
+both UGFs at 2.037 MHz          on     77.74    78.58    79.19    79.19
+first UGF alone at 2.037 MHz    off    85.59    85.41    84.57    85.59
+first UGF alone at 2.037 MHz    on     77.71    78.52    79.24    79.24
+no output range limit           off    82.82    81.11    79.69    84.70
+no output range limit           on     77.14    77.00    77.15    77.15
 ==============================  =====  =======  =======  =======  =====
 
-The miss comes from the integrator gain, the first integrator's above all.
-At fast_hot both unity-gain frequencies are 17% above 1/(2 pi T) (2.381 and
-2.397 MHz, inside the 25% row); the loop then drives its states harder and
-the quantization noise rises above -6 dBFS, so with the noise estimate added
-the peak stays under 78 dB. With the first integrator at the nominal
-2.037 MHz the same noise gives 79.80 dB, with both 80.18 dB. The range of the
+The miss comes from the first integrator's gain. At fast_hot both unity-gain
+frequencies are 17% above 1/(2 pi T) (2.381 and 2.397 MHz, inside the 25%
+row); the loop then drives its states harder and the quantization noise rises
+above -6 dBFS, so with the noise estimate added the peak stays under 78 dB.
+With the first integrator at the nominal 2.037 MHz the same noise gives
+79.24 dB, and setting the second as well adds nothing. The range of the
 second state (100 uA) does not set the peak. The spread, 1.656 to 2.381 MHz
 over the corners, is that of the bias resistor and the MIM capacitors, which
 the constant-g_m bias does not cancel. Closing the stretch needs a trimmed
@@ -330,16 +330,36 @@ integration capacitor or a bias that follows the capacitor, a change of the
 architecture that the specification does not ask for, so no fix was made. The
 stretch stands in signoff/pending with its figure.
 
-3.6 Peak SNDR from one record
------------------------------
+3.6 Peak SNDR from a short record
+---------------------------------
 
-model_sndr first took each amplitude's SNDR from one record of 32768 periods
-with one noise sequence, and that figure moved by about 0.5 dB with the
-sequence: when the DAC transient was cut to 16 periods (3.7), the DAC1 zero
-residual read 2 pA differently and the fast_hot peak went from 77.83 to
-78.21 dB, over the stretch (clean-clone CI runs of 2026-12-22). Six noise
-seeds at 131072 periods gave 77.27 to 78.29 dB on the same block figures. The
-bench now sums the signal and noise powers of eight records per amplitude,
-noise seeds 7001 to 7008; five such sweeps, with first seeds 7001, 7101,
-7201, 7301 and 7401, gave 77.66 to 78.06 dB at fast_hot. `make model-long`
-sums four records of 65536 periods per amplitude.
+model_sndr first took each amplitude's SNDR from one record of 32768 periods.
+The window's DC bins 0 to 4 then put the first noise bin at 1953 Hz, so the
+band from 20 Hz to 1.95 kHz, where the flicker noise lies, was left out: 0.6 dB
+of the .noise estimate's in-band power at fast_hot. The figure also moved by
+about 0.5 dB with the noise sequence: when the DAC transient was cut to 16
+periods (3.7), the DAC1 zero current read 2 pA differently and the fast_hot
+peak went from 77.83 to 78.21 dB, over the stretch (clean-clone CI runs of
+2026-12-22). Summing the powers of 8 and then 32 records of 32768 periods
+steadied it (77.83 to 77.98 dB at fast_hot over two first seeds and two sets
+of block figures) but kept the 1953 Hz edge. The bench now takes one record
+of 2^20 periods per amplitude, whose noise bins start at 61 Hz, and prints
+that edge (noise_from_hz). The .noise estimate under 61 Hz is 0.12 dB of the
+in-band power at fast_hot and is left out. Three noise seeds gave 77.14 to
+77.50 dB at fast_hot. `make model-long` takes 2^20 periods for each amplitude
+and each jitter, and 2^21 for the spectrum.
+
+3.7 CI over 30 minutes
+----------------------
+
+A clean clone's .ci/run of 2026-12-22 took 30.9 minutes (1855 s), over the
+30 minutes that CI may take. The planted DAC2 mirror fault was caught by the
+coefficient row of model_sndr, so after the rows the fault ran the whole SNDR
+sweep at three corners (6 minutes). The DAC charge transient, which every
+model bench and every whole-modulator run makes, took 26 periods at reltol
+1e-4, where the charge settles in six. The whole-modulator mismatch samples
+waited behind the project's other benches. A short bench, model_coefficients,
+now runs the DAC transient alone and carries both coefficient rows and the
+fault. The transient runs 12 periods at reltol 1e-3, as the whole-loop run
+does; against the old run the coefficients moved by at most 5e-5 at the
+three corners. The mismatch row comes first among the project's own rows.

@@ -77,7 +77,7 @@ class DacFigures(unittest.TestCase):
 
     def test_too_few_periods_fail(self):
         dac_waveform(self.path, -13.0e-6, 13.6e-6, 0, -21.5e-6, 22.0e-6, PERIOD / 4,
-                     3 * PERIOD / 4, periods=9)
+                     3 * PERIOD / 4, periods=5)
         with self.assertRaises(loop_bench.BenchError):
             loop_bench.dac_figures(self.path, VDD)
 

@@ -125,48 +125,6 @@ class Sweeps(unittest.TestCase):
         self.assertAlmostEqual(figures(output)["peak_sndr_db"],
                                10 * math.log10(signal / noise), delta=1.5)
 
-    # Records of the same amplitude take noise seeds seed, seed + 1, ...; the
-    # figure is the summed signal over the summed noise, and stays near the
-    # flat-density floor of a 2^13 record (19 noise bins).
-    def test_records_take_their_own_seeds(self):
-        density = 1e-10
-        table = self.write("flat.txt", f"10 {density}\n1e6 {density}\n")
-        code, output, errors = self.sweep("--seed", "11", "sndr", "--amplitudes", "-6",
-                                          "--periods", "8192", "--records", "2",
-                                          density=table)
-        self.assertEqual((code, errors), (0, ""))
-        self.assertEqual(figures(output)["records"], 2)
-        sequences = []
-        for record in (0, 1):
-            with open(os.path.join(self.folder.name, f"sndr_-6.00_r{record}.noise")) as handle:
-                sequences.append(handle.read())
-        self.assertNotEqual(sequences[0], sequences[1])
-        signal = (10e-6 * 10 ** (-6 / 20)) ** 2 / 2
-        noise = density ** 2 * 19 * 12.8e6 / 8192
-        self.assertAlmostEqual(figures(output)["peak_sndr_db"],
-                               10 * math.log10(signal / noise), delta=2.5)
-
-    def test_jitter_records_lower_the_sndr(self):
-        table = self.write("flat.txt", "10 1e-12\n1e6 1e-12\n")
-        code, output, errors = self.sweep("jitter", "--rms", "0,2000", "--amplitude", "-6",
-                                          "--periods", "8192", "--records", "2",
-                                          density=table)
-        self.assertEqual((code, errors), (0, ""))
-        self.assertEqual(figures(output)["records"], 2)
-        rows = {float(fields[0]): float(fields[1]) for fields in
-                (line.split() for line in output.splitlines()
-                 if " = " not in line and not line.split()[0].startswith("jitter"))}
-        self.assertGreater(rows[0.0] - rows[2000.0], 6)
-        for record in (0, 1):
-            self.assertTrue(os.path.isfile(os.path.join(self.folder.name,
-                                                        f"jitter_2000ps_r{record}.bits")))
-
-    def test_records_without_noise_fail(self):
-        code, output, errors = self.sweep("sndr", "--amplitudes", "-6", "--periods", "1024",
-                                          "--records", "2")
-        self.assertEqual(code, 1)
-        self.assertIn("needs a noise density", errors)
-
     # -----------------------------------------------------------------------
     # Bad input
     # -----------------------------------------------------------------------

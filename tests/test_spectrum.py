@@ -70,6 +70,14 @@ class KnownSignals(unittest.TestCase):
         self.assertAlmostEqual(result["sndr_db"], expected, delta=0.3)
         self.assertAlmostEqual(result["signal_hz"], self.cycles * resolution)
 
+    # The noise bins start above the window's DC bins 0 to 4: at 61 Hz in 2^20
+    # samples, at 1953 Hz in 2^15
+    def test_noise_starts_above_the_dc_bins(self):
+        long = spectrum.analyse(self.noisy_sine(0.5, 1e-3), FS)
+        short = spectrum.analyse(sine(0.5, 2 ** 15, 13), FS)
+        self.assertAlmostEqual(long["noise_from_hz"], 5 * FS / 2 ** 20)
+        self.assertAlmostEqual(short["noise_from_hz"], 5 * FS / 2 ** 15)
+
     def test_full_scale_sine_reads_0_dbfs_and_half_reads_6_db_less(self):
         full = spectrum.analyse(sine(1.0, self.length, self.cycles), FS)
         half = spectrum.analyse(sine(0.5, self.length, self.cycles), FS)

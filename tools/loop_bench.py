@@ -30,10 +30,10 @@ JITTER_SEED = 7002
 
 # Amplitudes of the CI sweep, dBFS
 SWEEP_AMPLITUDES = "-60,-40,-20,-10,-6,-4,-3,-2,-1"
-SWEEP_PERIODS = 32768
-# Records per amplitude, noise seeds NOISE_SEED to NOISE_SEED + 7: one record's
-# SNDR moves by about 0.5 dB with its noise sequence, eight records' by about 0.2
-SWEEP_RECORDS = 8
+# 2^20 periods, so that the band's noise bins start at 61 Hz, above the four
+# DC bins of the window; a record of 32768 periods starts them at 1953 Hz and
+# leaves out the flicker noise below
+SWEEP_PERIODS = 1048576
 OFFSET_PERIODS = 32768
 
 # Comparator ramp of loop_comparator.sp: I_P - I_N from -RAMP_SPAN to +RAMP_SPAN
@@ -174,7 +174,7 @@ def crossing_after(time, signal, level, start, rising):
     return time[i] + (level - signal[i]) / (signal[i + 1] - signal[i]) * (time[i + 1] - time[i])
 
 
-def dac_figures(path, vdd, measured=8):
+def dac_figures(path, vdd, measured=4):
     """Charge per period of both DACs against the STROBE rise that starts it.
 
     The zero current is taken in the middle of the zero interval. The window
@@ -414,15 +414,14 @@ def bench_sndr(folder):
     params, blocks, density = block_runs(folder, transient_dac=True, noise=True)
     path = write_params(folder, params)
     values, text = sweep(folder, path, "sndr", "--amplitudes", SWEEP_AMPLITUDES,
-                         "--periods", str(SWEEP_PERIODS), "--records", str(SWEEP_RECORDS),
-                         density=density)
+                         "--periods", str(SWEEP_PERIODS), density=density)
     for name in ("peak_sndr_db", "peak_amplitude_dbfs"):
         if name not in values:
             raise BenchError(f"the model sweep printed no {name}")
     table = [line for line in text.split("\n") if line.strip() and " = " not in line]
     return table + coefficients(params) + [f"peak_sndr_db = {values['peak_sndr_db']:.2f}",
                     f"peak_amplitude_dbfs = {values['peak_amplitude_dbfs']:.2f}",
-                    f"records = {SWEEP_RECORDS}"]
+                    f"noise_from_hz = {values['noise_from_hz']:.1f}"]
 
 
 def coefficients(params):

@@ -92,7 +92,7 @@ class Model:
         self.density = noise_sequence.read_table(density) if density else None
         self.seed = seed
 
-    def run(self, tag, periods, seed=None, **overrides):
+    def run(self, tag, periods, **overrides):
         figures = dict(self.figures)
         figures["periods"] = str(periods)
         for name, value in overrides.items():
@@ -108,8 +108,7 @@ class Model:
             command = ["vvp", "-n"] + command
         if self.density is not None:
             noise = os.path.join(self.folder, f"{tag}.noise")
-            values = noise_sequence.make_sequence(self.density, periods,
-                                                  self.seed if seed is None else seed, self.fs)
+            values = noise_sequence.make_sequence(self.density, periods, self.seed, self.fs)
             noise_sequence.write_sequence(values, noise)
             command.append(f"+noise={noise}")
 
@@ -157,47 +156,27 @@ def signal_frequency(periods, fs):
     return center * resolution
 
 
-def sine_sndr(model, tag, periods, amplitude_dbfs, seed=None, **overrides):
+def sine_sndr(model, tag, periods, amplitude_dbfs, **overrides):
     frequency = signal_frequency(periods, model.fs)
-    bits = model.run(tag, periods, seed=seed, input_dc_a=0.0,
+    bits = model.run(tag, periods, input_dc_a=0.0,
                      input_amp_a=FULL_SCALE_A * 10 ** (amplitude_dbfs / 20),
                      input_freq_hz=frequency, **overrides)
     return spectrum.analyse(2.0 * bits - 1.0, model.fs, frequency)
 
 
-def record_sndr(model, amplitude_dbfs, periods, records, tag="sndr", **overrides):
-    """SNDR of one amplitude over several records, record k with noise seed
-    seed + k: the signal and noise powers are summed over the records, so the
-    figure estimates the mean noise power, not that of one noise sequence."""
-    signal = noise = 0.0
-    for record in range(records):
-        name = tag + (f"_r{record}" if records > 1 else "")
-        result = sine_sndr(model, name, periods, amplitude_dbfs, seed=model.seed + record,
-                           **overrides)
-        signal += result["signal_power"]
-        noise += result["noise_power"]
-    return 10.0 * math.log10(signal / noise), 10.0 * math.log10(signal / records / 0.5)
-
-
-def check_records(model, records):
-    if records > 1 and model.density is None:
-        raise SweepError("more than one record needs a noise density: without noise"
-                         " every record is the same")
-
-
-def sweep_sndr(model, amplitudes, periods, records=1):
-    check_records(model, records)
+def sweep_sndr(model, amplitudes, periods):
     print(f"{'amplitude_dbfs':>15} {'signal_dbfs':>12} {'sndr_db':>8}")
     rows = []
     for amplitude in amplitudes:
-        sndr, signal = record_sndr(model, amplitude, periods, records,
-                                   tag=f"sndr_{amplitude:+.2f}")
-        rows.append((amplitude, sndr))
-        print(f"{amplitude:15.2f} {signal:12.2f} {sndr:8.2f}")
+        result = sine_sndr(model, f"sndr_{amplitude:+.2f}", periods, amplitude)
+        rows.append((amplitude, result["sndr_db"]))
+        print(f"{amplitude:15.2f} {result['signal_dbfs']:12.2f} {result['sndr_db']:8.2f}")
     peak_amplitude, peak = max(rows, key=lambda row: row[1])
     print(f"peak_sndr_db = {peak:.2f}")
     print(f"peak_amplitude_dbfs = {peak_amplitude:.2f}")
-    print(f"records = {records}")
+    # the lowest noise bin: the window's DC bins keep the band from reaching
+    # down to 20 Hz in a short record
+    print(f"noise_from_hz = {result['noise_from_hz']:.1f}")
 
 
 def sweep_offset(model, periods):
@@ -225,14 +204,12 @@ def sweep_transfer(model, start, stop, steps, periods):
     print(f"transfer_error_pct = {worst:.4f}")
 
 
-def sweep_jitter(model, jitters_ps, amplitude, periods, records=1):
-    check_records(model, records)
+def sweep_jitter(model, jitters_ps, amplitude, periods):
     print(f"{'jitter_ps':>10} {'sndr_db':>8}")
     for jitter in jitters_ps:
-        sndr, signal = record_sndr(model, amplitude, periods, records, tag=f"jitter_{jitter:g}ps",
-                                   jitter_rms_s=jitter * 1e-12)
-        print(f"{jitter:10.2f} {sndr:8.2f}")
-    print(f"records = {records}")
+        result = sine_sndr(model, f"jitter_{jitter:g}ps", periods, amplitude,
+                           jitter_rms_s=jitter * 1e-12)
+        print(f"{jitter:10.2f} {result['sndr_db']:8.2f}")
 
 
 # ---------------------------------------------------------------------------
@@ -289,8 +266,6 @@ def build_parser():
                          help="dBFS list, comma separated")
     command.add_argument("--periods", type=whole_from(spectrum.MINIMUM_LENGTH),
                          default=32768)
-    command.add_argument("--records", type=whole_from(1), default=1,
-                         help="records per amplitude, noise seeds seed to seed + records - 1")
 
     command = commands.add_parser("offset", help="bitstream mean at zero input")
     command.add_argument("--periods", type=whole_from(1), default=32768)
@@ -313,8 +288,6 @@ def build_parser():
     command.add_argument("--amplitude", type=finite, default=-3.0, help="dBFS")
     command.add_argument("--periods", type=whole_from(spectrum.MINIMUM_LENGTH),
                          default=32768)
-    command.add_argument("--records", type=whole_from(1), default=1,
-                         help="records per jitter, noise seeds seed to seed + records - 1")
     return parser
 
 
@@ -349,7 +322,7 @@ def main(arguments=None):
         model = Model(options.model, options.folder, options.params, options.density,
                       options.seed)
         if options.command == "sndr":
-            sweep_sndr(model, options.amplitudes, options.periods, options.records)
+            sweep_sndr(model, options.amplitudes, options.periods)
         elif options.command == "offset":
             sweep_offset(model, options.periods)
         elif options.command == "mean":
@@ -358,8 +331,7 @@ def main(arguments=None):
         elif options.command == "transfer":
             sweep_transfer(model, options.start, options.stop, options.steps, options.periods)
         elif options.command == "jitter":
-            sweep_jitter(model, options.rms, options.amplitude, options.periods,
-                         options.records)
+            sweep_jitter(model, options.rms, options.amplitude, options.periods)
     except (SweepError, spectrum.SpectrumError, noise_sequence.NoiseError) as problem:
         print(f"model_sweep: {problem}", file=sys.stderr)
         return 1

@@ -130,6 +130,7 @@ def analyse(values, fs=FS_HZ, signal_hz=None):
         "signal_hz": center * fs / length,
         "noise_power": noise,
         "signal_power": signal,
+        "noise_from_hz": low * fs / length,
     }
 
 

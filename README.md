@@ -27,7 +27,7 @@ The table below gives every binding row at the three corners. The figures come f
 |---|---|---|---|---|---|---|
 | DC mean error at +5 uA, 384 periods | 2% FS (typical), 3% FS | 0.00 | 0.00 | 0.00 | extracted | modulator |
 | model bitstream mean against the transistors', same 384 periods | 1.5% FS | 0.00 | 0.00 | 0.52 | model and extracted | modulator |
-| peak SNDR, 20 Hz to 50 kHz, with the noise estimate | 70 dB min (stretch 78 dB) | 80.13 | 80.90 | 77.75 | model | model_sndr |
+| peak SNDR with the noise estimate, noise bins from 61 Hz to 50 kHz | 70 dB min (stretch 78 dB) | 79.53 | 80.36 | 77.14 | model | model_sndr |
 | modulator offset, mean +- 3 sigma, 30 samples | +-1% FS | -0.588 / +0.612 | - | - | model | model_offset |
 | power, VDDA and VDDD | 3 mW (typical) | 2.44 | 1.88 | 3.22 | extracted | modulator |
 | integrator 1 DC gain, least over the set points | 50 dB min | 71.3 | 68.9 | 73.2 | extracted | integrator_ac |
@@ -42,7 +42,7 @@ The table below gives every binding row at the three corners. The figures come f
 | decimator routed: violations, setup slack slow / fast (5% derate) | 0, 0 ns min | 0, 58.56 / 60.73 ns | - | - | routed | decimator_flow |
 | decimator routed: hold slack slow / fast (5% derate) | 0 ns min | 0.416 / 0.176 ns | - | - | routed | decimator_flow |
 
-The stretch row of 78 dB peak SNDR is met at typical and slow_cold and missed at fast_hot (77.75 dB), where both integrator gains are 17% above 1/(2 pi T); with both at nominal the model gives 80.18 dB there with the same noise (doc/failures.rst, 3.5). Each amplitude's SNDR sums the powers of eight records with their own noise seeds, because one record's figure moves by about 0.5 dB with its noise sequence (3.6). It is printed and gates nothing. The Schreier figure of merit, peak SNDR + 10 log10(50 kHz / power), is 150.9 dB from the worst-corner model SNDR (77.75 dB, fast_hot) and the typical transistor power (2.44 mW). The decimator and flow benches have no corners; the flow times its own slow and fast Liberty corners. Its routed core is 57,497 um2 with 1,586 cells, 169 of them flip-flops.
+The stretch row of 78 dB peak SNDR is met at typical and slow_cold and missed at fast_hot (77.14 dB), where both integrator gains are 17% above 1/(2 pi T); with the first at nominal the model gives 79.24 dB there with the same noise (doc/failures.rst, 3.5). Each amplitude's SNDR comes from one record of 2^20 periods, whose noise bins start at 61 Hz above the window's DC bins; the .noise estimate under 61 Hz (0.12 dB of the in-band noise at fast_hot) is left out (3.6). It is printed and gates nothing. The Schreier figure of merit, peak SNDR + 10 log10(50 kHz / power), is 150.3 dB from the worst-corner model SNDR (77.14 dB, fast_hot) and the typical transistor power (2.44 mW). The decimator and flow benches have no corners; the flow times its own slow and fast Liberty corners. Its routed core is 57,497 um2 with 1,586 cells, 169 of them flip-flops.
 
 The set points of integrator_ac hold the output at 0 and +-35 uA, each with and without the largest summing-node current of the loop at -3 dBFS (24.5 uA and 60.8 uA differential, in both directions). With 200 mismatch samples (`make dac-residual-200`) the DAC1 residual lies between -0.302 and +0.321% at typical and between -0.329 and +0.350% at slow_cold (mean +- 3 sigma, extracted).
 
@@ -118,7 +118,7 @@ make test         # unit tests, then signoff run on every configuration in signo
 | `make modulator-start-8u` | the whole modulator at +8 uA, slow_cold, for the start-up periods |
 | `make integrator-ac-0pf` | integrator_ac without source capacitance |
 | `make model` | the loop model under Icarus (build/model/model_run.vvp) and Verilator (build/model/verilator) |
-| `make model-long LONG_CORNER=fast_hot` | model_sndr at one corner, then from its block figures the SNDR against amplitude (four records of 65,536 periods per point), the spectrum at the peak (one record of 262,144 periods), the CK4 jitter sweep and the DC transfer from -0.9 to +0.9 FS, in build/long/CORNER |
+| `make model-long LONG_CORNER=fast_hot` | model_sndr at one corner, then from its block figures the SNDR against amplitude (2^20 periods a point), the spectrum at the peak (2^21 periods), the CK4 jitter sweep (2^20 periods a point) and the DC transfer from -0.9 to +0.9 FS, in build/long/CORNER |
 | `make decimator`, `make decimator-flow` | the decimator's Icarus bench and its ORFS flow with slow and fast timing |
 | `make decimator-cases` | the bitstream cases in tests/cases, one of them written by the loop model |
 | `make datasheet-plots` | the datasheet curves in doc/plots from the named runs given in the Makefile (installs matplotlib if missing) |
