@@ -154,14 +154,14 @@ Peak SNDR, 61 Hz to 50 kHz (dB)         77.14    79.53    80.36    70 min       
 Amplitude at peak SNDR (dBFS)           -4       -2       -2                    model     model_sndr
 Power, VDDA and VDDD (mW)               1.88     2.44     3.22     3 (typical)  extracted modulator
 Bitstream mean error at +5 uA (% FS)    0.00     0.00     0.00     2 / 3        extracted modulator
-Model against transistors (% FS)        0.00     0.00     0.52     1.5          extracted modulator
+Model against transistors (% FS)        0.00     0.00     0.00     1.5          extracted modulator
 Input noise, 20 Hz to 50 kHz (nA rms)   0.477    0.513    0.535    0.7          extracted noise
 Integrator 1 UGF (MHz)                  1.656    1.976    2.381    1.528-2.546  extracted integrator_ac
 Integrator 2 UGF (MHz)                  1.691    1.992    2.397    1.528-2.546  extracted integrator_ac
 Integrator 1 DC gain, worst (dB)        68.9     71.3     73.2     50 min       extracted integrator_ac
 Integrator 2 DC gain, worst (dB)        57.2     59.4     61.2     50 min       extracted integrator_ac
-Feedback coefficient a2                 -1.3324  -1.3304  -1.3294  -4/3 +-1%    extracted model_coefficients
-Feedback coefficient a1                 -2.1854  -2.1661  -2.1324  -13/6 +-3%   extracted model_coefficients
+Feedback coefficient a2                 -1.33235 -1.33035 -1.32934 -4/3 +-1%    extracted model_coefficients
+Feedback coefficient a1                 -2.18545 -2.16605 -2.13240 -13/6 +-3%   extracted model_coefficients
 Periods to the first decision change    41       42       45       48           extracted modulator
 ======================================= ======== ======== ======== ============ ========= ===============
 

@@ -97,8 +97,10 @@ The findings are listed in the order in which they were reported.
      - serious
      - The modulator command bench runs its own DAC1 charge and block runs
        and starts the model from the transistor states at cycle 64.
-     - model_agreement at every corner: 0.00, 0.00 and 0.52% FS at typical,
-       slow_cold and fast_hot (modulator bench, extracted, 2026-12-22).
+     - model_agreement at every corner: 0.00% FS at typical, slow_cold and
+       fast_hot (modulator bench, extracted, clean-clone CI run of
+       2026-12-22; an earlier run with the 26-period DAC transient read 0.52%
+       at fast_hot, one decision).
    * - R8
      - A 10 MOhm IREF source at a 1 V pin loses 1% of IREF, which with the
        other DC errors used most of the 2% row.

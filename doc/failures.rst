@@ -363,3 +363,4 @@ now runs the DAC transient alone and carries both coefficient rows and the
 fault. The transient runs 12 periods at reltol 1e-3, as the whole-loop run
 does; against the old run the coefficients moved by at most 5e-5 at the
 three corners. The mismatch row comes first among the project's own rows.
+A clean clone's .ci/run then took 23.8 minutes on 8 cores (2026-12-22).

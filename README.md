@@ -26,7 +26,7 @@ The table below gives every binding row at the three corners. The figures come f
 | row | limit | typical | slow_cold | fast_hot | source | bench |
 |---|---|---|---|---|---|---|
 | DC mean error at +5 uA, 384 periods | 2% FS (typical), 3% FS | 0.00 | 0.00 | 0.00 | extracted | modulator |
-| model bitstream mean against the transistors', same 384 periods | 1.5% FS | 0.00 | 0.00 | 0.52 | model and extracted | modulator |
+| model bitstream mean against the transistors', same 384 periods | 1.5% FS | 0.00 | 0.00 | 0.00 | model and extracted | modulator |
 | peak SNDR with the noise estimate, noise bins from 61 Hz to 50 kHz | 70 dB min (stretch 78 dB) | 79.53 | 80.36 | 77.14 | model | model_sndr |
 | modulator offset, mean +- 3 sigma, 30 samples | +-1% FS | -0.588 / +0.612 | - | - | model | model_offset |
 | power, VDDA and VDDD | 3 mW (typical) | 2.44 | 1.88 | 3.22 | extracted | modulator |
@@ -55,7 +55,7 @@ The project adds rows of its own, also held by sign-off:
 | periods to the first decision change | 48 | 42 | 45 | 41 | extracted | modulator |
 | in-loop leak of DAC1 switching, per g_m | 1 per mille | 0.24 | 0.28 | 0.20 | extracted | dac_leak |
 | noise bench input scale, I(INP) - I(INN) per source unit | 1 | 1 | 1 | 1 | extracted | noise |
-| DAC1 and DAC2 coefficients a2, a1 from the pulse charge | -4/3 +-1%, -13/6 +-3% | -1.3304, -2.1661 | -1.3324, -2.1324 | -1.3294, -2.1854 | extracted | model_coefficients |
+| DAC1 and DAC2 coefficients a2, a1 from the pulse charge | -4/3 +-1%, -13/6 +-3% | -1.33035, -2.16605 | -1.33235, -2.13240 | -1.32934, -2.18545 | extracted | model_coefficients |
 | steering window error, U and V | +-0.25 ns | -0.019 / -0.026 | +0.086 / +0.078 | -0.082 / -0.087 | schematic | clock_path |
 | comparator decision time, 0.2 uA | 9.8 ns | 3.42 | 2.78 | 4.04 | schematic | comparator_tran |
 | MOS devices in the whole-modulator run | 250 | 226 | - | - | extracted | modulator |
@@ -140,7 +140,7 @@ Magic's extraction keeps every unit of an array as a device. tools/merge_paralle
 
 The whole-modulator bench simulates 448 periods (35 us). It is held to 250 MOS devices and 250,000 accepted timepoints and runs at reltol = 1e-3. The 384-period mean moves in steps of 0.52% of full scale (one decision), so the DC-mean figure resolves nothing finer.
 
-The modulator bench also runs its own block simulations (about 3 minutes) and the loop model after the transistor deck. Its three corners and four mismatch samples run in parallel with the other benches, and the model benches run the Verilator build of the model. A clean clone's `.ci/run` took 29 minutes on 8 cores (2026-12-22), of which the modulator configuration took 27 (21 for its rows, 6 for its three planted faults). It ended SIGNOFF PASS for all three configurations, with signoff/pending empty. The README and datasheet figures of the whole-modulator, model and decimator rows agree with that run.
+The modulator bench also runs its own block simulations (about a minute) and the loop model after the transistor deck. Its three corners and four mismatch samples run in parallel with the other benches, and the model benches run the Verilator build of the model. A clean clone's `.ci/run` (empty HOME, beside the lock) took 24 minutes on 8 cores (2026-12-22), of which the modulator configuration took 22 (21 for its rows, 1.5 for its three planted faults). It ended SIGNOFF PASS for all three configurations, with only the stretch row peak_sndr_stretch in signoff/pending. The README and datasheet figures of the whole-modulator, model and decimator rows agree with that run.
 
 ## 6. Documents
 
