@@ -95,7 +95,7 @@ bs2n  s2n 0 i = -0.5 * gp * (i(vm2p) - i(vm2n))
 * The charge run takes reltol = 1e-3, as the whole-loop run does: against 1e-4
 * both DAC levels move by less than 1e-4 of their value, the window by less
 * than 4 ps and the zero current by less than 60 pA (6e-6 of full scale) at
-* the three corners, in 40% of the time.
+* the three corners, in about 55% of the time.
 .options reltol=1e-3
 
 .control

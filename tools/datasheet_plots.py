@@ -140,8 +140,8 @@ def plot_spectrum(bits_path, out):
     axis.set_ylabel("power per bin (dBFS)")
     axis.grid(True, linewidth=0.3)
     axis.text(0.02, 0.05, f"SNDR {result['sndr_db']:.1f} dB, noise from "
-              f"{result['noise_from_hz']:.0f} Hz to 50 kHz, signal {result['signal_dbfs']:.1f} dBFS, "
-              f"{len(values)} points, "
+              f"{result['noise_from_hz']:.0f} Hz to 50 kHz, "
+              f"signal {result['signal_dbfs']:.1f} dBFS, {len(values)} points, "
               f"4-term Blackman-Harris", transform=axis.transAxes, fontsize=7)
     finish(figure, out, f"Model spectrum ({os.path.relpath(bits_path, ROOT)})")
 
