@@ -166,7 +166,7 @@ Periods to the first decision change    41       42       45       48           
 ======================================= ======== ======== ======== ============ ========= ===============
 
 The peak SNDR is lowest at fast_hot, where both integrator gains are 17% above
-1/(2 pi T) and the quantization noise rises above -4 dBFS (section 3.5 of
+1/(2 pi T) and the quantization noise rises from about -4 dBFS (section 3.5 of
 doc/failures.rst has the model runs that show it). With
 this figure and the typical power, the Schreier figure of merit, peak SNDR +
 10 log10(50 kHz / power), is 77.14 + 73.11 = 150.3 dB.
@@ -176,10 +176,10 @@ noise analysis and its devices are silent in transient. The noise bench runs
 the first integrator with DAC1 in its zero state and in a pulse state and
 weights the two noise powers 1/4 and 3/4. The loop model injects a seeded
 noise sequence shaped to the same weighted density, so its SNDR includes this
-estimate and no other noise. Each amplitude's SNDR in model_sndr comes from one record
-of 2^20 periods, so that its noise bins start at 61 Hz, above the window's
-DC bins; the part of the .noise estimate under 61 Hz, 0.12 dB of the in-band
-noise at fast_hot, is left out.
+estimate and no other noise. Each amplitude's SNDR in model_sndr comes from
+one record of 2^20 periods, so that its noise bins start at 61 Hz, above the
+window's DC bins; the part of the .noise estimate under 61 Hz, 0.12 dB of the
+in-band noise at fast_hot, is left out.
 
 6. Loop model
 =============

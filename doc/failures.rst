@@ -320,7 +320,8 @@ no output range limit           on     77.14    77.00    77.15    77.15
 The miss comes from the first integrator's gain. At fast_hot both unity-gain
 frequencies are 17% above 1/(2 pi T) (2.381 and 2.397 MHz, inside the 25%
 row); the loop then drives its states harder and the quantization noise rises
-above -6 dBFS, so with the noise estimate added the peak stays under 78 dB.
+from about -4 dBFS, so with the noise estimate added the peak stays under
+78 dB.
 With the first integrator at the nominal 2.037 MHz the same noise gives
 79.24 dB, and setting the second as well adds nothing. The range of the
 second state (100 uA) does not set the peak. The spread, 1.656 to 2.381 MHz

@@ -285,6 +285,12 @@ INTEGRATOR_FIGURES = ("dac1_zero_a", "dac2_zero_a", "offset1_a", "offset2_a", "s
                       "dac1_low_static_a", "dac2_high_static_a", "dac2_low_static_a")
 
 
+def dac_run(folder, vdd):
+    """The DAC charge transient with the real clock path, and its pulse figures."""
+    run_deck("loop_dac.sp", "loop_dac", folder)
+    return dac_figures(os.path.join(folder, "dac.txt"), vdd)
+
+
 def block_runs(folder, transient_dac=True, noise=True):
     vdd = number(setting("SIGNOFF_VDD"), "SIGNOFF_VDD")
     blocks = run_deck("loop_integrators.sp", "loop_integrators", folder, INTEGRATOR_FIGURES)
@@ -304,8 +310,7 @@ def block_runs(folder, transient_dac=True, noise=True):
         "cmp_offset_a": -threshold,
     }
     if transient_dac:
-        run_deck("loop_dac.sp", "loop_dac", folder)
-        params.update(dac_figures(os.path.join(folder, "dac.txt"), vdd))
+        params.update(dac_run(folder, vdd))
     else:
         params.update({
             "dac1_high_a": blocks["dac1_high_static_a"],
@@ -415,11 +420,11 @@ def bench_sndr(folder):
     path = write_params(folder, params)
     values, text = sweep(folder, path, "sndr", "--amplitudes", SWEEP_AMPLITUDES,
                          "--periods", str(SWEEP_PERIODS), density=density)
-    for name in ("peak_sndr_db", "peak_amplitude_dbfs"):
+    for name in ("peak_sndr_db", "peak_amplitude_dbfs", "noise_from_hz"):
         if name not in values:
             raise BenchError(f"the model sweep printed no {name}")
     table = [line for line in text.split("\n") if line.strip() and " = " not in line]
-    return table + coefficients(params) + [f"peak_sndr_db = {values['peak_sndr_db']:.2f}",
+    return table + [f"peak_sndr_db = {values['peak_sndr_db']:.2f}",
                     f"peak_amplitude_dbfs = {values['peak_amplitude_dbfs']:.2f}",
                     f"noise_from_hz = {values['noise_from_hz']:.1f}"]
 
@@ -436,9 +441,7 @@ def coefficients(params):
 
 def bench_coefficients(folder):
     """The DAC transient alone: the pulse figures that the model takes, and both coefficients."""
-    vdd = number(setting("SIGNOFF_VDD"), "SIGNOFF_VDD")
-    run_deck("loop_dac.sp", "loop_dac", folder)
-    figures = dac_figures(os.path.join(folder, "dac.txt"), vdd)
+    figures = dac_run(folder, number(setting("SIGNOFF_VDD"), "SIGNOFF_VDD"))
     return [f"{name} = {value:.6g}" for name, value in figures.items()] + coefficients(figures)
 
 

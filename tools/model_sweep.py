@@ -174,9 +174,8 @@ def sweep_sndr(model, amplitudes, periods):
     peak_amplitude, peak = max(rows, key=lambda row: row[1])
     print(f"peak_sndr_db = {peak:.2f}")
     print(f"peak_amplitude_dbfs = {peak_amplitude:.2f}")
-    # the lowest noise bin: the window's DC bins keep the band from reaching
-    # down to 20 Hz in a short record
-    print(f"noise_from_hz = {result['noise_from_hz']:.1f}")
+    # the window's DC bins keep the noise bins of a short record well above 20 Hz
+    print(f"noise_from_hz = {spectrum.noise_from_hz(periods, model.fs):.1f}")
 
 
 def sweep_offset(model, periods):

@@ -98,6 +98,11 @@ def band_bins(length, fs=FS_HZ):
     return low, high
 
 
+def noise_from_hz(length, fs=FS_HZ):
+    """Lowest frequency of the noise bins of a record of this length."""
+    return band_bins(length, fs)[0] * fs / length
+
+
 def analyse(values, fs=FS_HZ, signal_hz=None):
     """SNDR in dB, signal level in dBFS and the signal bin."""
     if not (fs > 0 and math.isfinite(fs)):
@@ -130,7 +135,7 @@ def analyse(values, fs=FS_HZ, signal_hz=None):
         "signal_hz": center * fs / length,
         "noise_power": noise,
         "signal_power": signal,
-        "noise_from_hz": low * fs / length,
+        "noise_from_hz": noise_from_hz(length, fs),
     }
 
 
