@@ -11,7 +11,8 @@ CONFIGS   := $(filter-out %.limits.toml,$(sort $(wildcard signoff/*.toml)))
 CROSSINGS := benches/crossings.toml
 
 .PHONY: all netlists modulator test unit signoff integrator-ac-0pf dac-residual-200 \
-        crossings crossings-schematic modulator-mismatch-16 modulator-start-8u clean
+        crossings crossings-schematic modulator-mismatch-16 modulator-start-8u \
+        modulator-dc-sweep modulator-overload modulator-sine modulator-power clean
 
 all: netlists
 
@@ -32,8 +33,11 @@ build/cells/%.spice: cells/%.sch
 # Main job and tests
 # ---------------------------------------------------------------------------
 
-modulator: netlists layout
-	signoff sim $(CONFIG) modulator --corner typical
+# The main job: the whole transistor modulator at half scale, typical corner,
+# nominal devices; it prints the bitstream mean, the power and the agreement
+# of the loop model.
+modulator: netlists layout model
+	signoff sim $(CONFIG) modulator --corner typical --samples 0 --out build/signoff/modulator-main
 
 test: netlists unit signoff
 
@@ -41,12 +45,19 @@ unit: model
 	tclsh tests/run.tcl
 	python3 -m unittest discover -s tests -p 'test_*.py'
 
-# Every configuration runs whatever the verdict of the one before; signoff/pending
-# is printed at the end and the worst verdict is returned.
+# The configurations run side by side, the modulator's first since it takes
+# longest; each log is printed when all have ended, then signoff/pending, and
+# the worst verdict is returned.
+SIGNOFF_ORDER := $(CONFIG) $(filter-out $(CONFIG),$(CONFIGS))
+
 signoff: netlists layout model
-	@status=0; for config in $(CONFIGS); do \
-	  echo "==== signoff run $$config"; \
-	  signoff run $$config || status=1; \
+	@mkdir -p build/logs; status=0; pids=""; \
+	for config in $(SIGNOFF_ORDER); do \
+	  signoff run $$config > build/logs/$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(SIGNOFF_ORDER); do \
+	  echo "==== signoff run $$config"; cat build/logs/$$(basename $$config .toml).log; \
 	done; \
 	echo "---- signoff/pending"; cat signoff/pending; exit $$status
 
@@ -88,11 +99,55 @@ crossings: netlists layout
 crossings-schematic:
 	$(MAKE) crossings CROSSING_FLAGS=--schematic CROSSING_OUT=build/crossings-schematic
 
-modulator-mismatch-16: netlists layout
-	signoff sim $(CONFIG) modulator --corner typical --samples 16 --out build/signoff/modulator-mismatch-16
+# RECORD_JOBS samples at a time
+modulator-mismatch-16: netlists layout model
+	signoff sim $(CONFIG) modulator --corner typical --samples 16 -j $(RECORD_JOBS) \
+	  --out build/signoff/modulator-mismatch-16
 
-modulator-start-8u: netlists layout
+modulator-start-8u: netlists layout model
 	signoff sim $(CONFIG) modulator --corner slow_cold --samples 0 --at iin=8u --out build/signoff/modulator-start-8u
+
+# Whole-modulator records, RECORD_JOBS runs at a time. Each line of a record
+# names the configuration, bench, corner, DC input (- for the bench's own) and
+# the rows judged (a pattern); each run prints its figures, and a run that
+# stops (so gives no figures) or a judged row that is missed fails the target.
+LONG_CONFIG  := benches/long.toml
+RECORDS      ?= build/records
+RECORD_JOBS  ?= 8
+CORNERS      := typical slow_cold fast_hot
+RECORD_RUN   := xargs -P $(RECORD_JOBS) -L 1 sh -c ' \
+  config=$$0; bench=$$1; corner=$$2; level=$$3; rows=$$4; \
+  at=""; name=$$corner; \
+  if [ "$$level" != - ]; then at="--at iin=$$level"; name=$$corner.$$level; fi; \
+  out=$(RECORDS)/$$bench/$$name; mkdir -p $(RECORDS)/$$bench; \
+  signoff sim $$config $$bench --corner $$corner --samples 0 $$at --out $$out > $$out.log 2>&1; \
+  grep -h "^$$bench " $$out.log || { echo "$$bench $$name: the run gave no figures, see $$out.log"; exit 1; }; \
+  ! grep -E "^row ($$rows), missed" $$out.log'
+
+# -0.9, -0.47, +0.037, +0.63 and +0.9 of full scale, each judged against its
+# own expected mean (the DC-mean and agreement rows); the other rows of the
+# bench belong to the half-scale input and are printed only.
+DC_LEVELS := -9u -4.7u 0.37u 6.3u 9u
+
+modulator-dc-sweep: netlists layout model
+	@for corner in $(CORNERS); do for level in $(DC_LEVELS); do \
+	  echo "$(CONFIG) modulator $$corner $$level dc_mean_typical|dc_mean_corners|model_agreement"; \
+	done; done | $(RECORD_RUN)
+
+# 1.5 of full scale for 64 periods, then half scale (benches/long.toml)
+modulator-overload: netlists layout model
+	@for corner in $(CORNERS); do echo "$(LONG_CONFIG) modulator_overload $$corner - .*"; done \
+	  | $(RECORD_RUN)
+
+# supply current of each block, half-scale DC input (benches/long.toml)
+modulator-power: netlists layout model
+	@for corner in $(CORNERS); do echo "$(LONG_CONFIG) modulator_power $$corner - .*"; done \
+	  | $(RECORD_RUN)
+
+# -3 dBFS at 12.5 kHz over 64 + 2048 periods, transistors and model alike
+modulator-sine: netlists layout model
+	@for corner in typical fast_hot; do echo "$(LONG_CONFIG) modulator_sine $$corner - .*"; done \
+	  | $(RECORD_RUN)
 
 # ---------------------------------------------------------------------------
 # Loop model
@@ -144,7 +199,7 @@ model-long: netlists layout $(MODEL) $(MODEL_FAST)
 # Decimator
 # ---------------------------------------------------------------------------
 
-.PHONY: decimator decimator-flow decimator-cases decimator-model-case
+.PHONY: decimator decimator-flow decimator-cases decimator-model-case decimator-response
 
 decimator:
 	tclsh tb/decimator_bench.tcl
@@ -167,6 +222,12 @@ decimator-model-case: $(MODEL)
 	{ echo "# written by the loop model (make decimator-model-case): ideal blocks of $(MODEL_PARAMS),"; \
 	  echo "# a -6 dBFS sine at 10 kHz, 8192 periods"; \
 	  fold -w 64 build/model/case/sine.bits; echo; } > $(MODEL_CASE)
+
+# Frequency response of the RTL's own impulse response (Icarus), with the
+# datasheet's plot
+decimator-response:
+	python3 -c "import matplotlib" 2>/dev/null || python3 -m pip install --quiet matplotlib
+	python3 tools/decimator_response.py --plot doc/plots/decimator_response.png
 
 clean:
 	rm -rf build spec

@@ -8,7 +8,7 @@
 * within 2% of its final value. VDDA ramps in 100 us and then in 1 us, because
 * the slow ramp lets the bias settle on the way up, and settle_us is the worse.
 
-.include $ROOT/netlist/modulator.spice
+.include $ROOT/netlist/wire_loads.spice
 .param ramp = 100u
 .csparam ramp = 'ramp'
 
@@ -23,6 +23,7 @@ xbref  vpd ib1 ib2 vdda 0                                 bias_ref
 xint1  s1p s1n s2p s2n ib1 vcg cm1 cm1 vdda 0         integrator
 xdac2  s2p s2n 0 vdda 0 vdda vcg vpd vdda 0               rz_dac2
 xint2  s2p s2n o2p o2n ib2 vcg cm2 cm2 vdda 0            integrator2
+xwire  0 0 0 0 vcg vpd ib1 ib2 s2p s2n o2p o2n 0 0 0 0 0 0 0 0  wire_loads
 vo2p   o2p 0 {vdd/2}
 vo2n   o2n 0 {vdd/2}
 rs1p   s1p 0 10meg

@@ -21,22 +21,42 @@ xph ckh comp strobe u ub v vb qh qhb cksh ckshb vdda 0 clock_phases
 xbs qh qhb bs vddd 0 level_down
 xcks cksh ckshb cks vddd 0 level_down
 
-* four switch gates and wire on each drive line
-cu u 0 32f
-cub ub 0 32f
-cv v 0 32f
-cvb vb 0 32f
+* wire loads of the top level
+.include $ROOT/netlist/wire_loads.spice
+xwire u ub v vb 0 0 0 0 0 0 0 0 ckh strobe comp qh qhb cksh ckshb 0  wire_loads
 
-* estimated wire between the blocks, as in the top level
-cckh ckh 0 15f
-ccomp comp 0 10f
-cqh qh 0 10f
-cqhb qhb 0 10f
-ccksh cksh 0 10f
-cckshb ckshb 0 10f
+* ---------------------------------------------------------------------------
+* Switch level
+* ---------------------------------------------------------------------------
+* A replica of the first summing node: the common-gate device on VCG carries
+* the integrator's 15 uA and the DAC's continuous 6.67 uA. A diode-connected
+* DAC switch on that node draws a tenth of the 6.67 uA source current, so its
+* gate gives the level at which a switch turns at this corner. The replica has
+* its own supply to keep it out of the VDDA current.
+vreplica replica 0 {vdd}
+xbias vbp vcg replica 0 bias_gm
+isum replica sum 22.34u
+xcg 0 vcg sum sum sg13_hv_pmos w=60u l=0.5u ng=1
+xturn level level sum sum sg13_hv_pmos w=1u l=0.45u ng=1
+iturn level 0 0.667u
 
-* wire and the comparator's STROBE inverter
-cstrobe strobe 0 20f
+* switch gates of both DACs, two in each on every drive line, their sources
+* and wells on a copy of the replica's summing node
+.subckt switch_gates line sum
+xs1 sum line sum sum sg13_hv_pmos w=1u l=0.45u ng=1
+xs2 sum line sum sum sg13_hv_pmos w=1u l=0.45u ng=1
+xs3 sum line sum sum sg13_hv_pmos w=1u l=0.45u ng=1
+xs4 sum line sum sum sg13_hv_pmos w=1u l=0.45u ng=1
+.ends switch_gates
+esum vsum 0 sum 0 1
+xgu  u  vsum switch_gates
+xgub ub vsum switch_gates
+xgv  v  vsum switch_gates
+xgvb vb vsum switch_gates
+
+* the comparator's STROBE inverter
+xsp  vdda strobe vdda vdda sg13_hv_pmos w=2u l=0.45u ng=1
+xsn  0 strobe 0 0 sg13_hv_nmos w=1u l=0.45u ng=1
 
 * one standard-cell input each
 cbs bs 0 3f
@@ -50,6 +70,7 @@ ccks cks 0 3f
 .control
 set num_threads=1
 save v(vdda) v(vddd) v(ck4) v(ckh) v(strobe) v(u) v(ub) v(v) v(vb) v(qh) v(comp) v(bs) v(cks) i(vdda)
++ v(sum) v(level)
 * thirteen periods in steps of at most 20 ps
 tran 20p 1015.625n 0 20p
 
@@ -79,6 +100,17 @@ foreach node ck4 cks bs
   let when_$node = before - below * step / (above - below + (above eq below))
 end
 
+* steering drives at the switch level, for the lead
+let switch_level = mean(v(level))
+let summing_level = mean(v(sum))
+foreach node u ub v vb
+  let below = v($node)[0,points-2] - switch_level
+  let above = v($node)[1,points-1] - switch_level
+  let turn_rise_$node = (below lt 0) * (above ge 0)
+  let turn_fall_$node = (below ge 0) * (above lt 0)
+  let turn_when_$node = before - below * step / (above - below + (above eq below))
+end
+
 * each complement under its pair's name
 let rise_bar_u = rise_ub
 let fall_bar_u = fall_ub
@@ -86,6 +118,12 @@ let when_bar_u = when_ub
 let rise_bar_v = rise_vb
 let fall_bar_v = fall_vb
 let when_bar_v = when_vb
+let turn_rise_bar_u = turn_rise_ub
+let turn_fall_bar_u = turn_fall_ub
+let turn_when_bar_u = turn_when_ub
+let turn_rise_bar_v = turn_rise_vb
+let turn_fall_bar_v = turn_fall_vb
+let turn_when_bar_v = turn_when_vb
 
 * ---------------------------------------------------------------------------
 * Period reference
@@ -168,8 +206,26 @@ while index lt 10
           if abs(crossing) gt skew
             let skew = abs(crossing)
           end
-          if crossing lt lead
-            let lead = crossing
+        end
+
+        * a rising line must pass the switch level after its complement's fall
+        let opened = nint(mean(opens * turn_rise_$line) * length(opens))
+        let opened_bar = nint(mean(opens * turn_fall_bar_$line) * length(opens))
+        let closed = nint(mean(closes * turn_fall_$line) * length(closes))
+        let closed_bar = nint(mean(closes * turn_rise_bar_$line) * length(closes))
+        if (opened ne 1) or (opened_bar ne 1) or (closed ne 1) or (closed_bar ne 1)
+          echo "Error: a steering edge of $line without a single crossing of the switch level in period $&index"
+          let failures = failures + 1
+        else
+          let up = vecmax(opens * turn_rise_$line * turn_when_$line)
+          let up_bar = vecmax(opens * turn_fall_bar_$line * turn_when_bar_$line)
+          let down = vecmax(closes * turn_fall_$line * turn_when_$line)
+          let down_bar = vecmax(closes * turn_rise_bar_$line * turn_when_bar_$line)
+          foreach gap up-up_bar down_bar-down
+            let crossing = $gap
+            if crossing lt lead
+              let lead = crossing
+            end
           end
         end
       end
@@ -252,6 +308,10 @@ if pulses_v eq 0
   echo "Error: V never pulsed cleanly, no window time for V"
   let failures = failures + 1
 end
+if (switch_level le 0) or (switch_level ge summing_level)
+  echo "Error: switch level outside the range from VSS to the summing node"
+  let failures = failures + 1
+end
 
 * ---------------------------------------------------------------------------
 * Figures
@@ -263,6 +323,8 @@ if failures eq 0
   echo "v_window_error_ns = $&value"
   let value = skew * 1e9
   echo "crossing_skew_ns = $&value"
+  echo "summing_node_v = $&summing_level"
+  echo "switch_level_v = $&switch_level"
   let value = lead * 1e9
   echo "falling_lead_min_ns = $&value"
   let value = rise_delay * 1e9

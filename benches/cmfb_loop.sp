@@ -9,7 +9,7 @@
 * where vy1 is the CMC voltage with the voltage probe driven and iy2 the
 * current into CMC with the current probe driven.
 
-.include $ROOT/netlist/modulator.spice
+.include $ROOT/netlist/wire_loads.spice
 .param gs = 1e-4
 
 vdda  vdda 0 {vdd}
@@ -29,6 +29,7 @@ xint2  s2p s2n o2p o2n ib2 vcg cms2 cmc2 vdda 0        integrator2
 vm2p   o2p c2p 0
 vm2n   o2n c2n 0
 xcmp   c2n c2p 0 cmp vdda 0                               comparator
+xwire  0 0 0 0 vcg vpd ib1 ib2 s2p s2n c2p c2n 0 0 cmp 0 0 0 0 0  wire_loads
 
 * bench source
 rs1p s1p 0 10meg

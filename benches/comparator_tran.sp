@@ -11,9 +11,10 @@ vstrobe  strobe  0  pulse(0 {vdd} 20n 200p 200p 38.8625n 78.125n)
 
 xdut     ip in strobe comp vdda 0  comparator
 
-* Next stage gate and wire
+* Next stage gate and the wire loads
 xgate    0 comp 0 0  sg13_hv_nmos w=1u l=1u ng=1
-cwire    comp 0  10f
+.include $ROOT/netlist/wire_loads.spice
+xwire    0 0 0 0 0 0 0 0 0 0 in ip 0 strobe comp 0 0 0 0 0  wire_loads
 
 * ---------------------------------------------------------------------------
 * Input currents

@@ -8,7 +8,7 @@
 * current is the leak. The ratio of the output step to the change of that
 * current is the in-loop DC current gain, and its inverse the leak per g_m.
 
-.include $ROOT/netlist/modulator.spice
+.include $ROOT/netlist/wire_loads.spice
 .param tper = 78.125n
 .param iset = 35u
 .param gp   = 0.1
@@ -22,6 +22,7 @@ xbias  vbp vcg vdda 0                                bias_gm
 xdac1  iref s1p s1n u ub v vb vcg vpd vdda 0              rz_dac1
 xbref  vpd ib1 ib2 vdda 0                                 bias_ref
 xint1  s1p s1n o1p o1n ib1 vcg cm1 cm1 vdda 0         integrator
+xwire  u ub v vb vcg vpd ib1 0 0 0 0 0 0 0 0 0 0 0 0 0  wire_loads
 vm1p   o1p 0 1.83
 vm1n   o1n 0 1.83
 

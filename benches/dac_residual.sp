@@ -6,7 +6,7 @@
 * zero state each side has its continuous PMOS source and its A source on, so
 * the two sides carry only their mismatch.
 
-.include $ROOT/netlist/modulator.spice
+.include $ROOT/netlist/wire_loads.spice
 .param vsum = 1.83
 
 vdda  vdda 0 {vdd}
@@ -17,6 +17,7 @@ cref  iref 0 2p
 
 xbias  vbp vcg vdda 0                      bias_gm
 xdac1  iref sp sn 0 hi 0 hi vcg vpd vdda 0      rz_dac1
+xwire  0 0 0 0 vcg vpd 0 0 0 0 0 0 0 0 0 0 0 0 0 0  wire_loads
 vsp    sp 0 {vsum}
 vsn    sn 0 {vsum}
 

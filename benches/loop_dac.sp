@@ -50,26 +50,9 @@ xphase  ckh comp strobe u ub v vb qh qhb cksh ckshb vdda 0  clock_phases
 xlvbs   qh qhb bs vddd 0                                level_down
 xlvcks  cksh ckshb cks vddd 0                           level_down
 
-* wire loads of the top level, and the comparator output's next gate
-cwu     u      0  25f
-cwub    ub     0  25f
-cwv     v      0  25f
-cwvb    vb     0  25f
-cwvcg   vcg    0  60f
-cwvpd   vpd    0  40f
-cwib1   ib1    0  40f
-cwib2   ib2    0  40f
-cws2p   s2p    0  30f
-cws2n   s2n    0  30f
-cwo2p   c2p    0  20f
-cwo2n   c2n    0  20f
-cwckh   ckh    0  15f
-cwstr   strobe 0  15f
-cwcmp   cmp    0  10f
-cwqh    qh     0  10f
-cwqhb   qhb    0  10f
-cwcksh  cksh   0  10f
-cwckshb ckshb  0  10f
+* wire loads of the top level, and one standard-cell input on each output
+.include $ROOT/netlist/wire_loads.spice
+xwire   u ub v vb vcg vpd ib1 ib2 s2p s2n c2p c2n ckh strobe cmp qh qhb cksh ckshb 0  wire_loads
 cbs     bs     0  3f
 ccks    cks    0  3f
 

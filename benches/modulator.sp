@@ -1,48 +1,17 @@
-* modulator: whole transistor deck at +5 uA differential input
+* modulator: whole transistor deck at a DC input
 * ---------------------------------------------------------------------------
-* modulator.sp   whole modulator on transistors, half-scale DC input
+* modulator.sp   whole modulator on transistors, DC input
 * ---------------------------------------------------------------------------
-* 448 periods: 64 to settle, 384 measured. The input is I(INP) - I(INN), so
-* +2.5 uA flows into INP and 2.5 uA out of INN. IREF comes from its own bench
-* supply, so the power figure holds VDDA and VDDD alone. The bitstream figures
-* are computed after the run by tools/modulator_figures.tcl, and the loop model
-* starts from states.txt (tools/loop_bench.py).
+* 448 periods: 64 to settle, 384 measured. The input iin is I(INP) - I(INN),
+* half of it into INP and half out of INN; it comes from the run's header
+* (tools/loop_bench.py gives 5 uA, half scale, unless the run sets iin). The
+* bitstream figures are computed after the run by tools/modulator_figures.tcl,
+* and the loop model starts from states.txt.
 
-.include $ROOT/netlist/modulator.spice
+.include $ROOT/benches/modulator_top.inc
 
-* The whole-loop run takes reltol = 1e-3: at 1e-4 it needs 274,000 accepted
-* timepoints at typical, over its budget of 250,000, with the same mean.
-.options reltol=1e-3
-
-.param tper = 78.125n
-.param iin  = 5u
-
-vdda  vdda 0 {vdd}
-vddd  vddd 0 {vddd}
-vref  vref 0 {vdd}
-
-xdut  inp inn iref ck4 bs cks vdda vddd 0  modulator
-
-* input source, 10 MOhm and 2 pF per pin
 iinp  0 inp {iin/2}
 iinn  inn 0 {iin/2}
-rsp   inp 0 10meg
-rsn   inn 0 10meg
-csp   inp 0 2p
-csn   inn 0 2p
-
-* reference, a cascoded source of 1 GOhm and 2 pF
-iref  vref iref 10u
-rref  vref iref 1G
-cref  iref 0 2p
-
-* CK4 at four times fs, 200 ps edges through 100 Ohm
-vck   ck4s 0 pulse(0 {vddd} 0 200p 200p {tper/8-200p} {tper/4})
-rck   ck4s ck4 100
-
-* one standard-cell input on each output (1.5 fF) and its wire
-cbs   bs  0 3f
-ccks  cks 0 3f
 
 .control
 set num_threads=1

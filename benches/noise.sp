@@ -11,7 +11,7 @@
 * density of each state is written to noise_zero.txt and noise_pulse.txt, from
 * which the loop model's noise sequence is shaped.
 
-.include $ROOT/netlist/modulator.spice
+.include $ROOT/netlist/wire_loads.spice
 .param gs = 1e-4
 
 vdda  vdda 0 {vdd}
@@ -31,6 +31,7 @@ xint2  s2p s2n o2p o2n ib2 vcg cm2 cm2 vdda 0          integrator2
 vm2p   o2p c2p 0
 vm2n   o2n c2n 0
 xcmp   c2n c2p 0 cmp vdda 0                               comparator
+xwire  0 0 0 0 vcg vpd ib1 ib2 s2p s2n c2p c2n 0 0 cmp 0 0 0 0 0  wire_loads
 
 * DAC state: zero state as set here, pulse state by alter below
 vu   u  0 0

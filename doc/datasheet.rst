@@ -87,7 +87,13 @@ T          rising, Q0     the RZ window closes
 ========== ============== ====================================================
 
 The window opens and closes on rising CK4 edges only, so its width does not
-depend on the CK4 duty cycle. The decimator takes BS at the rising edge of
+depend on the CK4 duty cycle. Each DAC source steers between two PMOS
+switches driven by a complementary pair (U and UB, V and VB). Taken where the
+switches turn (about 1.1 V, from a replica of the summing node), the rising
+line of a pair crosses about 0.06 ns before its falling complement at each
+edge, so both switches of a source are briefly off (clock_path, schematic).
+doc/failures.rst 4.1 has the drive that would close it and why it is not
+landed yet. The decimator takes BS at the rising edge of
 CKS. After reset is released, valid is high for one clock after every 128th
 CKS edge, and the first word (two clocks after reset) is zero.
 
@@ -180,6 +186,44 @@ estimate and no other noise. Each amplitude's SNDR in model_sndr comes from
 one record of 2^20 periods, so that its noise bins start at 61 Hz, above the
 window's DC bins; the part of the .noise estimate under 61 Hz, 0.12 dB of the
 in-band noise at fast_hot, is left out.
+
+Power by block
+--------------
+
+The table below gives the mean supply current of each block over 6 to 12 us
+of the half-scale (+5 uA) run, with every block on a supply source of its own
+(`make modulator-power`, runs of 2026-12-23, first integrator and DAC1
+extracted). IREF's 10 uA comes from the user's reference and is not counted.
+The bench fails unless the blocks' currents add up to the supply currents
+within 1%. The slow_cold run stopped with "timestep too small" at 3.6 us
+(doc/failures.rst 4.2) and gave no figures; its total power from the
+modulator bench is 1.88 mW.
+
+=============================== ========== ==========
+Block, supply (uA)              typical    fast_hot
+=============================== ========== ==========
+integrator, VDDA                232.12     296.82
+integrator2, VDDA               187.68     206.51
+comparator, VDDA                118.65     167.70
+rz_dac2, VDDA                   71.86      72.63
+rz_dac1, VDDA                   59.50      60.16
+bias_gm, VDDA                   35.37      48.51
+clock_phases, VDDA              20.56      25.11
+level_up, VDDA / VDDD           7.98/0.52  8.85/0.68
+bias_ref, VDDA                  6.68       6.74
+level_down x 2, VDDD            1.62       1.85
+Total VDDA                      740.41     893.02
+Total VDDD                      2.13       2.53
+Power (mW)                      2.446      3.218
+=============================== ========== ==========
+
+The comparator's current is that of the second integrator's output pair,
+which flows through the comparator's input diodes. The specification bounds
+power at the typical corner (3 mW); at fast_hot (ff, 3.6 V, 85 C) the
+modulator takes 3.22 mW, over that figure. The two integrators and the
+comparator take 75% of it (73% at typical) and grow with the constant-gm
+bias, which runs 37% above typical there (bias_gm); doc/failures.rst 4.6 says
+what sets the output pairs' current.
 
 6. Loop model
 =============
@@ -281,8 +325,20 @@ periods that the DC rows allow to settle. The model clips each state at its
 measured range. Its DC transfer stays within 0.002% of full scale of a
 straight line up to 0.9 of full scale (section 6), and its SNDR falls from
 75.4 dB at -1 dBFS to 62.8 dB at -0.5 dBFS at fast_hot, which marks the
-onset of overload. Recovery from an input held beyond full scale was not
-simulated on its own.
+onset of overload.
+
+Recovery from an input held beyond full scale was simulated on transistors
+(`make modulator-overload`, runs of 2026-12-23, first integrator and DAC1
+extracted, with the make-before-break steering drive of doc/failures.rst 4.1,
+which is not the landed one): the input is held at 1.5 of full scale for 64
+periods and then stepped to half scale. The bitstream holds 1 for 39, 42 and
+38 periods after the step at typical, slow_cold and fast_hot, and the running
+mean of the last 64 decisions comes back within 2% of full scale of 0.5
+after 93, 95 and 92 periods; a loop that followed the step at once would
+take 64 for the running mean alone. In overload the first integrator's state
+reaches 1.10 V differential against a normal swing of -0.03 to +0.14 V
+(typical), and its unwinding sets the hold. A clamp on the states that would
+shorten it is not yet in the design.
 
 9. Matching
 ===========
@@ -364,3 +420,34 @@ Cells, of which flip-flops                      1,586, 169
 =============================================== ===========
 
 .. image:: plots/decimator.png
+
+The words carry the band with the sinc-cubed droop of the decimator. They
+are flat within 0.1 dB up to 4.8 kHz and within 1 dB up to 15.2 kHz, and the
+loss reaches 3 dB at 26.2 kHz. Every input within 50 kHz of a multiple of the
+100 kHz word rate folds onto the band. The alias rejection of a band from 0
+to B is the least loss against DC over all frequencies up to 6.4 MHz that lie
+within B of a multiple of 100 kHz. For the whole 50 kHz band the worst case
+is the band edge, which folds onto itself, so the rejection is also given for
+bands of 20 kHz and 10 kHz.
+
+The figures are taken from the RTL's own impulse response under Icarus
+(`make decimator-response`, run of 2026-12-23, run folder
+build/decimator_response). Its testbench (tb/decimator_impulse_tb.sv) runs
+two decimators side by side, one on a bitstream of zeros and one with 128
+single bits set to one, 513 bits apart so that each lands on another word
+phase. The word differences give all 382 taps at the bit rate, and the run
+fails unless they equal the closed-form sinc-cubed taps exactly. The response
+is listed below, as loss against DC.
+
+=============================================== ==================
+Figure                                          Value
+=============================================== ==================
+Droop at 10 kHz (dB)                            0.43
+Droop at 20 kHz (dB)                            1.74
+Droop at 50 kHz (dB)                            11.77
+Alias rejection, 0 to 50 kHz band (dB)          11.77 at 50 kHz
+Alias rejection, 0 to 20 kHz band (dB)          37.86 at 80 kHz
+Alias rejection, 0 to 10 kHz band (dB)          57.68 at 90 kHz
+=============================================== ==================
+
+.. image:: plots/decimator_response.png

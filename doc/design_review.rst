@@ -15,7 +15,10 @@ plan, and the changed plan was read by a reviewer who had no part in it and
 was given only the specification and the changed plan (section 4). Each table
 keeps the failing case, its severity, the fix, and the test or run that covers
 it. Figures name their run and say whether the schematic or the extracted
-layout of the drawn cells (rz_dac1, integrator) was simulated.
+layout of the drawn cells (rz_dac1, integrator) was simulated. The signed-off
+modulator was then reviewed as a designer would at a design review, from its
+netlists, waveforms, benches and documents and from runs of the reviewer's
+own, which gave cases V1 to V10 (section 6).
 
 2. Findings
 ===========
@@ -369,3 +372,126 @@ measured periods are still railed; its mean reads 0.73% of full scale from the
 
 The 16-sample whole-modulator run (``make modulator-mismatch-16``) has not
 been run yet, so no figure of it is recorded; CI runs four samples.
+
+6. Review of the signed-off modulator
+=====================================
+
+The cases below came from a review of the signed-off landing. Runs named
+"records" are the make targets of README section 3, whose run folders and
+logs are kept in build/records; every figure says whether the drawn cells
+were extracted (the other blocks are schematics).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - Make-before-break was judged at VDDA/2, but each PMOS switch has its
+       source on a summing node near 1.8 V and turns near 1.1 V. Taken there,
+       the falling lead was -0.066, -0.065 and -0.071 ns at typical,
+       slow_cold and fast_hot: both switches of a source were off at every
+       edge.
+     - serious
+     - clock_path builds a replica of the first summing node with a
+       diode-connected switch and takes every steering crossing at its gate
+       level; steering_overlap judges that lead. A drive whose rising edges
+       wait for their complements' falls meets it (+0.188, +0.235 and +0.161
+       ns, +0.163 ns least over the five crossings, schematic), but with it
+       whole-modulator runs stopped (V9), so it is not landed
+       (doc/failures.rst 4.1). Open.
+     - steering_overlap at every corner (CI), missed with the landed drive:
+       -0.062, -0.066 and -0.056 ns at typical, slow_cold and fast_hot
+       (schematic, 2026-12-23), and listed in signoff/pending.
+   * - V2
+     - The datasheet gave one power figure and no split.
+     - moderate
+     - A power bench runs the top with each block on its own supply source
+       and checks that the blocks add up to the supplies. The datasheet has
+       the table by block at the three corners and says plainly that
+       fast_hot, 3.22 mW, is over the typical limit; doc/failures.rst 4.6
+       says what sets the output-pair current.
+     - ``make modulator-power``, runs of 2026-12-23 (first integrator and
+       DAC1 extracted): 2.446 and 3.218 mW at typical and fast_hot, the
+       integrators and the comparator 73% and 75% of it; the slow_cold run
+       stopped at 3.6 us (V9).
+   * - V3
+     - The model is linear, and there was no record of the transistors'
+       distortion.
+     - moderate
+     - ``make modulator-sine`` runs the whole transistor modulator and the
+       loop model, with the same corner's block figures, on a -3 dBFS sine at
+       12.5 kHz over 64 + 2048 periods, both reduced by one weighted sine fit
+       (tools/sine_fit.py) to HD2, HD3 and in-band error.
+     - Not yet run: the target and the fit's tests (tests/test_sine_fit.py, CI) are in place, and the records wait for the stops of V9, since the reviewer's fast_hot sine run stopped at 73.6 us.
+   * - V4
+     - Overload recovery was never simulated, and the railed start grows with
+       the input.
+     - serious
+     - ``make modulator-overload`` holds the input at 1.5 of full scale for 64
+       periods, steps it to half scale and prints the periods to the first
+       decision change and until the 64-period running mean is back within 2%
+       of full scale (tools/overload_figures.tcl). The running mean counts the
+       decisions before the step, so a loop that followed at once would reach
+       it at 64 periods and every hold adds to that. Not fixed yet: the first integrator's state reaches 1.10 V differential in overload against a normal swing of -0.03 to +0.14 V, and its unwinding sets the hold; a clamp on that state, in the drawn integrator, is the fix still to be made.
+     - ``make modulator-overload``, runs of 2026-12-23 with the make-before-break drive of doc/failures.rst 4.1 (first integrator and DAC1 extracted): first decision change after 39, 42 and 38 periods and running mean back after 93, 95 and 92 periods at typical, slow_cold and fast_hot; the second figure misses 64.
+   * - V5
+     - ``make modulator`` ran five whole-modulator simulations for 53 minutes
+       on a fresh clone and stopped for want of the loop model.
+     - serious
+     - The target builds the model and runs the nominal alone (--samples 0);
+       it prints the bitstream mean, the power and the model's agreement.
+     - tests/test_make_targets.py (CI): ``make -n -B`` of the main job and the
+       long records holds the netlists, layouts, extraction and the model
+       before the run. ``make modulator`` from this checkout ran through (2026-12-23).
+   * - V6
+     - ``make modulator-mismatch-16`` had never run.
+     - minor
+     - Run once; the target now runs RECORD_JOBS samples at a time.
+     - Not yet run: with four samples a run in CI, one of four stopped (V9) with the drive of V1, and the 16-sample record waits for V9.
+   * - V7
+     - Wire loads sat in netlist/modulator.spice and as fixed copies in
+       loop_dac.sp and clock_path.sp, so a change to one left the window,
+       overlap and coefficient rows judging another.
+     - moderate
+     - netlist/wire_loads.spice holds every inter-block load as one
+       subcircuit that each bench joining blocks instantiates;
+       netlist/modulator.spice holds the blocks alone. clock_path's switch
+       gates are now PMOS devices on a replica summing node.
+     - tests/test_wire_loads.py (CI) fails on a fixed capacitor on a net
+       between blocks in benches/ and on a bench that joins blocks without
+       wire_loads, with a test case of each in tests/cases.
+   * - V8
+     - ``--at iin=`` no longer changed the input of the modulator bench: the
+       deck's own default came after the header, while the figures and the
+       model used other values; ``make modulator-start-8u`` simulated +5 uA.
+     - serious
+     - tools/loop_bench.py writes each default ahead of the header; the input
+       reaches the deck, the figures and the model alike; a run parameter that
+       no part of the bench reads is an error.
+     - tests/test_loop_bench.py (CI), RunParameters. The run of -9 uA at typical showed the figures follow the input (0.42% mean error at -0.9 of full scale); ``make modulator-start-8u`` has not been run again yet, so its old record is withdrawn from section 5.
+   * - V9
+     - Whole-modulator runs stopped with "timestep too small" away from the
+       +5 uA of CI.
+     - serious
+     - Open: the cause has not been found (doc/failures.rst 4.2 lists what the
+       runs show and the changes that moved the stops without removing
+       them). ``make modulator-dc-sweep`` runs five DC levels from -0.9 to
+       +0.9 of full scale at the three corners, each judged against its own
+       mean; a run that stops fails it.
+     - Open. Runs of 2026-12-23 with the make-before-break drive: -4.7, +0.37 and -9 uA at typical ran through (mean errors 0.125, 0.467 and 0.417% of full scale), +6.3 uA at typical stopped at 13.8 us; the other ten runs of the sweep were ended by hand when the design changed. The landed clock_phases runs the CI decks through.
+   * - V10
+     - The datasheet gave the decimator's words but not its frequency
+       response.
+     - moderate
+     - Datasheet section 11 gives the response from the RTL's own impulse
+       response under Icarus, with its plot, the droop and the alias
+       rejection.
+     - ``make decimator-response`` and tests/test_decimator_response.py
+       (CI), run of 2026-12-23: droop 0.43, 1.74 and 11.77 dB at 10, 20 and
+       50 kHz; alias rejection 11.77 dB for the 50 kHz band, 37.86 dB for
+       20 kHz and 57.68 dB for 10 kHz.

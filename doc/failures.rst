@@ -365,3 +365,150 @@ fault. The transient runs 12 periods at reltol 1e-3, as the whole-loop run
 does; against the old run the coefficients moved by at most 5e-5 at the
 three corners. The mismatch row comes first among the project's own rows.
 A clean clone's .ci/run then took 23.8 minutes on 8 cores (2026-12-22).
+
+4. Repairs after the review of the signed-off modulator
+=======================================================
+
+The review of the signed-off landing (doc/design_review.rst section 6) found
+the failures below; each names the run that shows the repair.
+
+4.1 Make-before-break judged at the wrong level (open)
+-----------------------------------------------------
+
+steering_overlap took the crossings of U, UB, V and VB at VDDA/2 and gave a
+lead of +0.04 ns. Each DAC switch is a PMOS with its source on a summing node
+near 1.8 V, so it turns at about 1.1 V, where the rising line crossed before
+its falling complement: -0.062 ns at typical (clock_path, schematic). Both
+switches of a source were off at every window edge. The bench now builds a
+replica of the first summing node with a diode-connected switch, takes the
+switch level from it at each corner, and judges the lead there, so the row
+is missed with the landed clock_phases and stands in signoff/pending.
+
+Faster falling edges alone could not close it: NOR pull-downs twice as wide
+and PMOS half as wide gave -0.009 ns and took the window 0.23 ns short. A
+drive that meets the row was designed and simulated but is not landed: each
+line of a pair became a gate whose rise waits for its complement's fall,
+U = NOR(QHB, WB, UB) with three 6 um series PMOS, a 5 um NMOS on WB, a 1 um
+NMOS on QHB and a 4 um NMOS on UB, and UB = not(QH.W + U) with two 8 um
+series NMOS on QH and W, a 4 um NMOS on U and 4 um PMOS (QH and W in parallel,
+U in series), V and VB alike, W from WB through a 6/3 um inverter, and the
+window NOR's series PMOS narrowed from 10 to 3 um to keep the window at
+3T/4 (twelve devices more). It gave a lead of +0.188, +0.235 and +0.161 ns at
+typical, slow_cold and fast_hot and at least +0.163 ns at the five crossings,
+with window errors within 0.12 ns (schematic runs of 2026-12-23). With it,
+one of CI's whole-modulator mismatch samples stopped with "timestep too
+small" at 7.13 us, and with the counter repair of 4.2 added, the fast_hot
+half-scale run stopped at 21.7 us (at reltol = 1e-3) and 22.0 us (at reltol
+= 1e-4); the landed clock_phases runs them through. The drive waits for 4.2.
+
+4.2 Timestep collapse in the whole-modulator run, again (open)
+--------------------------------------------------------------
+
+After the fixes of 2.6 the half-scale deck still stopped with "timestep too
+small" at 2.43 us with +0.37 uA at slow_cold, naming the bias node n1. The
+cause is not found; what the runs show is recorded here.
+
+- The node named is the first internal node of the netlist (bias_gm is the
+  first block of the top level, n1 its first node). Once the step has fallen
+  to 1e-20 s the matrix is ill-conditioned and every node fails the Newton
+  test, so the name says nothing; n1 stayed flat to the stop.
+- The stop is repeatable to the time point (2.43362 us, 9,309 accepted
+  points). itl4 = 5, 10 and 30 on that deck, and 100 and 200 on two others,
+  give the identical stop, so the step is not cut by Newton's iteration limit
+  but by the truncation-error test, until Newton fails at the tiny step.
+  Replacing bias_gm's rppd resistor by an ideal one of the same value moved
+  that stop by nothing.
+- Most other changes move the stops without removing them: chgtol = 1e-13
+  stopped 14 of 19 records within 25 us; trapezoidal integration stopped at
+  5.6 and 6.1 us; trtol = 50 at 0.157 us; small capacitors on the clock
+  latches stopped other runs (as MIM capacitors their 55 mOhm series
+  resistance also made the operating point at -0.9 of full scale fail);
+  reltol = 1e-4 ran three stopping decks through but stopped another at
+  22.0 us. Removing the kit's gate and bulk resistances from a copy of the hv
+  model cards (a test only) changed nothing.
+- Every stop fell within about 3 ns after a CK4 edge. In the repeatable deck,
+  saved from 2.42 us on, the stop came while the second master latch of the
+  clock_phases counter changed state: CKH had fallen, the PMOS pass device M10
+  was passing a low from A, which it takes only down to about its threshold
+  (M2X at 1.43 V and falling slowly), and M2Y was rising through the
+  threshold of the NMOS restorer M13 that finishes the job. Another stop
+  (sine input, fast_hot) came while the second slave latch took a high
+  through its NMOS pass device M14, which stops a threshold below VDDA
+  (CKSHB at 1.96 V), against its keeper.
+- Making each pass device of the counter a full pass gate (an NMOS beside
+  each master PMOS and a PMOS beside each slave NMOS, on CKHB from one small
+  inverter, six devices) carried the repeatable deck past its stop and the
+  mismatch sample of 4.1 past 7.13 us, but the fast_hot half-scale run then
+  stopped at 21.7 us, so it is not landed either. Saved from 21.6 us on, that
+  stop came while the decision register took a comparator output that was
+  still moving (COMP falling from 0.93 to 0.44 V as QH fell through 1.1 V
+  and QHB rose), so the register's latch resolved from near its balance
+  point: the same kind of slow regenerative event. The register writes
+  through two series NMOS against a weak keeper, and the comparator's
+  decision for a small input can outlast the time to the register's
+  sampling edge.
+
+Every stop seen so far is a latch of the clock path resolving slowly, near
+a threshold or near its balance point. The next step is a decision register
+and counter latches that resolve in one fast, fully driven step, with the
+comparator's decision settled before the register samples.
+
+The whole-loop decks run at reltol = 1e-3 as before, `make
+modulator-dc-sweep` records which runs stop, and the case stays open.
+
+4.3 Bench input parameter ignored
+---------------------------------
+
+When the modulator bench became a command bench, tools/loop_bench.py wrote
+the deck's own `.param iin = 5u` after the sign-off header, so `--at iin=`
+no longer moved the input, while the figures judged the bitstream against
+the requested value and the model ran at +5 uA: a run at -7.3 uA printed a
+mean error of 123%. The bench now writes its default ahead of the header, so
+the run's value wins; the same value reaches the deck, the figures and the
+model; and a run parameter that no part of the bench reads is an error
+(tests/test_loop_bench.py, RunParameters).
+
+4.4 Main job without its model
+------------------------------
+
+`make modulator`, the README's main job, built the netlists and layouts but
+not the loop model, ran the nominal and four mismatch samples for 53 minutes
+on a fresh clone and stopped for want of the model. The target now builds the
+model and runs the nominal alone (--samples 0); tests/test_make_targets.py
+checks with `make -n -B` that it and the long records build all that the
+bench needs.
+
+4.5 Wire loads in three places
+------------------------------
+
+The inter-block loads were written in netlist/modulator.spice and again, as
+fixed capacitors, in benches/loop_dac.sp and benches/clock_path.sp, so the
+window, overlap and coefficient rows could judge other loads than the whole
+modulator. They now live in netlist/wire_loads.spice alone, a subcircuit that
+every bench joining blocks instantiates on the nets it has;
+netlist/modulator.spice holds the blocks alone, and tests/test_wire_loads.py
+fails on a fixed capacitor on a net between blocks in benches/. In
+clock_path the four switch gates on each drive line are now PMOS devices on a
+copy of the replica summing node (4.1) instead of 32 fF, and the STROBE load
+the comparator's input inverter.
+
+4.6 Power over the typical figure at fast_hot
+---------------------------------------------
+
+The datasheet gave one power figure. With each block on its own supply
+(`make modulator-power`, first integrator and DAC1 extracted) the half-scale
+run takes 2.45 mW at typical and 3.22 mW at fast_hot, over the 3 mW that the
+specification sets at typical; the two integrators and the comparator's input
+diodes, which carry the second integrator's output pair, take 73% and 75% of
+it. What sets the output pairs' current: each integrator's state leaves as the
+differential drain current of its output pair, so the pair's standing current
+is the largest state current that the loop can use (range1_a and range2_a of
+the loop_integrators block run, 80 uA at typical and 60 uA at slow_cold),
+and integrator_ac holds the gain with the state at +-35 uA. The pair's g_m is
+set by the UGF, g_m = 2 pi f_u C = 157 uS with C = 12.6 pF, so at the current
+that the range needs the pair runs at about 2 per volt of g_m/I_D over both
+sides, well in strong inversion, where its g_m follows the constant-gm
+bias's 1/R. At fast_hot that bias runs 37% above typical (bias_gm draws 48.5
+against 35.4 uA), and the pairs' current with it. A lower current needs a
+smaller state swing, a scaling of the loop's states and coefficients that
+this design has not made; the fast_hot figure stands as recorded.

@@ -164,3 +164,84 @@ class Crossings(unittest.TestCase):
 
 if __name__ == "__main__":
     unittest.main()
+
+
+class RunParameters(unittest.TestCase):
+    """The whole-modulator benches take their input from the run, and refuse one they don't read."""
+
+    def setUp(self):
+        self.saved = dict(os.environ)
+        for name in list(os.environ):
+            if name.startswith("SIGNOFF_"):
+                del os.environ[name]
+
+    def tearDown(self):
+        os.environ.clear()
+        os.environ.update(self.saved)
+
+    def test_unread_parameter_fails(self):
+        os.environ["SIGNOFF_CORNER"] = "typical"
+        os.environ["SIGNOFF_IAMP"] = "5u"
+        with self.assertRaisesRegex(loop_bench.BenchError, "reads no parameter iamp"):
+            loop_bench.check_parameters({"iin"})
+
+    def test_read_parameter_passes(self):
+        os.environ["SIGNOFF_IIN"] = "-7.3u"
+        os.environ["SIGNOFF_VDDD"] = "1.2"
+        loop_bench.check_parameters({"iin"})
+
+    def test_currents(self):
+        for text, value in (("5u", 5e-6), ("-7.3u", -7.3e-6), ("-7.3e-6", -7.3e-6), ("0.37u", 3.7e-7)):
+            os.environ["SIGNOFF_IIN"] = text
+            self.assertAlmostEqual(loop_bench.current_setting("iin", 1.0), value, places=15)
+        del os.environ["SIGNOFF_IIN"]
+        self.assertEqual(loop_bench.current_setting("iin", 5e-6), 5e-6)
+        for text in ("5 uA", "five", "5x"):
+            os.environ["SIGNOFF_IIN"] = text
+            with self.assertRaises(loop_bench.BenchError):
+                loop_bench.current_setting("iin", 1.0)
+
+    def test_input_beyond_full_scale_fails(self):
+        os.environ["SIGNOFF_IIN"] = "12u"
+        with self.assertRaisesRegex(loop_bench.BenchError, "beyond"):
+            loop_bench.dc_input()
+
+    def test_header_follows_the_defaults(self):
+        os.environ["SIGNOFF_HEADER"] = "/run/header.spice"
+        os.environ["SIGNOFF_NETLIST"] = "/run/cells.spice"
+        text = loop_bench.deck_text("modulator.sp", {"iin": 5e-6})
+        default = text.index(".param iin = 5e-06")
+        header = text.index(".include /run/header.spice")
+        self.assertLess(default, header)
+        self.assertEqual(text.count(".param iin"), 1)
+        self.assertNotIn(".include $ROOT", text)
+        self.assertNotRegex(text, r"(?m)^\.include\s+\S+\.inc\s*$")   # bench includes inlined
+        self.assertIn("netlist/wire_loads.spice", text)
+
+
+class SupplySplit(unittest.TestCase):
+    """The power bench puts each block's supply pins on a 0 V source of its own."""
+
+    TOP = """* a top level
+.subckt modulator INP INN VDDA VDDD VSS
+xa INP INN n1 VDDA VSS blocka
+xb n1 VDDA VDDD VSS blockb
+.ends modulator
+"""
+
+    def test_split(self):
+        text, sources = loop_bench.split_supplies(self.TOP)
+        self.assertEqual(sources, [("xa", "VDDA", "vsa_xa"), ("xb", "VDDA", "vsa_xb"),
+                                   ("xb", "VDDD", "vsd_xb")])
+        self.assertIn("xa INP INN n1 vdda_xa VSS blocka", text)
+        self.assertIn("xb n1 vdda_xb vddd_xb VSS blockb", text)
+        self.assertIn("vsd_xb VDDD vddd_xb 0\n.ends modulator", text)
+
+    def test_continued_line_is_refused(self):
+        with self.assertRaisesRegex(loop_bench.BenchError, "continued"):
+            loop_bench.split_supplies(self.TOP.replace("xb n1 VDDA", "xb n1\n+ VDDA"))
+
+    def test_no_supply_is_refused(self):
+        with self.assertRaisesRegex(loop_bench.BenchError, "no block"):
+            loop_bench.split_supplies(self.TOP.replace("VDDA VSS blocka", "VSS blocka")
+                                      .replace("n1 VDDA VDDD", "n1"))

@@ -68,6 +68,36 @@ def number(text, where):
     return value
 
 
+# Settings that signoff gives every run; any other SIGNOFF_NAME is a run
+# parameter, which the bench must read or refuse
+RUN_SETTINGS = {"CAP", "CORNER", "DIR", "HBT", "HEADER", "NETLIST", "PROCESS", "RES", "SEED",
+                "TEMP", "VDD"}
+# Corner parameters that the decks read
+DECK_PARAMETERS = {"VDDD"}
+SI_PREFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
+
+
+def check_parameters(read):
+    """Fails on a run parameter that no part of the bench reads."""
+    known = RUN_SETTINGS | DECK_PARAMETERS | {name.upper() for name in read}
+    unread = sorted(name[len("SIGNOFF_"):].lower() for name in os.environ
+                    if name.startswith("SIGNOFF_") and name[len("SIGNOFF_"):] not in known)
+    if unread:
+        raise BenchError(f"this bench reads no parameter {', '.join(unread)}; "
+                         f"it reads {', '.join(sorted(read)) or 'none'} besides the corner's")
+
+
+def current_setting(name, default):
+    """A current in amperes from SIGNOFF_NAME (5u, -7.3e-6), or the default."""
+    text = os.environ.get(f"SIGNOFF_{name.upper()}", "").strip()
+    if not text:
+        return default
+    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)([fpnum]?)", text)
+    if not match:
+        raise BenchError(f"{name} = \"{text}\" is not a current such as 5u or 5e-6")
+    return float(match.group(1)) * SI_PREFIXES.get(match.group(2), 1.0)
+
+
 def write_spiceinit(folder):
     kit = os.path.join(setting("PDK_ROOT"), "ihp-sg13g2", "libs.tech", "ngspice", "osdi")
     lines = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10"]
@@ -80,18 +110,45 @@ def write_spiceinit(folder):
         handle.write("\n".join(lines) + "\n")
 
 
-def run_deck(deck, name, folder, figures=()):
-    """Runs benches/DECK under the run's header and cells; returns its echoed figures."""
-    source = os.path.join(ROOT, "benches", deck)
-    if not os.path.isfile(source):
-        raise BenchError(f"deck {source} does not exist")
-    with open(source) as handle:
-        lines = handle.read().split("\n")
-    body = "\n".join(lines[1:]).replace("$ROOT", ROOT)
-    text = "\n".join([lines[0],
-                      f".include {setting('SIGNOFF_HEADER')}",
-                      f".include {setting('SIGNOFF_NETLIST')}",
-                      body])
+def bench_text(path, depth=0):
+    """A bench file with $ROOT filled in and the bench includes (benches/*.inc) inlined."""
+    if not os.path.isfile(path):
+        raise BenchError(f"bench file {path} does not exist")
+    if depth > 4:
+        raise BenchError(f"{path}: bench includes nested more than four deep")
+    with open(path) as handle:
+        text = handle.read().replace("$ROOT", ROOT)
+    lines = []
+    for line in text.split("\n"):
+        match = re.match(r"\s*\.include\s+(\S+\.inc)\s*$", line, re.IGNORECASE)
+        if match:
+            lines.append(bench_text(match.group(1), depth + 1))
+        else:
+            lines.append(line)
+    return "\n".join(lines)
+
+
+def deck_text(deck, defaults=None):
+    """benches/DECK under the run's header and cells, each default ahead of the header."""
+    lines = bench_text(os.path.join(ROOT, "benches", deck)).split("\n")
+    parameters = [f".param {key} = {value:.9g}" for key, value in (defaults or {}).items()]
+    return "\n".join([lines[0]] + parameters +
+                      [f".include {setting('SIGNOFF_HEADER')}",
+                       f".include {setting('SIGNOFF_NETLIST')}"] + lines[1:])
+
+
+def run_deck(deck, name, folder, figures=(), defaults=None):
+    """Runs benches/DECK under the run's header and cells; returns its echoed figures.
+
+    Each default parameter goes ahead of the header, so a value that the run
+    sets in the header wins.
+    """
+    return run_text(deck_text(deck, defaults), name, folder, figures, deck)
+
+
+def run_text(text, name, folder, figures=(), deck=None):
+    """Runs a deck's text as NAME.sp in the folder; returns its echoed figures."""
+    deck = deck or f"{name}.sp"
     deck_path = os.path.join(folder, f"{name}.sp")
     log_path = os.path.join(folder, f"{name}.log")
     with open(deck_path, "w") as handle:
@@ -384,10 +441,20 @@ def transistor_states(folder, blocks, first_measured):
     return x1, x2, start
 
 
+def dc_input():
+    """The DC input of the whole-modulator run: iin of the run, or half scale."""
+    value = current_setting("iin", HALF_SCALE_INPUT)
+    if abs(value) > FULL_SCALE:
+        raise BenchError(f"iin = {value:.4g} A lies beyond the {FULL_SCALE:.0e} A full scale")
+    return value
+
+
 def bench_modulator(folder):
-    run = run_deck("modulator.sp", "run", folder, ("power_mw",))
+    iin = dc_input()
+    run = run_deck("modulator.sp", "run", folder, ("power_mw",), defaults={"iin": iin})
+    environment = dict(os.environ, SIGNOFF_IIN=f"{iin:.9g}")
     result = subprocess.run(["tclsh", os.path.join(ROOT, "tools", "modulator_figures.tcl")],
-                            cwd=ROOT, capture_output=True, text=True)
+                            cwd=ROOT, capture_output=True, text=True, env=environment)
     if result.returncode != 0:
         raise BenchError(f"modulator_figures: {result.stderr.strip()}")
     figures = dict(re.findall(r"^(\w+) = (\S+)$", result.stdout, re.MULTILINE))
@@ -396,13 +463,21 @@ def bench_modulator(folder):
             raise BenchError(f"modulator_figures printed no {name}")
     transistor_mean = number(figures["transistor_mean"], "transistor_mean")
     first_measured = number(figures["first_measured_us"], "first_measured_us") * 1e-6
-    lines = [f"power_mw = {run['power_mw']:.4f}"] + result.stdout.strip().split("\n")
+    lines = [f"input_ua = {iin * 1e6:.4f}", f"power_mw = {run['power_mw']:.4f}"] \
+        + result.stdout.strip().split("\n")
 
     params, blocks, density = block_runs(folder, transient_dac=True, noise=False)
     x1, x2, start = transistor_states(folder, blocks, first_measured)
+    # A state railed beyond the integrator's output range starts the model at
+    # that range, where the model clips it; the bench says how many it clipped.
+    clipped = 0
+    if abs(x1) > params["range1_a"]:
+        x1, clipped = math.copysign(params["range1_a"], x1), clipped + 1
+    if abs(x2) > params["range2_a"]:
+        x2, clipped = math.copysign(params["range2_a"], x2), clipped + 1
     path = write_params(folder, params)
     values, text = sweep(folder, path, "mean", "--start-x1", f"{x1:.9g}", "--start-x2",
-                         f"{x2:.9g}", "--input-dc", f"{HALF_SCALE_INPUT:.9g}",
+                         f"{x2:.9g}", "--input-dc", f"{iin:.9g}",
                          "--periods", str(MEASURED_PERIODS))
     if "model_mean" not in values:
         raise BenchError("the model printed no model_mean")
@@ -411,7 +486,180 @@ def bench_modulator(folder):
               f"model_start_x1_ua = {x1 * 1e6:.4f}",
               f"model_start_x2_ua = {x2 * 1e6:.4f}",
               f"model_start_us = {start * 1e6:.6f}",
+              f"model_start_clipped = {clipped}",
               f"agreement_pct = {agreement:.4f}"]
+    return lines
+
+
+OVERLOAD_INPUT = 15e-6
+OVERLOAD_PERIODS = 64
+
+
+def figure_lines(command, folder, environment=None):
+    """Runs one figures script of tools/ and returns its printed lines and figures."""
+    result = subprocess.run(command, cwd=folder, capture_output=True, text=True,
+                            env=environment or os.environ)
+    if result.returncode != 0:
+        raise BenchError(f"{os.path.basename(command[1])}: {result.stderr.strip()}")
+    lines = result.stdout.strip().split("\n")
+    return lines, dict(re.findall(r"^(\w+) = (\S+)$", result.stdout, re.MULTILINE))
+
+
+def bench_overload(folder):
+    """The input held at iover for 64 periods, then stepped to iin; recovery figures."""
+    iover = current_setting("iover", OVERLOAD_INPUT)
+    iin = dc_input()
+    run_deck("modulator_overload.sp", "run", folder, defaults={"iover": iover, "iin": iin})
+    vddd = setting("SIGNOFF_VDDD")
+    lines, figures = figure_lines(
+        ["tclsh", os.path.join(ROOT, "tools", "overload_figures.tcl"),
+         os.path.join(folder, "bitstream.txt"), "-vddd", vddd,
+         "-step", f"{OVERLOAD_PERIODS * PERIOD:.9g}", "-target", f"{iin / FULL_SCALE:.9g}"],
+        folder)
+    for name in ("first_change_periods", "recovery_periods"):
+        if name not in figures:
+            raise BenchError(f"overload_figures printed no {name}")
+    return [f"overload_ua = {iover * 1e6:.4f}", f"input_ua = {iin * 1e6:.4f}"] + lines
+
+
+SINE_INPUT = FULL_SCALE * 10 ** (-3 / 20)
+SINE_FREQUENCY = 12.5e3
+SINE_PERIODS = 2048
+
+
+def frequency_setting(name, default):
+    """A frequency in hertz from SIGNOFF_NAME (12.5k, 12500), or the default."""
+    text = os.environ.get(f"SIGNOFF_{name.upper()}", "").strip()
+    if not text:
+        return default
+    match = re.fullmatch(r"(\d+\.?\d*|\.\d+)(?:[eE]([-+]?\d+))?([kK]?)", text)
+    if not match:
+        raise BenchError(f"{name} = \"{text}\" is not a frequency such as 12.5k or 12500")
+    value = float(text.rstrip("kK")) * (1e3 if match.group(3) else 1.0)
+    if not 0 < value < 50e3 / 3:
+        raise BenchError(f"{name} = {value:g} Hz: the third harmonic must lie in the 50 kHz band")
+    return value
+
+
+def transistor_bits(path, vddd):
+    """Decisions of a bitstream.txt: BS at each CKS rise, with the rise times."""
+    data = read_columns(path, 3)
+    time, bs, cks = data[:, 0], data[:, 1], data[:, 2]
+    edges = rising_crossings(time, cks, vddd / 2)
+    levels = np.interp(edges, time, bs)
+    if np.any(np.abs(levels - vddd / 2) < 0.25 * vddd):
+        raise BenchError(f"{path}: BS is not clear of VDDD/2 at a CKS rise")
+    return (levels > vddd / 2).astype(float), edges
+
+
+def bench_sine(folder):
+    """The whole transistor modulator and the loop model on one sine, reduced alike."""
+    import model_sweep
+    import sine_fit
+
+    amplitude = current_setting("iamp", SINE_INPUT)
+    frequency = frequency_setting("fsig", SINE_FREQUENCY)
+    if not 0 < amplitude <= FULL_SCALE:
+        raise BenchError(f"iamp = {amplitude:.4g} A must lie above 0 and within full scale")
+    run = run_deck("modulator_sine.sp", "run", folder, defaults={"iamp": amplitude, "fsig": frequency})
+    vddd = number(setting("SIGNOFF_VDDD"), "SIGNOFF_VDDD")
+    bits, edges = transistor_bits(os.path.join(folder, "bitstream.txt"), vddd)
+    bits = bits[edges > SETTLE_PERIODS * PERIOD][:SINE_PERIODS]
+    if len(bits) < SINE_PERIODS:
+        raise BenchError(f"{len(bits)} decisions after the settling periods, {SINE_PERIODS} needed")
+    fs = 1 / PERIOD
+    try:
+        transistors = sine_fit.figures(2 * bits - 1, fs, frequency)
+        params, blocks, density = block_runs(folder, transient_dac=True, noise=False)
+        path = write_params(folder, params)
+        model = model_sweep.Model(MODEL, folder, path)
+        model_bits = model.run("sine", SETTLE_PERIODS + SINE_PERIODS, input_dc_a=0.0,
+                               input_amp_a=amplitude, input_freq_hz=frequency)
+        modelled = sine_fit.figures(2.0 * model_bits[SETTLE_PERIODS:] - 1, fs, frequency)
+    except (sine_fit.FitError, model_sweep.SweepError) as problem:
+        raise BenchError(str(problem)) from None
+    lines = [f"amplitude_ua = {amplitude * 1e6:.4f}", f"frequency_hz = {frequency:.1f}",
+             f"periods = {SINE_PERIODS}"]
+    for source, values in (("transistor", transistors), ("model", modelled)):
+        lines += [f"{source}_{name} = {value:.2f}" for name, value in values.items()]
+    lines += [f"hd2_excess_db = {transistors['hd2_dbc'] - modelled['hd2_dbc']:.2f}",
+              f"hd3_excess_db = {transistors['hd3_dbc'] - modelled['hd3_dbc']:.2f}"]
+    return lines
+
+
+POWER_FROM = 6e-6
+POWER_TO = 12e-6
+SUPPLIES = {"VDDA": "vsa", "VDDD": "vsd"}
+
+
+def split_supplies(text):
+    """The top netlist with each block's supply pins on 0 V sources of their own.
+
+    Returns the new netlist and the (block, supply, source) of each source.
+    """
+    lines, sources, inside = [], [], False
+    for line in text.split("\n"):
+        words = line.split()
+        if words[:2] == [".subckt", "modulator"]:
+            inside = True
+        elif words[:1] == [".ends"]:
+            if not inside:
+                raise BenchError("netlist/modulator.spice: .ends without .subckt modulator")
+            for block, supply, source in sources:
+                lines.append(f"{source} {supply} {supply.lower()}_{block} 0")
+            inside = False
+        elif inside and words and words[0].lower().startswith("x"):
+            block = words[0].lower()
+            for supply, prefix in SUPPLIES.items():
+                if supply in words[1:-1]:
+                    words = [words[0]] + [f"{supply.lower()}_{block}" if word == supply else word
+                                          for word in words[1:-1]] + [words[-1]]
+                    sources.append((block, supply, f"{prefix}_{block}"))
+            line = " ".join(words)
+        elif inside and words and words[0].startswith("+"):
+            raise BenchError("netlist/modulator.spice: a continued instance line is not split")
+        lines.append(line)
+    if not sources:
+        raise BenchError("netlist/modulator.spice: no block with a VDDA or VDDD pin")
+    return "\n".join(lines), sources
+
+
+def bench_power(folder):
+    """Mean supply current and power of each block over 6 to 12 us of the half-scale run."""
+    iin = dc_input()
+    with open(os.path.join(ROOT, "netlist", "modulator.spice")) as handle:
+        split, sources = split_supplies(handle.read())
+    netlist = os.path.join(folder, "modulator_split.spice")
+    with open(netlist, "w") as handle:
+        handle.write("* written by tools/loop_bench.py (bench power) from netlist/modulator.spice:\n"
+                     "* each block's supply pins on 0 V sources of their own\n" + split)
+    vectors = " ".join(f"i(v.xdut.{source})" for block, supply, source in sources)
+    top = os.path.join(ROOT, "netlist", "modulator.spice")
+    text = deck_text("modulator_power.sp", {"iin": iin})
+    if text.count(f".include {top}") != 1 or text.count("SUPPLY_SOURCES") != 2:
+        raise BenchError("modulator_power.sp does not include the top once and list SUPPLY_SOURCES twice")
+    text = text.replace(f".include {top}", f".include {netlist}").replace("SUPPLY_SOURCES", vectors)
+    run_text(text, "run", folder)
+    data = read_columns(os.path.join(folder, "supplies.txt"), 3 + len(sources))
+    time = data[:, 0]
+    vdd = {"VDDA": number(setting("SIGNOFF_VDD"), "SIGNOFF_VDD"),
+           "VDDD": number(setting("SIGNOFF_VDDD"), "SIGNOFF_VDDD")}
+    totals = {"VDDA": -mean_over(time, data[:, 1], POWER_FROM, POWER_TO),
+              "VDDD": -mean_over(time, data[:, 2], POWER_FROM, POWER_TO)}
+    lines = [f"input_ua = {iin * 1e6:.4f}"]
+    split_sum = {"VDDA": 0.0, "VDDD": 0.0}
+    power = 0.0
+    for column, (block, supply, source) in enumerate(sources, start=3):
+        current = mean_over(time, data[:, column], POWER_FROM, POWER_TO)
+        split_sum[supply] += current
+        power += current * vdd[supply]
+        lines.append(f"{block[1:]}_{supply.lower()}_ua = {current * 1e6:.2f}")
+    for supply in SUPPLIES:
+        lines.append(f"total_{supply.lower()}_ua = {totals[supply] * 1e6:.2f}")
+        if abs(split_sum[supply] - totals[supply]) > 0.01 * abs(totals[supply]) + 1e-9:
+            raise BenchError(f"the blocks' {supply} currents add up to {split_sum[supply]:.4g} A,"
+                             f" the supply gives {totals[supply]:.4g} A")
+    lines.append(f"power_mw = {power * 1e3:.4f}")
     return lines
 
 
@@ -458,7 +706,10 @@ def bench_offset(folder):
 
 
 BENCHES = {"modulator": bench_modulator, "sndr": bench_sndr, "offset": bench_offset,
-           "coefficients": bench_coefficients}
+           "coefficients": bench_coefficients, "overload": bench_overload, "sine": bench_sine,
+           "power": bench_power}
+# Run parameters that each bench reads
+PARAMETERS = {"modulator": {"iin"}, "overload": {"iover", "iin"}, "sine": {"iamp", "fsig"}, "power": {"iin"}}
 
 
 def main(arguments):
@@ -474,6 +725,7 @@ def main(arguments):
         for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
             if not os.path.isfile(setting(name)):
                 raise BenchError(f"{name} names {setting(name)}, which does not exist")
+        check_parameters(PARAMETERS.get(options.bench, set()))
         write_spiceinit(folder)
         lines = BENCHES[options.bench](folder)
     except BenchError as problem:

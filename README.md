@@ -56,7 +56,8 @@ The project adds rows of its own, also held by sign-off:
 | in-loop leak of DAC1 switching, per g_m | 1 per mille | 0.24 | 0.28 | 0.20 | extracted | dac_leak |
 | noise bench input scale, I(INP) - I(INN) per source unit | 1 | 1 | 1 | 1 | extracted | noise |
 | DAC1 and DAC2 coefficients a2, a1 from the pulse charge | -4/3 +-1%, -13/6 +-3% | -1.33035, -2.16605 | -1.33235, -2.13240 | -1.32934, -2.18545 | extracted | model_coefficients |
-| steering window error, U and V | +-0.25 ns | -0.019 / -0.026 | +0.086 / +0.078 | -0.082 / -0.087 | schematic | clock_path |
+| steering window error, U and V | +-0.25 ns | -0.020 / -0.027 | +0.084 / +0.076 | -0.082 / -0.088 | schematic | clock_path |
+| steering lead where the switches turn (missed, in signoff/pending) | 0 ns min | -0.062 | -0.066 | -0.056 | schematic | clock_path |
 | comparator decision time, 0.2 uA | 9.8 ns | 3.42 | 2.78 | 4.04 | schematic | comparator_tran |
 | MOS devices in the whole-modulator run | 250 | 226 | - | - | extracted | modulator |
 | accepted timepoints of the whole-modulator run | 250,000 | 140,436 | 135,116 | 139,668 | extracted | modulator |
@@ -102,11 +103,12 @@ The project needs the IHP SG13G2 kit under $PDK_ROOT, xschem, ngspice, Magic, KL
 Two commands do all the work from a clean clone:
 
 ```
-make modulator    # netlists and layouts, then the whole modulator at typical: bitstream mean, power
+make modulator    # netlists, layouts and the loop model, then the whole modulator at typical, nominal
+                  # devices: bitstream mean, power and the model's agreement (about 20 minutes)
 make test         # unit tests, then signoff run on every configuration in signoff/, then signoff/pending
 ```
 
-`.ci/run` installs what it needs and calls `make test`. The longer runs below are make targets whose results are recorded in this file, in doc/datasheet.rst or in doc/design_review.rst.
+`.ci/run` installs what it needs and calls `make test`, which runs the sign-off configurations side by side, the modulator's first. The longer runs below are make targets whose results are recorded in this file, in doc/datasheet.rst or in doc/design_review.rst. The whole-modulator records run RECORD_JOBS (8) simulations at a time and keep each run's folder and log in build/records; benches/long.toml adds their benches to the modulator configuration.
 
 | target | what it runs |
 |---|---|
@@ -116,6 +118,11 @@ make test         # unit tests, then signoff run on every configuration in signo
 | `make dac-residual-200` | the DAC1 residual with 200 samples at typical and slow_cold |
 | `make modulator-mismatch-16` | the whole modulator with 16 mismatch samples at typical |
 | `make modulator-start-8u` | the whole modulator at +8 uA, slow_cold, for the start-up periods |
+| `make modulator-dc-sweep` | the whole modulator at -0.9, -0.47, +0.037, +0.63 and +0.9 of full scale at the three corners, each judged against its own expected mean, in build/records/modulator |
+| `make modulator-overload` | the whole modulator held at 1.5 of full scale for 64 periods, then stepped to half scale, at the three corners: periods to the first decision change and until the 64-period running mean is back within 2% of full scale |
+| `make modulator-sine` | the whole modulator and the loop model on a -3 dBFS sine at 12.5 kHz over 64 + 2048 periods at typical and fast_hot, each reduced by one weighted sine fit to HD2, HD3 and in-band error (about 100 minutes a corner) |
+| `make modulator-power` | the supply current of each block over 6 to 12 us of the half-scale run at the three corners |
+| `make decimator-response` | the decimator's frequency response from the RTL's own impulse response (Icarus), with doc/plots/decimator_response.png |
 | `make integrator-ac-0pf` | integrator_ac without source capacitance |
 | `make model` | the loop model under Icarus (build/model/model_run.vvp) and Verilator (build/model/verilator) |
 | `make model-long LONG_CORNER=fast_hot` | model_sndr at one corner, then from its block figures the SNDR against amplitude (2^20 periods a point), the spectrum at the peak (2^21 periods), the CK4 jitter sweep (2^20 periods a point) and the DC transfer from -0.9 to +0.9 FS, in build/long/CORNER |
