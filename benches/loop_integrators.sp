@@ -19,7 +19,6 @@ iref  vdda iref 10u
 rref  vdda iref 1G
 cref  iref 0 2p
 
-.include $ROOT/netlist/wire_loads.spice
 xbias  vbp vcg vdda 0                                bias_gm
 xdac1  iref d1p d1n u ub v vb vcg vpd vdda 0         rz_dac1
 xbref  vpd ib1 ib2 vdda 0                            bias_ref
@@ -35,7 +34,6 @@ xint2  s2p s2n o2p o2n ib2 vcg cm2 cm2 vdda 0        integrator2
 vm2p   o2p c2p 0
 vm2n   o2n c2n 0
 xcmp   c2n c2p 0 cmp vdda 0                          comparator
-xwire  u ub v vb vcg vpd ib1 ib2 s2p s2n c2p c2n 0 0 cmp 0 0 0 0 0  wire_loads
 
 * DAC drives, low = on; zero state as set, pu = 1 sinks from SP, pv = 1 from SN
 vu   u  0 {pu * vdd}

@@ -329,16 +329,18 @@ onset of overload.
 
 Recovery from an input held beyond full scale was simulated on transistors
 (`make modulator-overload`, runs of 2026-12-23, first integrator and DAC1
-extracted, with the make-before-break steering drive of doc/failures.rst 4.1,
-which is not the landed one): the input is held at 1.5 of full scale for 64
-periods and then stepped to half scale. The bitstream holds 1 for 39, 42 and
-38 periods after the step at typical, slow_cold and fast_hot, and the running
-mean of the last 64 decisions comes back within 2% of full scale of 0.5
-after 93, 95 and 92 periods; a loop that followed the step at once would
-take 64 for the running mean alone. In overload the first integrator's state
-reaches 1.10 V differential against a normal swing of -0.03 to +0.14 V
-(typical), and its unwinding sets the hold. A clamp on the states that would
-shorten it is not yet in the design.
+extracted): the input is held at 1.5 of full scale for 64 periods and then
+stepped to half scale. The bitstream holds 1 for 40 and 39 periods after the
+step at typical and fast_hot, and the running mean of the last 64 decisions
+comes back within 2% of full scale of 0.5 after 95 and 93 periods; a loop
+that followed the step at once would take 64 for the running mean alone. The
+slow_cold run stopped with "timestep too small" at 0.09 us (doc/failures.rst
+4.2); with the steering drive of doc/failures.rst 4.1 the three corners gave
+39, 42 and 38 periods to the first change and 93, 95 and 92 to the running
+mean. In overload the first integrator's state reaches 1.10 V differential
+against a normal swing of -0.03 to +0.14 V (typical), and its unwinding sets
+the hold. A clamp on the states that would shorten it is not yet in the
+design.
 
 9. Matching
 ===========

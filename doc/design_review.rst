@@ -364,11 +364,11 @@ extracted) lies between -0.302 and +0.321% at typical and between -0.329 and
 +0.350% at slow_cold (mean +- 3 sigma).
 
 The whole modulator at +8 uA and slow_cold (``make modulator-start-8u``,
-extracted) changes its first decision after 93 periods, so 29 of its 384
-measured periods are still railed; its mean reads 0.73% of full scale from the
-0.8 it should read. At the +5 uA of the CI runs the first change comes after
-42, 45 and 41 periods at typical, slow_cold and fast_hot (loop_start, limit
-48).
+extracted) changed its first decision after 93 periods in a run made before
+the modulator bench became a command bench; since then the target simulated
++5 uA while naming 8 uA (section 6, V8), and it has to be run again with the
+repaired bench. At the +5 uA of the CI runs the first change comes after 42,
+45 and 41 periods at typical, slow_cold and fast_hot (loop_start, limit 48).
 
 The 16-sample whole-modulator run (``make modulator-mismatch-16``) has not
 been run yet, so no figure of it is recorded; CI runs four samples.
@@ -412,7 +412,8 @@ were extracted (the other blocks are schematics).
      - moderate
      - A power bench runs the top with each block on its own supply source
        and checks that the blocks add up to the supplies. The datasheet has
-       the table by block at the three corners and says plainly that
+       the table by block at the corners whose runs went through and says
+       plainly that
        fast_hot, 3.22 mW, is over the typical limit; doc/failures.rst 4.6
        says what sets the output-pair current.
      - ``make modulator-power``, runs of 2026-12-23 (first integrator and
@@ -438,7 +439,7 @@ were extracted (the other blocks are schematics).
        of full scale (tools/overload_figures.tcl). The running mean counts the
        decisions before the step, so a loop that followed at once would reach
        it at 64 periods and every hold adds to that. Not fixed yet: the first integrator's state reaches 1.10 V differential in overload against a normal swing of -0.03 to +0.14 V, and its unwinding sets the hold; a clamp on that state, in the drawn integrator, is the fix still to be made.
-     - ``make modulator-overload``, runs of 2026-12-23 with the make-before-break drive of doc/failures.rst 4.1 (first integrator and DAC1 extracted): first decision change after 39, 42 and 38 periods and running mean back after 93, 95 and 92 periods at typical, slow_cold and fast_hot; the second figure misses 64.
+     - ``make modulator-overload``, runs of 2026-12-23 (first integrator and DAC1 extracted): first decision change after 40 and 39 periods and running mean back after 95 and 93 periods at typical and fast_hot, the second figure over 64; the slow_cold run stopped at 0.09 us (V9). With the drive of V1 the three corners gave 39, 42 and 38, and 93, 95 and 92 periods.
    * - V5
      - ``make modulator`` ran five whole-modulator simulations for 53 minutes
        on a fresh clone and stopped for want of the loop model.
@@ -464,7 +465,9 @@ were extracted (the other blocks are schematics).
        gates are now PMOS devices on a replica summing node.
      - tests/test_wire_loads.py (CI) fails on a fixed capacitor on a net
        between blocks in benches/ and on a bench that joins blocks without
-       wire_loads, with a test case of each in tests/cases.
+       wire_loads, with a test case of each in tests/cases. loop_integrators
+       stays a listed miss: with the loads one model_offset sample's
+       operating point did not converge (doc/failures.rst 4.5).
    * - V8
      - ``--at iin=`` no longer changed the input of the modulator bench: the
        deck's own default came after the header, while the figures and the
@@ -473,7 +476,7 @@ were extracted (the other blocks are schematics).
      - tools/loop_bench.py writes each default ahead of the header; the input
        reaches the deck, the figures and the model alike; a run parameter that
        no part of the bench reads is an error.
-     - tests/test_loop_bench.py (CI), RunParameters. The run of -9 uA at typical showed the figures follow the input (0.42% mean error at -0.9 of full scale); ``make modulator-start-8u`` has not been run again yet, so its old record is withdrawn from section 5.
+     - tests/test_loop_bench.py (CI), RunParameters. The run of -9 uA at typical showed the figures follow the input (0.42% mean error at -0.9 of full scale); ``make modulator-start-8u`` has not been run again yet (section 5).
    * - V9
      - Whole-modulator runs stopped with "timestep too small" away from the
        +5 uA of CI.

@@ -490,7 +490,12 @@ netlist/modulator.spice holds the blocks alone, and tests/test_wire_loads.py
 fails on a fixed capacitor on a net between blocks in benches/. In
 clock_path the four switch gates on each drive line are now PMOS devices on a
 copy of the replica summing node (4.1) instead of 32 fF, and the STROBE load
-the comparator's input inverter.
+the comparator's input inverter. One bench still runs without them:
+with the wire loads in loop_integrators.sp, the first operating point of one
+model_offset mismatch sample (typical, sample 15) did not converge (gmin and
+source stepping both failed) in the clean-clone CI run of 2026-12-23, so that
+bench keeps its earlier form, and tests/test_wire_loads.py lists it as a
+known miss until its servo operating point is made robust.
 
 4.6 Power over the typical figure at fast_hot
 ---------------------------------------------
