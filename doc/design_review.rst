@@ -364,11 +364,13 @@ extracted) lies between -0.302 and +0.321% at typical and between -0.329 and
 +0.350% at slow_cold (mean +- 3 sigma).
 
 The whole modulator at +8 uA and slow_cold (``make modulator-start-8u``,
-extracted) changed its first decision after 93 periods in a run made before
-the modulator bench became a command bench; since then the target simulated
-+5 uA while naming 8 uA (section 6, V8), and it has to be run again with the
-repaired bench. At the +5 uA of the CI runs the first change comes after 42,
-45 and 41 periods at typical, slow_cold and fast_hot (loop_start, limit 48).
+extracted, run again with the repaired bench on 2026-12-23) changes its first
+decision after 93 periods, so 29 of its 384 measured periods are still
+railed; its mean reads 0.73% of full scale from the 0.8 it should read, the
+model agrees to the decision, and the model's second state started clipped
+at its 60 uA range. At the +5 uA of the CI runs the first change comes after
+42, 45 and 41 periods at typical, slow_cold and fast_hot (loop_start, limit
+48).
 
 The 16-sample whole-modulator run (``make modulator-mismatch-16``) has not
 been run yet, so no figure of it is recorded; CI runs four samples.
@@ -476,7 +478,7 @@ were extracted (the other blocks are schematics).
      - tools/loop_bench.py writes each default ahead of the header; the input
        reaches the deck, the figures and the model alike; a run parameter that
        no part of the bench reads is an error.
-     - tests/test_loop_bench.py (CI), RunParameters. The run of -9 uA at typical showed the figures follow the input (0.42% mean error at -0.9 of full scale); ``make modulator-start-8u`` has not been run again yet (section 5).
+     - tests/test_loop_bench.py (CI), RunParameters. The run of -9 uA at typical showed the figures follow the input (0.42% mean error at -0.9 of full scale); ``make modulator-start-8u`` ran again on 2026-12-23 at +8 uA: 93 periods to the first decision change, mean error 0.73% (section 5).
    * - V9
      - Whole-modulator runs stopped with "timestep too small" away from the
        +5 uA of CI.
