@@ -100,7 +100,7 @@ foreach node ck4 cks bs
   let when_$node = before - below * step / (above - below + (above eq below))
 end
 
-* steering drives at the switch level, for the lead
+* steering drives at the switch level, for the make-before-break margin
 let switch_level = mean(v(level))
 let summing_level = mean(v(sum))
 foreach node u ub v vb

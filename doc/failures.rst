@@ -376,12 +376,12 @@ the failures below; each names the run that shows the repair.
 -----------------------------------------------------
 
 steering_overlap took the crossings of U, UB, V and VB at VDDA/2 and gave a
-lead of +0.04 ns. Each DAC switch is a PMOS with its source on a summing node
+make-before-break margin of +0.04 ns. Each DAC switch is a PMOS with its source on a summing node
 near 1.8 V, so it turns at about 1.1 V, where the rising line crossed before
 its falling complement: -0.062 ns at typical (clock_path, schematic). Both
 switches of a source were off at every window edge. The bench now builds a
 replica of the first summing node with a diode-connected switch, takes the
-switch level from it at each corner, and judges the lead there, so the row
+switch level from it at each corner, and judges the margin there, so the row
 is missed with the landed clock_phases and stands in signoff/pending.
 
 Faster falling edges alone could not close it: NOR pull-downs twice as wide
@@ -393,7 +393,7 @@ NMOS on QHB and a 4 um NMOS on UB, and UB = not(QH.W + U) with two 8 um
 series NMOS on QH and W, a 4 um NMOS on U and 4 um PMOS (QH and W in parallel,
 U in series), V and VB alike, W from WB through a 6/3 um inverter, and the
 window NOR's series PMOS narrowed from 10 to 3 um to keep the window at
-3T/4 (twelve devices more). It gave a lead of +0.188, +0.235 and +0.161 ns at
+3T/4 (twelve devices more). It gave a margin of +0.188, +0.235 and +0.161 ns at
 typical, slow_cold and fast_hot and at least +0.163 ns at the five crossings,
 with window errors within 0.12 ns (schematic runs of 2026-12-23). With it,
 one of CI's whole-modulator mismatch samples stopped with "timestep too

@@ -46,37 +46,36 @@ def subckt_ports(text, name):
     raise ValueError(f"no subcircuit {name}")
 
 
-def instances(lines):
-    """Subcircuit names of the X lines, outside .control blocks."""
-    names, control = [], False
+def netlist_lines(lines):
+    """The lines outside .control blocks."""
+    kept, control = [], False
     for line in lines:
         if line.startswith(".control"):
             control = True
         elif line.startswith(".endc"):
             control = False
-        elif not control and line.startswith("x"):
-            words = [word for word in line.split() if "=" not in word]
-            names.append(words[-1])
-    return names
+        elif not control:
+            kept.append(line)
+    return kept
+
+
+def instances(lines):
+    """Subcircuit names of the X lines, outside .control blocks."""
+    return [[word for word in line.split() if "=" not in word][-1]
+            for line in netlist_lines(lines) if line.startswith("x")]
 
 
 def findings(text, blocks, nets):
     """What breaks the rule in one bench: fixed loads on block nets, or no wire_loads."""
     lines = logical_lines(text)
     problems = []
-    control = False
-    for line in lines:
-        if line.startswith(".control"):
-            control = True
-        elif line.startswith(".endc"):
-            control = False
-        elif not control and line.startswith("c"):
-            words = line.split()
-            if len(words) < 4:
-                continue
-            for node in words[1:3]:
-                if node.split(".")[-1] in nets:
-                    problems.append(f"fixed load {words[0]} on the block net {node}")
+    for line in netlist_lines(lines):
+        words = line.split()
+        if not line.startswith("c") or len(words) < 4:
+            continue
+        for node in words[1:3]:
+            if node.split(".")[-1] in nets:
+                problems.append(f"fixed load {words[0]} on the block net {node}")
     used = instances(lines)
     joined = {name for name in used if name in blocks}
     if ("modulator" in used or len(joined) >= 2) and "wire_loads" not in used:

@@ -87,15 +87,21 @@ def check_parameters(read):
                          f"it reads {', '.join(sorted(read)) or 'none'} besides the corner's")
 
 
-def current_setting(name, default):
-    """A current in amperes from SIGNOFF_NAME (5u, -7.3e-6), or the default."""
+def run_value(name, default, units, example):
+    """A number from SIGNOFF_NAME with an optional unit prefix of units, or the default."""
     text = os.environ.get(f"SIGNOFF_{name.upper()}", "").strip()
     if not text:
         return default
-    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)([fpnum]?)", text)
+    pattern = r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(%s)?" % "|".join(units)
+    match = re.fullmatch(pattern, text)
     if not match:
-        raise BenchError(f"{name} = \"{text}\" is not a current such as 5u or 5e-6")
-    return float(match.group(1)) * SI_PREFIXES.get(match.group(2), 1.0)
+        raise BenchError(f"{name} = \"{text}\" is not a number such as {example}")
+    return float(match.group(1)) * units.get(match.group(2) or "", 1.0)
+
+
+def current_setting(name, default):
+    """A current in amperes from SIGNOFF_NAME (5u, -7.3e-6), or the default."""
+    return run_value(name, default, SI_PREFIXES, "5u or 5e-6")
 
 
 def write_spiceinit(folder):
@@ -529,13 +535,7 @@ SINE_PERIODS = 2048
 
 def frequency_setting(name, default):
     """A frequency in hertz from SIGNOFF_NAME (12.5k, 12500), or the default."""
-    text = os.environ.get(f"SIGNOFF_{name.upper()}", "").strip()
-    if not text:
-        return default
-    match = re.fullmatch(r"(\d+\.?\d*|\.\d+)(?:[eE]([-+]?\d+))?([kK]?)", text)
-    if not match:
-        raise BenchError(f"{name} = \"{text}\" is not a frequency such as 12.5k or 12500")
-    value = float(text.rstrip("kK")) * (1e3 if match.group(3) else 1.0)
+    value = run_value(name, default, {"k": 1e3, "K": 1e3}, "12.5k or 12500")
     if not 0 < value < 50e3 / 3:
         raise BenchError(f"{name} = {value:g} Hz: the third harmonic must lie in the 50 kHz band")
     return value
