@@ -93,7 +93,12 @@ switches turn (about 1.1 V, from a replica of the summing node), the rising
 line of a pair crosses about 0.06 ns before its falling complement at each
 edge, so both switches of a source are briefly off (clock_path, schematic).
 doc/failures.rst 4.1 has the drive that would close it and why it is not
-landed yet. The decimator takes BS at the rising edge of
+landed yet. The comparator's latch pulls its high side up with its
+input current alone, so a decision comes late when the second integrator
+hands it little current: at fast_hot a positive decision with 1 uA a side
+came 27 to 31 ns after STROBE, after the decision register closes at T/4,
+and was lost (decks of level_up, clock_phases and the comparator outside the
+sign-off, schematic, 2026-12-23; doc/failures.rst 4.7). The decimator takes BS at the rising edge of
 CKS. After reset is released, valid is high for one clock after every 128th
 CKS edge, and the first word (two clocks after reset) is zero.
 

@@ -405,7 +405,11 @@ were extracted (the other blocks are schematics).
        wait for their complements' falls meets it (+0.188, +0.235 and +0.161
        ns, +0.163 ns least over the five crossings, schematic), but with it
        whole-modulator runs stopped (V9), so it is not landed
-       (doc/failures.rst 4.1). Open.
+       (doc/failures.rst 4.1). With a redrawn counter and decision register
+       as well it met the row at the three corners (+0.196, +0.242 and
+       +0.169 ns) in a run of the modulator configuration of 2026-12-23,
+       but three of four mismatch samples and one fault run gave no figure,
+       so that is not landed either. Open.
      - steering_overlap at every corner (CI), missed with the landed drive:
        -0.062, -0.066 and -0.056 ns at typical, slow_cold and fast_hot
        (schematic, 2026-12-23), and listed in signoff/pending.
@@ -488,7 +492,13 @@ were extracted (the other blocks are schematics).
        them). ``make modulator-dc-sweep`` runs five DC levels from -0.9 to
        +0.9 of full scale at the three corners, each judged against its own
        mean; a run that stops fails it.
-     - Open. Runs of 2026-12-23 with the make-before-break drive: -4.7, +0.37 and -9 uA at typical ran through (mean errors 0.125, 0.467 and 0.417% of full scale), +6.3 uA at typical stopped at 13.8 us; the other ten runs of the sweep were ended by hand when the design changed. The landed clock_phases runs the CI decks through.
+     - Open. A redrawn clock_phases (full pass gates in the counter, a
+       register written through full pass gates, the drive of V1) ran the
+       nominal decks through but stopped two of four mismatch samples and
+       failed a third's operating point in the modulator configuration of
+       2026-12-23; decks outside the project showed the comparator's
+       decision coming after T/4 below about 1.5 uA a side at fast_hot
+       (doc/failures.rst 4.2 and 4.7). Runs of 2026-12-23 with the make-before-break drive: -4.7, +0.37 and -9 uA at typical ran through (mean errors 0.125, 0.467 and 0.417% of full scale), +6.3 uA at typical stopped at 13.8 us; the other ten runs of the sweep were ended by hand when the design changed. The landed clock_phases runs the CI decks through.
    * - V10
      - The datasheet gave the decimator's words but not its frequency
        response.

@@ -373,7 +373,7 @@ The review of the signed-off landing (doc/design_review.rst section 6) found
 the failures below; each names the run that shows the repair.
 
 4.1 Make-before-break judged at the wrong level (open)
------------------------------------------------------
+------------------------------------------------------
 
 steering_overlap took the crossings of U, UB, V and VB at VDDA/2 and gave a
 make-before-break margin of +0.04 ns. Each DAC switch is a PMOS with its source on a summing node
@@ -399,7 +399,16 @@ with window errors within 0.12 ns (schematic runs of 2026-12-23). With it,
 one of CI's whole-modulator mismatch samples stopped with "timestep too
 small" at 7.13 us, and with the counter repair of 4.2 added, the fast_hot
 half-scale run stopped at 21.7 us (at reltol = 1e-3) and 22.0 us (at reltol
-= 1e-4); the landed clock_phases runs them through. The drive waits for 4.2.
+= 1e-4); the landed clock_phases runs them through. A third attempt joined the drive
+to the redrawn counter and decision register of 4.2: in a run of the whole
+modulator configuration (`signoff run signoff/modulator.toml`, 2026-12-23)
+steering_overlap was met at +0.196, +0.242 and +0.169 ns at typical,
+slow_cold and fast_hot, and the three nominal whole-modulator runs went
+through (149,336 timepoints at most), but three of the four mismatch
+samples gave no figure (two stopped with "timestep too small" at 4.2 and
+20.1 us, one transient operating point failed) and the loop_dac run of the
+rz_dac2_mirror_width fault did not reach its operating point. So none of
+it is landed, and the row stays in signoff/pending until 4.2 is closed.
 
 4.2 Timestep collapse in the whole-modulator run, again (open)
 --------------------------------------------------------------
@@ -449,12 +458,49 @@ cause is not found; what the runs show is recorded here.
   sampling edge.
 
 Every stop seen so far is a latch of the clock path resolving slowly, near
-a threshold or near its balance point. The next step is a decision register
-and counter latches that resolve in one fast, fully driven step, with the
-comparator's decision settled before the register samples.
+a threshold or near its balance point. A redrawn clock_phases was
+tried (schematic, 64 devices against 44; not landed):
+
+- each counter latch is written through a full pass gate (CKHB from one
+  small inverter), and the master latches' half keepers, which only served
+  the PMOS-passed low, are gone;
+- the decision register takes COMP through two full pass gates in series,
+  one open through Q0 (WB and W), one from the CK4 fall at T/8 (M1X and
+  M1Y), into a stored node with a weak keeper, and QH and QHB are both
+  driven by inverters from that node. The register follows a late
+  comparator output to full swing until T/4 instead of fighting a keeper
+  through two NMOS devices; COMP sees no charge from the register's old
+  state, which had pulled it below VDDA/2 for half a nanosecond each time
+  the register opened;
+- the steering drive of 4.1.
+
+What the redrawn path was tried on first, in decks outside the project (level_up,
+clock_phases and the comparator with random input currents, 3 to 75 uA
+common mode and 1e-12 to 1e-5 A difference, changed once a period, 120
+periods, seeds 1 to 8 at the three corners, reltol = 1e-3): the old path
+stopped in 0 of 24 decks and the redrawn one in 1 of 24 (slow_cold, at a
+STROBE rise). Those decks do not reproduce the loop's own stops. In the
+whole modulator configuration the redrawn path failed three of four
+mismatch samples and one fault run (4.1), where the landed path runs all
+of them, so it is not landed.
+
+The same decks found a cause that lies in the comparator: its latch pulls
+its high side up with the mirrored input current alone, so with little
+current a decision is slow. At fast_hot and 2 uA a side a positive decision
+crossed VDDA/2 10.6 to 17 ns after STROBE rose, after the register opened
+at T/8 (9.8 ns) but before it closed at T/4 (19.5 ns), which the redrawn
+register tolerates; at 1 uA a side it came 27 to 31 ns after STROBE, after
+T/4, and the register kept the wrong decision. A PMOS cross-coupled pair
+enabled by STROBE made every decision within 1 ns at any current from 2 to
+75 uA, but in the random decks 12 of 24 stopped with "timestep too small",
+each within 0.5 ns of a STROBE edge, and a narrower enable device (with
+the redrawn clock_phases) still stopped 11 of 24, so it is not landed. How low the second integrator's
+output currents fall in overload has not been measured; the comparator's
+least current is an open item (4.7).
 
 The whole-loop decks run at reltol = 1e-3 as before, `make
 modulator-dc-sweep` records which runs stop, and the case stays open.
+
 
 4.3 Bench input parameter ignored
 ---------------------------------
@@ -517,3 +563,17 @@ bias's 1/R. At fast_hot that bias runs 37% above typical (bias_gm draws 48.5
 against 35.4 uA), and the pairs' current with it. A lower current needs a
 smaller state swing, a scaling of the loop's states and coefficients that
 this design has not made; the fast_hot figure stands as recorded.
+
+4.7 Slow comparator decisions at low input current (open)
+---------------------------------------------------------
+
+The comparator's latch pulls its high side up with the mirrored input
+current alone. At fast_hot a positive decision with 2 uA a side crosses
+VDDA/2 up to 17 ns after STROBE, and with 1 uA a side 27 to 31 ns, after
+the decision register closes at T/4, so the wrong decision is kept (decks
+outside the project with the redrawn clock_phases, 2026-12-23, 4.2). A PMOS regenerative pair fixed the
+delay but made the transient stop at the STROBE edges in half of the
+random decks of 4.2, so it is not landed. The fix still to find is a pull-up
+that does not wait for the input current and leaves the transient sound,
+or a floor on the currents that the second integrator hands over.
+
