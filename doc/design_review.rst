@@ -459,7 +459,13 @@ were extracted (the other blocks are schematics).
      - ``make modulator-mismatch-16`` had never run.
      - minor
      - Run once; the target now runs RECORD_JOBS samples at a time.
-     - Not yet run: with four samples a run in CI, one of four stopped (V9) with the drive of V1, and the 16-sample record waits for V9.
+     - ``make modulator-mismatch-16``, run of 2026-12-23 at typical (landed
+       clock_phases, first integrator and DAC1 extracted): the nominal and 13
+       samples gave a figure, mean error 0.00% of full scale in ten samples
+       and 0.52% (one decision) in samples 5, 9 and 13, all within the 2%
+       row; samples 11, 12 and 14 stopped with "timestep too small" at 34.95,
+       0.33 and 19.28 us (V9), so the target ended with an error and the
+       record is three figures short. Open until V9 is fixed.
    * - V7
      - Wire loads sat in netlist/modulator.spice and as fixed copies in
        loop_dac.sp and clock_path.sp, so a change to one left the window,
