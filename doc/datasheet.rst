@@ -97,8 +97,9 @@ landed yet. The comparator's latch pulls its high side up with its
 input current alone, so a decision comes late when the second integrator
 hands it little current: at fast_hot a positive decision with 1 uA a side
 came 27 to 31 ns after STROBE, after the decision register closes at T/4,
-and was lost (decks of level_up, clock_phases and the comparator outside the
-sign-off, schematic, 2026-12-23; doc/failures.rst 4.7). The decimator takes BS at the rising edge of
+and was lost (decks of level_up, a trial clock_phases whose register also
+closes at T/4, and the comparator, outside the sign-off, schematic,
+2026-12-23; doc/failures.rst 4.7). The decimator takes BS at the rising edge of
 CKS. After reset is released, valid is high for one clock after every 128th
 CKS edge, and the first word (two clocks after reset) is zero.
 
