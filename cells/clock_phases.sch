@@ -164,14 +164,14 @@ C {lab_pin.sym} 580 980 0 0 {name=l78 lab=CKSH}
 C {lab_pin.sym} 620 1010 0 1 {name=l79 lab=VSS}
 C {lab_pin.sym} 620 980 0 1 {name=l80 lab=VSS}
 T {as M19} 660 960 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 100 1200 0 0 {name=M21 w=10u l=0.45u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_hv_pmos.sym} 100 1200 0 0 {name=M21 w=3u l=0.45u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng as='@w * 0.34u' ad='@w * 0.34u' ps='2 * (@w + 0.34u)' pd='2 * (@w + 0.34u)'"}
 C {lab_pin.sym} 120 1230 0 1 {name=l81 lab=WN1}
 C {lab_pin.sym} 80 1200 0 0 {name=l82 lab=A}
 C {lab_pin.sym} 120 1170 0 1 {name=l83 lab=VDDA}
 C {lab_pin.sym} 120 1200 0 1 {name=l84 lab=VDDA}
-T {series pair, so WB rises as fast as it falls} 160 1180 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 600 1200 0 0 {name=M22 w=10u l=0.45u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
+T {series pair, narrow so that WB rises late enough to keep the window at 3T/4 with the drive below} 160 1180 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 600 1200 0 0 {name=M22 w=3u l=0.45u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng as='@w * 0.34u' ad='@w * 0.34u' ps='2 * (@w + 0.34u)' pd='2 * (@w + 0.34u)'"}
 C {lab_pin.sym} 620 1230 0 1 {name=l85 lab=WB}
 C {lab_pin.sym} 580 1200 0 0 {name=l86 lab=CKSH}
@@ -234,101 +234,187 @@ C {lab_pin.sym} 2580 1420 0 0 {name=l118 lab=QHB}
 C {lab_pin.sym} 2620 1450 0 1 {name=l119 lab=VSS}
 C {lab_pin.sym} 2620 1420 0 1 {name=l120 lab=VSS}
 T {as M29} 2660 1400 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 100 1640 0 0 {name=M31 w=6u l=0.45u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_hv_pmos.sym} 1600 3200 0 0 {name=M31 w=6u l=0.45u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng as='@w * 0.34u' ad='@w * 0.34u' ps='2 * (@w + 0.34u)' pd='2 * (@w + 0.34u)'"}
-C {lab_pin.sym} 120 1670 0 1 {name=l121 lab=UN1}
-C {lab_pin.sym} 80 1640 0 0 {name=l122 lab=QHB}
-C {lab_pin.sym} 120 1610 0 1 {name=l123 lab=VDDA}
-C {lab_pin.sym} 120 1640 0 1 {name=l124 lab=VDDA}
-T {series pair, U rises after UB falls} 160 1620 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 600 1640 0 0 {name=M32 w=6u l=0.45u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
+C {lab_pin.sym} 1620 3230 0 1 {name=l900 lab=W}
+C {lab_pin.sym} 1580 3200 0 0 {name=l901 lab=WB}
+C {lab_pin.sym} 1620 3170 0 1 {name=l902 lab=VDDA}
+C {lab_pin.sym} 1620 3200 0 1 {name=l903 lab=VDDA}
+T {W = not WB for the steering gates; wide, so W trails WB by little} 1660 3180 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2100 3200 0 0 {name=M32 w=3u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng as='@w * 0.34u' ad='@w * 0.34u' ps='2 * (@w + 0.34u)' pd='2 * (@w + 0.34u)'"}
-C {lab_pin.sym} 620 1670 0 1 {name=l125 lab=U}
-C {lab_pin.sym} 580 1640 0 0 {name=l126 lab=WB}
-C {lab_pin.sym} 620 1610 0 1 {name=l127 lab=UN1}
-C {lab_pin.sym} 620 1640 0 1 {name=l128 lab=VDDA}
-T {as M31} 660 1620 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1100 1640 0 0 {name=M33 w=5u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
+C {lab_pin.sym} 2120 3230 0 1 {name=l904 lab=VSS}
+C {lab_pin.sym} 2080 3200 0 0 {name=l905 lab=WB}
+C {lab_pin.sym} 2120 3170 0 1 {name=l906 lab=W}
+C {lab_pin.sym} 2120 3200 0 1 {name=l907 lab=VSS}
+T {as M31} 2160 3180 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 100 3860 0 0 {name=M33 w=6u l=0.45u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng as='@w * 0.34u' ad='@w * 0.34u' ps='2 * (@w + 0.34u)' pd='2 * (@w + 0.34u)'"}
-C {lab_pin.sym} 1120 1610 0 1 {name=l129 lab=U}
-C {lab_pin.sym} 1080 1640 0 0 {name=l130 lab=WB}
-C {lab_pin.sym} 1120 1670 0 1 {name=l131 lab=VSS}
-C {lab_pin.sym} 1120 1640 0 1 {name=l132 lab=VSS}
-T {U falls before UB rises} 1160 1620 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1600 1640 0 0 {name=M34 w=5u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
+C {lab_pin.sym} 120 3890 0 1 {name=l908 lab=UP1}
+C {lab_pin.sym} 80 3860 0 0 {name=l909 lab=QHB}
+C {lab_pin.sym} 120 3830 0 1 {name=l910 lab=VDDA}
+C {lab_pin.sym} 120 3860 0 1 {name=l911 lab=VDDA}
+T {U = NOR(QHB, WB, UB): three in series, so U rises slowly and only after UB has fallen} 160 3840 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 600 3860 0 0 {name=M34 w=6u l=0.45u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng as='@w * 0.34u' ad='@w * 0.34u' ps='2 * (@w + 0.34u)' pd='2 * (@w + 0.34u)'"}
-C {lab_pin.sym} 1620 1610 0 1 {name=l133 lab=U}
-C {lab_pin.sym} 1580 1640 0 0 {name=l134 lab=QHB}
-C {lab_pin.sym} 1620 1670 0 1 {name=l135 lab=VSS}
-C {lab_pin.sym} 1620 1640 0 1 {name=l136 lab=VSS}
-T {as M33} 1660 1620 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 100 1860 0 0 {name=M35 w=6u l=0.45u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
+C {lab_pin.sym} 620 3890 0 1 {name=l912 lab=UP2}
+C {lab_pin.sym} 580 3860 0 0 {name=l913 lab=WB}
+C {lab_pin.sym} 620 3830 0 1 {name=l914 lab=UP1}
+C {lab_pin.sym} 620 3860 0 1 {name=l915 lab=VDDA}
+T {as M33} 660 3840 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1100 3860 0 0 {name=M35 w=6u l=0.45u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng as='@w * 0.34u' ad='@w * 0.34u' ps='2 * (@w + 0.34u)' pd='2 * (@w + 0.34u)'"}
-C {lab_pin.sym} 120 1890 0 1 {name=l137 lab=VN1}
-C {lab_pin.sym} 80 1860 0 0 {name=l138 lab=QH}
-C {lab_pin.sym} 120 1830 0 1 {name=l139 lab=VDDA}
-C {lab_pin.sym} 120 1860 0 1 {name=l140 lab=VDDA}
-T {as M31} 160 1840 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 600 1860 0 0 {name=M36 w=6u l=0.45u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
+C {lab_pin.sym} 1120 3890 0 1 {name=l916 lab=U}
+C {lab_pin.sym} 1080 3860 0 0 {name=l917 lab=UB}
+C {lab_pin.sym} 1120 3830 0 1 {name=l918 lab=UP2}
+C {lab_pin.sym} 1120 3860 0 1 {name=l919 lab=VDDA}
+T {as M33} 1160 3840 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1600 3860 0 0 {name=M36 w=1u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng as='@w * 0.34u' ad='@w * 0.34u' ps='2 * (@w + 0.34u)' pd='2 * (@w + 0.34u)'"}
-C {lab_pin.sym} 620 1890 0 1 {name=l141 lab=V}
-C {lab_pin.sym} 580 1860 0 0 {name=l142 lab=WB}
-C {lab_pin.sym} 620 1830 0 1 {name=l143 lab=VN1}
-C {lab_pin.sym} 620 1860 0 1 {name=l144 lab=VDDA}
-T {as M32} 660 1840 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1100 1860 0 0 {name=M37 w=5u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
+C {lab_pin.sym} 1620 3890 0 1 {name=l920 lab=VSS}
+C {lab_pin.sym} 1580 3860 0 0 {name=l921 lab=QHB}
+C {lab_pin.sym} 1620 3830 0 1 {name=l922 lab=U}
+C {lab_pin.sym} 1620 3860 0 1 {name=l923 lab=VSS}
+T {holds U low in the other state} 1660 3840 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2100 3860 0 0 {name=M37 w=5u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng as='@w * 0.34u' ad='@w * 0.34u' ps='2 * (@w + 0.34u)' pd='2 * (@w + 0.34u)'"}
-C {lab_pin.sym} 1120 1830 0 1 {name=l145 lab=V}
-C {lab_pin.sym} 1080 1860 0 0 {name=l146 lab=WB}
-C {lab_pin.sym} 1120 1890 0 1 {name=l147 lab=VSS}
-C {lab_pin.sym} 1120 1860 0 1 {name=l148 lab=VSS}
-T {as M33} 1160 1840 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1600 1860 0 0 {name=M38 w=5u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
+C {lab_pin.sym} 2120 3890 0 1 {name=l924 lab=VSS}
+C {lab_pin.sym} 2080 3860 0 0 {name=l925 lab=WB}
+C {lab_pin.sym} 2120 3830 0 1 {name=l926 lab=U}
+C {lab_pin.sym} 2120 3860 0 1 {name=l927 lab=VSS}
+T {U falls first at the close, one stage from WB} 2160 3840 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 100 4080 0 0 {name=M38 w=4u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng as='@w * 0.34u' ad='@w * 0.34u' ps='2 * (@w + 0.34u)' pd='2 * (@w + 0.34u)'"}
-C {lab_pin.sym} 1620 1830 0 1 {name=l149 lab=V}
-C {lab_pin.sym} 1580 1860 0 0 {name=l150 lab=QH}
-C {lab_pin.sym} 1620 1890 0 1 {name=l151 lab=VSS}
-C {lab_pin.sym} 1620 1860 0 1 {name=l152 lab=VSS}
-T {as M34} 1660 1840 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 100 2080 0 0 {name=M39 w=1u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
+C {lab_pin.sym} 120 4110 0 1 {name=l928 lab=VSS}
+C {lab_pin.sym} 80 4080 0 0 {name=l929 lab=UB}
+C {lab_pin.sym} 120 4050 0 1 {name=l930 lab=U}
+C {lab_pin.sym} 120 4080 0 1 {name=l931 lab=VSS}
+T {wide against the series stack: the UB input turns near 1 V, below the switch level} 160 4060 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 600 4080 0 0 {name=M39 w=8u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng as='@w * 0.34u' ad='@w * 0.34u' ps='2 * (@w + 0.34u)' pd='2 * (@w + 0.34u)'"}
-C {lab_pin.sym} 120 2050 0 1 {name=l153 lab=UB}
-C {lab_pin.sym} 80 2080 0 0 {name=l154 lab=QH}
-C {lab_pin.sym} 120 2110 0 1 {name=l155 lab=WB}
-C {lab_pin.sym} 120 2080 0 1 {name=l156 lab=VSS}
-T {UB follows WB while q is 1, lags U at the close} 160 2060 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 600 2080 0 0 {name=M40 w=2u l=0.45u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
+C {lab_pin.sym} 620 4110 0 1 {name=l932 lab=UBN1}
+C {lab_pin.sym} 580 4080 0 0 {name=l933 lab=QH}
+C {lab_pin.sym} 620 4050 0 1 {name=l934 lab=UB}
+C {lab_pin.sym} 620 4080 0 1 {name=l935 lab=VSS}
+T {UB = not(QH.W + U): series pair, UB falls first at the opening} 660 4060 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1100 4080 0 0 {name=M40 w=8u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng as='@w * 0.34u' ad='@w * 0.34u' ps='2 * (@w + 0.34u)' pd='2 * (@w + 0.34u)'"}
-C {lab_pin.sym} 620 2110 0 1 {name=l157 lab=UB}
-C {lab_pin.sym} 580 2080 0 0 {name=l158 lab=QHB}
-C {lab_pin.sym} 620 2050 0 1 {name=l159 lab=WB}
-C {lab_pin.sym} 620 2080 0 1 {name=l160 lab=VDDA}
-T {as M39} 660 2060 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1100 2080 0 0 {name=M41 w=1u l=0.45u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
+C {lab_pin.sym} 1120 4110 0 1 {name=l936 lab=VSS}
+C {lab_pin.sym} 1080 4080 0 0 {name=l937 lab=W}
+C {lab_pin.sym} 1120 4050 0 1 {name=l938 lab=UBN1}
+C {lab_pin.sym} 1120 4080 0 1 {name=l939 lab=VSS}
+T {as M39} 1160 4060 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1600 4080 0 0 {name=M41 w=4u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng as='@w * 0.34u' ad='@w * 0.34u' ps='2 * (@w + 0.34u)' pd='2 * (@w + 0.34u)'"}
-C {lab_pin.sym} 1120 2110 0 1 {name=l161 lab=UB}
-C {lab_pin.sym} 1080 2080 0 0 {name=l162 lab=QH}
-C {lab_pin.sym} 1120 2050 0 1 {name=l163 lab=VDDA}
-C {lab_pin.sym} 1120 2080 0 1 {name=l164 lab=VDDA}
-T {holds UB high while q is 0} 1160 2060 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 100 2300 0 0 {name=M42 w=1u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
+C {lab_pin.sym} 1620 4110 0 1 {name=l940 lab=VSS}
+C {lab_pin.sym} 1580 4080 0 0 {name=l941 lab=U}
+C {lab_pin.sym} 1620 4050 0 1 {name=l942 lab=UB}
+C {lab_pin.sym} 1620 4080 0 1 {name=l943 lab=VSS}
+T {wide against the pull-up: UB rises only once U is below the switch level} 1660 4060 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2100 4080 0 0 {name=M42 w=4u l=0.45u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng as='@w * 0.34u' ad='@w * 0.34u' ps='2 * (@w + 0.34u)' pd='2 * (@w + 0.34u)'"}
-C {lab_pin.sym} 120 2270 0 1 {name=l165 lab=VB}
-C {lab_pin.sym} 80 2300 0 0 {name=l166 lab=QHB}
-C {lab_pin.sym} 120 2330 0 1 {name=l167 lab=WB}
-C {lab_pin.sym} 120 2300 0 1 {name=l168 lab=VSS}
-T {as M39} 160 2280 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 600 2300 0 0 {name=M43 w=2u l=0.45u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
+C {lab_pin.sym} 2120 4110 0 1 {name=l944 lab=UBP1}
+C {lab_pin.sym} 2080 4080 0 0 {name=l945 lab=QH}
+C {lab_pin.sym} 2120 4050 0 1 {name=l946 lab=VDDA}
+C {lab_pin.sym} 2120 4080 0 1 {name=l947 lab=VDDA}
+T {pull-up in series with M44, so UB rises slowly} 2160 4060 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 100 4300 0 0 {name=M43 w=4u l=0.45u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng as='@w * 0.34u' ad='@w * 0.34u' ps='2 * (@w + 0.34u)' pd='2 * (@w + 0.34u)'"}
-C {lab_pin.sym} 620 2330 0 1 {name=l169 lab=VB}
-C {lab_pin.sym} 580 2300 0 0 {name=l170 lab=QH}
-C {lab_pin.sym} 620 2270 0 1 {name=l171 lab=WB}
-C {lab_pin.sym} 620 2300 0 1 {name=l172 lab=VDDA}
-T {as M40} 660 2280 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1100 2300 0 0 {name=M44 w=1u l=0.45u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
+C {lab_pin.sym} 120 4330 0 1 {name=l948 lab=UBP1}
+C {lab_pin.sym} 80 4300 0 0 {name=l949 lab=W}
+C {lab_pin.sym} 120 4270 0 1 {name=l950 lab=VDDA}
+C {lab_pin.sym} 120 4300 0 1 {name=l951 lab=VDDA}
+T {as M42} 160 4280 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 600 4300 0 0 {name=M44 w=4u l=0.45u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng as='@w * 0.34u' ad='@w * 0.34u' ps='2 * (@w + 0.34u)' pd='2 * (@w + 0.34u)'"}
-C {lab_pin.sym} 1120 2330 0 1 {name=l173 lab=VB}
-C {lab_pin.sym} 1080 2300 0 0 {name=l174 lab=QHB}
-C {lab_pin.sym} 1120 2270 0 1 {name=l175 lab=VDDA}
-C {lab_pin.sym} 1120 2300 0 1 {name=l176 lab=VDDA}
-T {holds VB high while q is 1} 1160 2280 0 0 0.2 0.2 {}
+C {lab_pin.sym} 620 4330 0 1 {name=l952 lab=UB}
+C {lab_pin.sym} 580 4300 0 0 {name=l953 lab=U}
+C {lab_pin.sym} 620 4270 0 1 {name=l954 lab=UBP1}
+C {lab_pin.sym} 620 4300 0 1 {name=l955 lab=VDDA}
+T {as M42} 660 4280 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1100 4300 0 0 {name=M45 w=6u l=0.45u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng as='@w * 0.34u' ad='@w * 0.34u' ps='2 * (@w + 0.34u)' pd='2 * (@w + 0.34u)'"}
+C {lab_pin.sym} 1120 4330 0 1 {name=l956 lab=VP1}
+C {lab_pin.sym} 1080 4300 0 0 {name=l957 lab=QH}
+C {lab_pin.sym} 1120 4270 0 1 {name=l958 lab=VDDA}
+C {lab_pin.sym} 1120 4300 0 1 {name=l959 lab=VDDA}
+T {V = NOR(QH, WB, VB): three in series, so V rises slowly and only after VB has fallen} 1160 4280 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1600 4300 0 0 {name=M46 w=6u l=0.45u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng as='@w * 0.34u' ad='@w * 0.34u' ps='2 * (@w + 0.34u)' pd='2 * (@w + 0.34u)'"}
+C {lab_pin.sym} 1620 4330 0 1 {name=l960 lab=VP2}
+C {lab_pin.sym} 1580 4300 0 0 {name=l961 lab=WB}
+C {lab_pin.sym} 1620 4270 0 1 {name=l962 lab=VP1}
+C {lab_pin.sym} 1620 4300 0 1 {name=l963 lab=VDDA}
+T {as M45} 1660 4280 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2100 4300 0 0 {name=M47 w=6u l=0.45u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng as='@w * 0.34u' ad='@w * 0.34u' ps='2 * (@w + 0.34u)' pd='2 * (@w + 0.34u)'"}
+C {lab_pin.sym} 2120 4330 0 1 {name=l964 lab=V}
+C {lab_pin.sym} 2080 4300 0 0 {name=l965 lab=VB}
+C {lab_pin.sym} 2120 4270 0 1 {name=l966 lab=VP2}
+C {lab_pin.sym} 2120 4300 0 1 {name=l967 lab=VDDA}
+T {as M45} 2160 4280 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 100 4520 0 0 {name=M48 w=1u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng as='@w * 0.34u' ad='@w * 0.34u' ps='2 * (@w + 0.34u)' pd='2 * (@w + 0.34u)'"}
+C {lab_pin.sym} 120 4550 0 1 {name=l968 lab=VSS}
+C {lab_pin.sym} 80 4520 0 0 {name=l969 lab=QH}
+C {lab_pin.sym} 120 4490 0 1 {name=l970 lab=V}
+C {lab_pin.sym} 120 4520 0 1 {name=l971 lab=VSS}
+T {holds V low in the other state} 160 4500 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 600 4520 0 0 {name=M49 w=5u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng as='@w * 0.34u' ad='@w * 0.34u' ps='2 * (@w + 0.34u)' pd='2 * (@w + 0.34u)'"}
+C {lab_pin.sym} 620 4550 0 1 {name=l972 lab=VSS}
+C {lab_pin.sym} 580 4520 0 0 {name=l973 lab=WB}
+C {lab_pin.sym} 620 4490 0 1 {name=l974 lab=V}
+C {lab_pin.sym} 620 4520 0 1 {name=l975 lab=VSS}
+T {V falls first at the close, one stage from WB} 660 4500 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1100 4520 0 0 {name=M50 w=4u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng as='@w * 0.34u' ad='@w * 0.34u' ps='2 * (@w + 0.34u)' pd='2 * (@w + 0.34u)'"}
+C {lab_pin.sym} 1120 4550 0 1 {name=l976 lab=VSS}
+C {lab_pin.sym} 1080 4520 0 0 {name=l977 lab=VB}
+C {lab_pin.sym} 1120 4490 0 1 {name=l978 lab=V}
+C {lab_pin.sym} 1120 4520 0 1 {name=l979 lab=VSS}
+T {wide against the series stack: the VB input turns near 1 V, below the switch level} 1160 4500 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1600 4520 0 0 {name=M51 w=8u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng as='@w * 0.34u' ad='@w * 0.34u' ps='2 * (@w + 0.34u)' pd='2 * (@w + 0.34u)'"}
+C {lab_pin.sym} 1620 4550 0 1 {name=l980 lab=VBN1}
+C {lab_pin.sym} 1580 4520 0 0 {name=l981 lab=QHB}
+C {lab_pin.sym} 1620 4490 0 1 {name=l982 lab=VB}
+C {lab_pin.sym} 1620 4520 0 1 {name=l983 lab=VSS}
+T {VB = not(QHB.W + V): series pair, VB falls first at the opening} 1660 4500 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2100 4520 0 0 {name=M52 w=8u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng as='@w * 0.34u' ad='@w * 0.34u' ps='2 * (@w + 0.34u)' pd='2 * (@w + 0.34u)'"}
+C {lab_pin.sym} 2120 4550 0 1 {name=l984 lab=VSS}
+C {lab_pin.sym} 2080 4520 0 0 {name=l985 lab=W}
+C {lab_pin.sym} 2120 4490 0 1 {name=l986 lab=VBN1}
+C {lab_pin.sym} 2120 4520 0 1 {name=l987 lab=VSS}
+T {as M51} 2160 4500 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 100 4740 0 0 {name=M53 w=4u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng as='@w * 0.34u' ad='@w * 0.34u' ps='2 * (@w + 0.34u)' pd='2 * (@w + 0.34u)'"}
+C {lab_pin.sym} 120 4770 0 1 {name=l988 lab=VSS}
+C {lab_pin.sym} 80 4740 0 0 {name=l989 lab=V}
+C {lab_pin.sym} 120 4710 0 1 {name=l990 lab=VB}
+C {lab_pin.sym} 120 4740 0 1 {name=l991 lab=VSS}
+T {wide against the pull-up: VB rises only once V is below the switch level} 160 4720 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 600 4740 0 0 {name=M54 w=4u l=0.45u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng as='@w * 0.34u' ad='@w * 0.34u' ps='2 * (@w + 0.34u)' pd='2 * (@w + 0.34u)'"}
+C {lab_pin.sym} 620 4770 0 1 {name=l992 lab=VBP1}
+C {lab_pin.sym} 580 4740 0 0 {name=l993 lab=QHB}
+C {lab_pin.sym} 620 4710 0 1 {name=l994 lab=VDDA}
+C {lab_pin.sym} 620 4740 0 1 {name=l995 lab=VDDA}
+T {pull-up in series with M56, so VB rises slowly} 660 4720 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1100 4740 0 0 {name=M55 w=4u l=0.45u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng as='@w * 0.34u' ad='@w * 0.34u' ps='2 * (@w + 0.34u)' pd='2 * (@w + 0.34u)'"}
+C {lab_pin.sym} 1120 4770 0 1 {name=l996 lab=VBP1}
+C {lab_pin.sym} 1080 4740 0 0 {name=l997 lab=W}
+C {lab_pin.sym} 1120 4710 0 1 {name=l998 lab=VDDA}
+C {lab_pin.sym} 1120 4740 0 1 {name=l999 lab=VDDA}
+T {as M54} 1160 4720 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1600 4740 0 0 {name=M56 w=4u l=0.45u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng as='@w * 0.34u' ad='@w * 0.34u' ps='2 * (@w + 0.34u)' pd='2 * (@w + 0.34u)'"}
+C {lab_pin.sym} 1620 4770 0 1 {name=l1000 lab=VB}
+C {lab_pin.sym} 1580 4740 0 0 {name=l1001 lab=V}
+C {lab_pin.sym} 1620 4710 0 1 {name=l1002 lab=VBP1}
+C {lab_pin.sym} 1620 4740 0 1 {name=l1003 lab=VDDA}
+T {as M54} 1660 4720 0 0 0.2 0.2 {}
+T {Switch drives: U = NOR(QHB, WB, UB) and UB = not(QH.W + U), V and VB alike. Each line of a pair rises only
+after its complement has fallen, so both switches of a source are on through every edge (doc/failures.rst 4.1).} -40 3080 0 0 0.25 0.25 {}

@@ -89,11 +89,11 @@ T          rising, Q0     the RZ window closes
 The window opens and closes on rising CK4 edges only, so its width does not
 depend on the CK4 duty cycle. Each DAC source steers between two PMOS
 switches driven by a complementary pair (U and UB, V and VB). Taken where the
-switches turn (about 1.1 V, from a replica of the summing node), the rising
-line of a pair crosses about 0.06 ns before its falling complement at each
-edge, so both switches of a source are briefly off (clock_path, schematic).
-doc/failures.rst 4.1 has the drive that would close it and why it is not
-landed yet. The comparator's latch pulls its high side up with its
+switches turn (about 1.1 V, from a replica of the summing node), each line of
+a pair rises only after its complement has fallen: the falling line leads by
+at least +0.188, +0.235 and +0.161 ns at typical, slow_cold and fast_hot, so
+a source always has a switch on (clock_path, schematic, doc/failures.rst
+4.1). The comparator's latch pulls its high side up with its
 input current alone, so a decision comes late when the second integrator
 hands it little current: at fast_hot a positive decision with 1 uA a side
 came 27 to 31 ns after STROBE, after the decision register closes at T/4,
@@ -157,31 +157,33 @@ fast_hot (ff, 3.6 V, 85 C, bcs passives), with VDDD at 1.2, 1.08 and 1.32 V.
 "Extracted" means that the first integrator and DAC1 are simulated from their
 Magic extraction and the other blocks from their schematics. Each figure names
 the bench that made it; the runs are `signoff sim signoff/modulator.toml BENCH
---corner CORNER` of 2026-12-22.
+--corner CORNER` of 2026-12-22, and for the modulator, model and coefficient
+rows one `signoff run signoff/modulator.toml` of 2026-12-23 with the landed
+clock_phases and level_down.
 
 ======================================= ======== ======== ======== ============ ========= ===============
 Characteristic                          Min      Typ      Max      Limit        Source    Bench
 ======================================= ======== ======== ======== ============ ========= ===============
-Peak SNDR, 61 Hz to 50 kHz (dB)         77.14    79.53    80.36    70 min       model     model_sndr
-Amplitude at peak SNDR (dBFS)           -4       -2       -2                    model     model_sndr
-Power, VDDA and VDDD (mW)               1.88     2.44     3.22     3 (typical)  extracted modulator
-Bitstream mean error at +5 uA (% FS)    0.00     0.00     0.00     2 / 3        extracted modulator
-Model against transistors (% FS)        0.00     0.00     0.00     1.5          extracted modulator
+Peak SNDR, 61 Hz to 50 kHz (dB)         77.26    79.51    80.41    70 min       model     model_sndr
+Amplitude at peak SNDR (dBFS)           -3       -2       -2                    model     model_sndr
+Power, VDDA and VDDD (mW)               1.90     2.46     3.24     3 (typical)  extracted modulator
+Bitstream mean error at +5 uA (% FS)    0.52     0.52     0.52     2 / 3        extracted modulator
+Model against transistors (% FS)        0.00     0.00     0.52     1.5          extracted modulator
 Input noise, 20 Hz to 50 kHz (nA rms)   0.477    0.513    0.535    0.7          extracted noise
 Integrator 1 UGF (MHz)                  1.656    1.976    2.381    1.528-2.546  extracted integrator_ac
 Integrator 2 UGF (MHz)                  1.691    1.992    2.397    1.528-2.546  extracted integrator_ac
 Integrator 1 DC gain, worst (dB)        68.9     71.3     73.2     50 min       extracted integrator_ac
 Integrator 2 DC gain, worst (dB)        57.2     59.4     61.2     50 min       extracted integrator_ac
-Feedback coefficient a2                 -1.33235 -1.33035 -1.32934 -4/3 +-1%    extracted model_coefficients
-Feedback coefficient a1                 -2.18545 -2.16605 -2.13240 -13/6 +-3%   extracted model_coefficients
-Periods to the first decision change    41       42       45       48           extracted modulator
+Feedback coefficient a2                 -1.34341 -1.34062 -1.33915 -4/3 +-1%    extracted model_coefficients
+Feedback coefficient a1                 -2.20083 -2.18229 -2.14989 -13/6 +-3%   extracted model_coefficients
+Periods to the first decision change    40       42       44       48           extracted modulator
 ======================================= ======== ======== ======== ============ ========= ===============
 
 The peak SNDR is lowest at fast_hot, where both integrator gains are 17% above
 1/(2 pi T) and the quantization noise rises from about -4 dBFS (section 3.5 of
 doc/failures.rst has the model runs that show it). With
 this figure and the typical power, the Schreier figure of merit, peak SNDR +
-10 log10(50 kHz / power), is 77.14 + 73.11 = 150.3 dB.
+10 log10(50 kHz / power), is 77.26 + 73.07 = 150.3 dB.
 
 The noise figure is an estimate from .noise, because ngspice has no periodic
 noise analysis and its devices are silent in transient. The noise bench runs
@@ -199,7 +201,11 @@ Power by block
 The table below gives the mean supply current of each block over 6 to 12 us
 of the half-scale (+5 uA) run, with every block on a supply source of its own
 (`make modulator-power`, runs of 2026-12-23, first integrator and DAC1
-extracted). IREF's 10 uA comes from the user's reference and is not counted.
+extracted). These runs predate the landed clock_phases (make-before-break
+drive, twelve devices more) and level_down (two devices instead of four,
+doc/failures.rst 4.1 and 4.2) and have not been rerun with them; the total
+power of the landed design is in the table of characteristics above.
+IREF's 10 uA comes from the user's reference and is not counted.
 The bench fails unless the blocks' currents add up to the supply currents
 within 1%. The slow_cold run stopped with "timestep too small" at 3.6 us
 (doc/failures.rst 4.2) and gave no figures; its total power from the
@@ -325,8 +331,8 @@ phase of both at typical (model_sndr block run, extracted first integrator).
 The states of both integrators clip at their output range (80 uA at
 typical, 60 uA at slow_cold, loop_integrators block run). The whole-modulator
 run starts from its operating point with both integrators railed, the state
-that an overload leaves, and reaches its first decision change within 41 to
-45 periods (modulator bench, extracted, all corners), well inside the 64
+that an overload leaves, and reaches its first decision change within 40 to
+44 periods (modulator bench, extracted, all corners), well inside the 64
 periods that the DC rows allow to settle. The model clips each state at its
 measured range. Its DC transfer stays within 0.002% of full scale of a
 straight line up to 0.9 of full scale (section 6), and its SNDR falls from
@@ -335,13 +341,14 @@ onset of overload.
 
 Recovery from an input held beyond full scale was simulated on transistors
 (`make modulator-overload`, runs of 2026-12-23, first integrator and DAC1
-extracted): the input is held at 1.5 of full scale for 64 periods and then
+extracted, before the landed level_down of doc/failures.rst 4.2; not rerun
+with it): the input is held at 1.5 of full scale for 64 periods and then
 stepped to half scale. The bitstream holds 1 for 40 and 39 periods after the
 step at typical and fast_hot, and the running mean of the last 64 decisions
 comes back within 2% of full scale of 0.5 after 95 and 93 periods; a loop
 that followed the step at once would take 64 for the running mean alone. The
 slow_cold run stopped with "timestep too small" at 0.09 us (doc/failures.rst
-4.2); with the steering drive of doc/failures.rst 4.1 the three corners gave
+4.2); with the steering drive of doc/failures.rst 4.1, now landed, the three corners gave
 39, 42 and 38 periods to the first change and 93, 95 and 92 to the running
 mean. In overload the first integrator's state reaches 1.10 V differential
 against a normal swing of -0.03 to +0.14 V (typical), and its unwinding sets

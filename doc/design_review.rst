@@ -291,8 +291,9 @@ findings below are entered as reported, with the fix that was made.
    * - A6
      - The plan's device table summed to 214, not 211.
      - minor
-     - Counts taken from the netlists: 226 MOS on the schematic, and the
-       same count simulated with both drawn cells merged.
+     - Counts taken from the netlists: 234 MOS on the schematic (226 before
+       the steering drive of V1 and the two-device level_down of V9), and
+       the same count simulated with both drawn cells merged.
      - modulator_devices (CI).
    * - A7
      - "+5 uA" input could be read as 5 uA on each pin.
@@ -401,18 +402,16 @@ were extracted (the other blocks are schematics).
      - serious
      - clock_path builds a replica of the first summing node with a
        diode-connected switch and takes every steering crossing at its gate
-       level; steering_overlap judges that lead. A drive whose rising edges
-       wait for their complements' falls meets it (+0.188, +0.235 and +0.161
-       ns, +0.163 ns least over the five crossings, schematic), but with it
-       whole-modulator runs stopped (V9), so it is not landed
-       (doc/failures.rst 4.1). With a redrawn counter and decision register
-       as well it met the row at the three corners (+0.196, +0.242 and
-       +0.169 ns) in a run of the modulator configuration of 2026-12-23,
-       but three of four mismatch samples and one fault run gave no figure,
-       so that is not landed either. Open.
-     - steering_overlap at every corner (CI), missed with the landed drive:
-       -0.062, -0.066 and -0.056 ns at typical, slow_cold and fast_hot
-       (schematic, 2026-12-23), and listed in signoff/pending.
+       level; steering_overlap judges that lead. The landed drive makes each
+       line of a pair rise only after its complement has fallen (U =
+       NOR(QHB, WB, UB), UB = not(QH.W + U), V and VB alike; doc/failures.rst
+       4.1). It had made whole-modulator runs stop until V9's cause was
+       found and level_down lost its regenerative pair.
+     - steering_overlap at every corner (CI): +0.188, +0.235 and +0.161 ns at
+       typical, slow_cold and fast_hot (schematic, ``signoff run
+       signoff/modulator.toml`` of 2026-12-23), +0.163 ns least over the five
+       crossings (schematic runs of the same drive, 2026-12-23); the seven
+       whole-modulator runs of that sign-off run went through.
    * - V2
      - The datasheet gave one power figure and no split.
      - moderate
@@ -493,18 +492,20 @@ were extracted (the other blocks are schematics).
      - Whole-modulator runs stopped with "timestep too small" away from the
        +5 uA of CI.
      - serious
-     - Open: the cause has not been found (doc/failures.rst 4.2 lists what the
-       runs show and the changes that moved the stops without removing
-       them). ``make modulator-dc-sweep`` runs five DC levels from -0.9 to
-       +0.9 of full scale at the three corners, each judged against its own
-       mean; a run that stops fails it.
-     - Open. A redrawn clock_phases (full pass gates in the counter, a
-       register written through full pass gates, the drive of V1) ran the
-       nominal decks through but stopped two of four mismatch samples and
-       failed a third's operating point in the modulator configuration of
-       2026-12-23; decks outside the project showed the comparator's
-       decision coming after T/4 below about 1.5 uA a side at fast_hot
-       (doc/failures.rst 4.2 and 4.7). Runs of 2026-12-23 with the make-before-break drive: -4.7, +0.37 and -9 uA at typical ran through (mean errors 0.125, 0.467 and 0.417% of full scale), +6.3 uA at typical stopped at 13.8 us; the other ten runs of the sweep were ended by hand when the design changed. The landed clock_phases runs the CI decks through.
+     - Cause found (doc/failures.rst 4.2): a Newton attempt that runs away
+       at a regenerative pair of the clock path reaches voltages where the
+       kit's PSP model returns NaN, and ngspice starts each retry of the
+       kit's OSDI devices from that NaN iterate, so the step falls to its
+       minimum. level_down, the main source of runaway attempts, is now two
+       thick-oxide NMOS devices with no regenerative pair. ``make
+       modulator-dc-sweep`` runs five DC levels from -0.9 to +0.9 of full
+       scale at the three corners, each judged against its own mean; a run
+       that stops fails it.
+     - Open. ``make modulator-dc-sweep``, run of 2026-12-23 with the landed
+       clock_phases and level_down: 13 of 15 runs through with their judged rows met (mean errors 0.13 to 1.15% of full scale, model agreement within 0.53%); -4.7 and +0.37 uA at typical stopped at 8.17 and 16.2 us. The runaway attempts left
+       start at the second master latch of the clock_phases counter (M2X,
+       M2Y, M13), which is still to be made numerically sound; the case is
+       listed in signoff/pending (whole_loop_stops).
    * - V10
      - The datasheet gave the decimator's words but not its frequency
        response.

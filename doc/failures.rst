@@ -372,8 +372,8 @@ A clean clone's .ci/run then took 23.8 minutes on 8 cores (2026-12-22).
 The review of the signed-off landing (doc/design_review.rst section 6) found
 the failures below; each names the run that shows the repair.
 
-4.1 Make-before-break judged at the wrong level (open)
-------------------------------------------------------
+4.1 Make-before-break judged at the wrong level
+-----------------------------------------------
 
 steering_overlap took the crossings of U, UB, V and VB at VDDA/2 and gave a
 make-before-break margin of +0.04 ns. Each DAC switch is a PMOS with its source on a summing node
@@ -407,43 +407,100 @@ slow_cold and fast_hot, and the three nominal whole-modulator runs went
 through (149,336 timepoints at most), but three of the four mismatch
 samples gave no figure (two stopped with "timestep too small" at 4.2 and
 20.1 us, one transient operating point failed) and the loop_dac run of the
-rz_dac2_mirror_width fault did not reach its operating point. So none of
-it is landed, and the row stays in signoff/pending until 4.2 is closed.
+rz_dac2_mirror_width fault did not reach its operating point, so none of
+it was landed then.
 
-4.2 Timestep collapse in the whole-modulator run, again (open)
---------------------------------------------------------------
+Once 4.2 had found why the runs stopped and level_down had lost its
+regenerative pair, the drive of the first attempt was landed on the
+counter and register of the landed clock_phases (56 devices; the redrawn
+counter's full pass gates still gave runaway Newton attempts in every
+period of one mismatch sample and stopped the typical sine record at
+16.0 us). In `signoff run signoff/modulator.toml` of 2026-12-23 the row is
+met at +0.188, +0.235 and +0.161 ns at typical, slow_cold and fast_hot, the
+windows stay within +0.115 ns of 3T/4, and all seven whole-modulator runs
+and the fault runs went through.
 
-After the fixes of 2.6 the half-scale deck still stopped with "timestep too
-small" at 2.43 us with +0.37 uA at slow_cold, naming the bias node n1. The
-cause is not found; what the runs show is recorded here.
+4.2 Timestep collapse in the whole-modulator run, again (cause found, open)
+--------------------------------------------------------------------------
 
-- The node named is the first internal node of the netlist (bias_gm is the
-  first block of the top level, n1 its first node). Once the step has fallen
-  to 1e-20 s the matrix is ill-conditioned and every node fails the Newton
-  test, so the name says nothing; n1 stayed flat to the stop.
-- The stop is repeatable to the time point (2.43362 us, 9,309 accepted
-  points). itl4 = 5, 10 and 30 on that deck, and 100 and 200 on two others,
-  give the identical stop, so the step is not cut by Newton's iteration limit
-  but by the truncation-error test, until Newton fails at the tiny step.
-  Replacing bias_gm's rppd resistor by an ideal one of the same value moved
-  that stop by nothing.
-- Most other changes move the stops without removing them: chgtol = 1e-13
-  stopped 14 of 19 records within 25 us; trapezoidal integration stopped at
-  5.6 and 6.1 us; trtol = 50 at 0.157 us; small capacitors on the clock
-  latches stopped other runs (as MIM capacitors their 55 mOhm series
-  resistance also made the operating point at -0.9 of full scale fail);
-  reltol = 1e-4 ran three stopping decks through but stopped another at
-  22.0 us. Removing the kit's gate and bulk resistances from a copy of the hv
-  model cards (a test only) changed nothing.
-- Every stop fell within about 3 ns after a CK4 edge. In the repeatable deck,
-  saved from 2.42 us on, the stop came while the second master latch of the
-  clock_phases counter changed state: CKH had fallen, the PMOS pass device M10
-  was passing a low from A, which it takes only down to about its threshold
-  (M2X at 1.43 V and falling slowly), and M2Y was rising through the
-  threshold of the NMOS restorer M13 that finishes the job. Another stop
-  (sine input, fast_hot) came while the second slave latch took a high
-  through its NMOS pass device M14, which stops a threshold below VDDA
-  (CKSHB at 1.96 V), against its keeper.
+After the fixes of 2.6 the whole-modulator decks still stopped now and
+then with "timestep too small", naming the bias node n1, at times from
+0.09 to 35 us: the half-scale deck with +0.37 uA at slow_cold, the
+overload and power records at slow_cold, three samples of
+``make modulator-mismatch-16``, and most changes tried on the clock path.
+
+Cause. A stopping deck rerun with ``set ngdebug`` reports "node
+xdut.xbias.n1 is nan": the Newton solution itself was NaN, and n1 is named
+only because it is the first node of the matrix (with the blocks listed in
+another order the same stop named xdac1.mbn_2). Two small libraries
+preloaded into ngspice outside the project, one trapping the first invalid
+floating-point operation under gdb and one printing each PSP evaluation
+whose terminal voltages pass 20 V, traced the stop of the slow_cold
+overload deck (0.09 us) to this sequence:
+
+- The step at 90.14 ns, 0.27 ns long, began from a sound solution, but its
+  first Newton update already put M2Y of clock_phases at 3420 V and CKH at
+  17 V. The iterates went on to 5e14 V, where the PSP model of the kit took
+  the square root of a negative number and returned NaN.
+- ngspice then retried with steps cut by 8 each time. But the kit's devices
+  are OSDI models, and ngspice gives them the last Newton iterate as their
+  starting point, also after a rejected step (its own device models start
+  a retry from their stored states). Every retry began with NaN on 575
+  device terminals, so none could converge, however short the step, and
+  the step fell to 1.25e-21 s.
+
+So one Newton attempt that runs away to NaN ends the run. Such attempts
+came from regenerative pairs of the clock path, whose Newton updates are
+huge when a step is close to the pair's own time constant. Counting the
+attempts with an iterate over 20 V in three stopping decks (the
+slow_cold overload record, sample 12 of ``make modulator-mismatch-16`` and
+the slow_cold power record) gave 1, 10 and 15 before each stop; most were
+first seen in level_down, whose
+cross-coupled thin-oxide PMOS pair (0.5/0.13 um, a few fF a node)
+regenerates in picoseconds. That also explains the earlier observations:
+the order of the netlist, the solver (KLU ran four of six stopping decks
+through and stopped two), reltol, trtol, chgtol and the integration method
+only changed which attempt ran away, and the itl4 settings changed nothing
+because the first two iterations already left the physical range.
+
+Fix. level_down is now two thick-oxide NMOS devices: a pull-up from VDDD
+gated by IN, whose gate stands at least 1.9 V over VDDD when IN is high, and
+a pull-down gated by INB. There is no regenerative pair left in it, and it
+has two devices instead of four. With it those three decks ran through 2, 2
+and 4 us with 0, 0 and 3 runaway attempts (the three left came from the
+clock_phases counter and were recovered), sample 14 of ``make
+modulator-mismatch-16``, which had stopped at 19.3 us, ran 20 us through
+with one, and the redrawn clock path of 4.1 ran its stopping mismatch
+sample 2 through 20 us. These counts come from runs with the printing
+library loaded, which also returns 0 where the model's flicker-noise term
+takes the logarithm of a negative number (that alone did not remove any
+stop); the records below ran on ngspice alone.
+The loop_dac deck of the rz_dac2_mirror_width fault, which had found no
+operating point with the redrawn clock path, reached it.
+
+What is left. With the landed clock_phases (the drive of 4.1) and the new
+level_down, `make modulator-dc-sweep` (2026-12-23) gave 13 of 15 runs
+through with their judged rows met (mean errors 0.13 to 1.15% of full scale,
+model agreement within 0.53%); -4.7 and +0.37 uA at typical stopped at 8.17
+and 16.2 us. In the stop of -4.7 uA at typical (8.17 us), printed as above,
+every runaway attempt of the run, the recovered ones at 4.97, 7.86 and 7.94
+us and the fatal one, began at the second master latch of the clock_phases
+counter: M2Y and M2X (the inverter M11/M12 and the NMOS restorer M13 that
+pulls a PMOS-passed low to ground) went to hundreds of volts in the first
+iterations, and the fatal attempt passed 2,600 V there before the model
+returned NaN. That latch and its twin (M1X, M1Y, M4) are the regenerative
+pairs still to make numerically sound, for instance with a full pass gate
+and no restorer; until then the case stays open and whole_loop_stops stays
+in signoff/pending.
+
+Earlier attempts, before the cause was known, all moved the stops:
+
+- Every stop fell within about 3 ns after a CK4 edge, while a latch of the
+  clock path resolved near a threshold or its balance point: in one deck
+  the second master latch of the counter (M2X falling slowly through the
+  PMOS pass device M10, M2Y rising through the threshold of M13), in
+  another the second slave latch taking a high through its NMOS pass
+  device M14 against its keeper.
 - Making each pass device of the counter a full pass gate (an NMOS beside
   each master PMOS and a PMOS beside each slave NMOS, on CKHB from one small
   inverter, six devices) carried the repeatable deck past its stop and the
@@ -497,9 +554,6 @@ each within 0.5 ns of a STROBE edge, and a narrower enable device (with
 the redrawn clock_phases) still stopped 11 of 24, so it is not landed. How low the second integrator's
 output currents fall in overload has not been measured; the comparator's
 least current is an open item (4.7).
-
-The whole-loop decks run at reltol = 1e-3 as before, `make
-modulator-dc-sweep` records which runs stop, and the case stays open.
 
 
 4.3 Bench input parameter ignored
