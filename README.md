@@ -147,7 +147,7 @@ Magic's extraction keeps every unit of an array as a device. tools/merge_paralle
 
 The whole-modulator bench simulates 448 periods (35 us). It is held to 250 MOS devices and 250,000 accepted timepoints and runs at reltol = 1e-3. The 384-period mean moves in steps of 0.52% of full scale (one decision), so the DC-mean figure resolves nothing finer.
 
-The modulator bench also runs its own block simulations (about a minute) and the loop model after the transistor deck. Its three corners and four mismatch samples run in parallel with the other benches, and the model benches run the Verilator build of the model. `make test` runs the three sign-off configurations side by side, the modulator's first. A clean clone's `.ci/run` (empty HOME, beside the lock) took 20.5 minutes on 8 cores (2026-12-23, the latest run, of commit 01c1dfd; an earlier one that day took 20.6). It ended SIGNOFF PASS for integrator and rz_dac1 and SIGNOFF OPEN for the modulator, with the stretch row peak_sndr_stretch and the steering lead steering_overlap in signoff/pending (doc/failures.rst 4.1). The first clean-clone run of that day failed: one model_offset mismatch sample's operating point did not converge once loop_integrators carried the wire loads (doc/failures.rst 4.5). The README and datasheet figures of the whole-modulator, model and decimator rows agree with the passing run.
+The modulator bench also runs its own block simulations (about a minute) and the loop model after the transistor deck. Its three corners and four mismatch samples run in parallel with the other benches, and the model benches run the Verilator build of the model. `make test` runs the three sign-off configurations side by side, the modulator's first. A clean clone's `.ci/run` (empty HOME, beside the lock) took 22.6 minutes on 8 cores (2026-12-23, the latest run, of commit b765d2d; earlier runs that day took 20.5 and 20.6). It ended SIGNOFF PASS for the modulator, integrator and rz_dac1, with the stretch row peak_sndr_stretch and the project's open records in signoff/pending. The first clean-clone run of that day failed: one model_offset mismatch sample's operating point did not converge once loop_integrators carried the wire loads (doc/failures.rst 4.5). The README and datasheet figures of the whole-modulator, model, coefficient, clock-path and decimator rows agree with that run.
 
 Whole-modulator runs away from the +5 uA of CI can stop with "timestep too small"; doc/failures.rst 4.2 records what is known, and `make modulator-dc-sweep` records which runs stop.
 
