@@ -184,7 +184,7 @@ C {lab_pin.sym} 1120 1170 0 1 {name=l89 lab=WB}
 C {lab_pin.sym} 1080 1200 0 0 {name=l90 lab=A}
 C {lab_pin.sym} 1120 1230 0 1 {name=l91 lab=VSS}
 C {lab_pin.sym} 1120 1200 0 1 {name=l92 lab=VSS}
-T {WB also drives UB or VB through its pass gate} 1160 1180 0 0 0.2 0.2 {}
+T {WB drives the steering NORs and the W inverter} 1160 1180 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1600 1200 0 0 {name=M24 w=3u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng as='@w * 0.34u' ad='@w * 0.34u' ps='2 * (@w + 0.34u)' pd='2 * (@w + 0.34u)'"}
 C {lab_pin.sym} 1620 1170 0 1 {name=l93 lab=WB}

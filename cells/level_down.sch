@@ -31,4 +31,4 @@ C {lab_pin.sym} 520 170 0 1 {name=l5 lab=OUT}
 C {lab_pin.sym} 480 200 0 0 {name=l6 lab=INB}
 C {lab_pin.sym} 520 230 0 1 {name=l7 lab=VSS}
 C {lab_pin.sym} 520 200 0 1 {name=l8 lab=VSS}
-T {pull-down, as M1, so both edges of one standard-cell load take alike} 560 180 0 0 0.2 0.2 {}
+T {pull-down, as M1, so both edges of the standard-cell load take about the same time} 560 180 0 0 0.2 0.2 {}
