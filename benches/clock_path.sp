@@ -54,9 +54,8 @@ xgub ub vsum switch_gates
 xgv  v  vsum switch_gates
 xgvb vb vsum switch_gates
 
-* the comparator's STROBE inverter
-xsp  vdda strobe vdda vdda sg13_hv_pmos w=2u l=0.45u ng=1
-xsn  0 strobe 0 0 sg13_hv_nmos w=1u l=0.45u ng=1
+* the comparator's reset device
+xreset 0 cksh 0 0 sg13_hv_nmos w=0.6u l=0.45u ng=1
 
 * one standard-cell input each
 cbs bs 0 3f

@@ -8,13 +8,14 @@
 * ---------------------------------------------------------------------------
 vdda     vdda    0  {vdd}
 vstrobe  strobe  0  pulse(0 {vdd} 20n 200p 200p 38.8625n 78.125n)
+ereset   reset   0  vdda strobe 1
 
-xdut     ip in strobe comp vdda 0  comparator
+xdut     ip in reset comp vdda 0  comparator
 
 * Next stage gate and the wire loads
 xgate    0 comp 0 0  sg13_hv_nmos w=1u l=1u ng=1
 .include $ROOT/netlist/wire_loads.spice
-xwire    0 0 0 0 0 0 0 0 0 0 in ip 0 strobe comp 0 0 0 0 0  wire_loads
+xwire    0 0 0 0 0 0 0 0 0 0 in ip 0 0 comp 0 0 reset 0 0  wire_loads
 
 * ---------------------------------------------------------------------------
 * Input currents

@@ -21,6 +21,16 @@ vref  vref 0 {vdd}
 
 xdut  inp inn iref ck4 bs cks vdda vddd 0  modulator
 
+* The counter latches, the decision register, the steering pairs and the
+* comparator each have more than one DC solution, and from a poor guess the
+* operating point fails, so it starts from one consistent state: the counter
+* in Q2, the comparator in reset and q = 0.
+.nodeset v(xdut.xphase.s1x)=0 v(xdut.xphase.a)={vdd} v(xdut.ckshb)=0 v(xdut.cksh)={vdd}
++        v(xdut.strobe)=0 v(xdut.xphase.m1x)=0 v(xdut.xphase.m1y)={vdd}
++        v(xdut.xphase.m2x)={vdd} v(xdut.xphase.m2y)=0 v(xdut.qh)=0 v(xdut.qhb)={vdd}
++        v(xdut.xphase.wb)=0 v(xdut.xphase.w)={vdd} v(xdut.u)=0 v(xdut.ub)={vdd}
++        v(xdut.v)={vdd} v(xdut.vb)=0
+
 * wire loads between the blocks
 xwire xdut.u xdut.ub xdut.v xdut.vb xdut.vcg xdut.vpd xdut.ib1 xdut.ib2 xdut.s2p xdut.s2n
 +     xdut.o2p xdut.o2n xdut.ckh xdut.strobe xdut.comp xdut.qh xdut.qhb xdut.cksh xdut.ckshb 0

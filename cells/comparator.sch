@@ -10,12 +10,12 @@ E {}
 T {------------------------------------------------------------
 comparator.sch   regenerative latched current comparator
 ------------------------------------------------------------} -40 -520 0 0 0.3 0.3 {}
-T {M7 shorts the latch while STROBE is low, so it starts from its balance point
+T {M7 shorts the latch while RESET is high, so it starts from its balance point
 and the mirrored difference alone tips it. M12 and M13 load LATCH_N exactly as
 M10 and M11 load LATCH_P, because unequal latch loads read as input offset.} -40 -420 0 0 0.25 0.25 {}
 C {iopin.sym} -40 -300 0 0 {name=p1 lab=IP}
 C {iopin.sym} -40 -270 0 0 {name=p2 lab=IN}
-C {iopin.sym} -40 -240 0 0 {name=p3 lab=STROBE}
+C {iopin.sym} -40 -240 0 0 {name=p3 lab=RESET}
 C {iopin.sym} -40 -210 0 0 {name=p4 lab=COMP}
 C {iopin.sym} -40 -180 0 0 {name=p5 lab=VDDA}
 C {iopin.sym} -40 -150 0 0 {name=p6 lab=VSS}
@@ -64,24 +64,10 @@ T {as M5} 1660 180 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1100 400 0 0 {name=M7 w=0.6u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng as='@w * 0.34u' ad='@w * 0.34u' ps='2 * (@w + 0.34u)' pd='2 * (@w + 0.34u)'"}
 C {lab_pin.sym} 1120 430 0 1 {name=l25 lab=LATCH_N}
-C {lab_pin.sym} 1080 400 0 0 {name=l26 lab=STROBE_B}
+C {lab_pin.sym} 1080 400 0 0 {name=l26 lab=RESET}
 C {lab_pin.sym} 1120 370 0 1 {name=l27 lab=LATCH_P}
 C {lab_pin.sym} 1120 400 0 1 {name=l28 lab=VSS}
 T {small to limit the charge dumped at release, yet holds a 35 uA difference} 1160 380 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 100 200 0 0 {name=M8 w=2u l=0.45u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng as='@w * 0.34u' ad='@w * 0.34u' ps='2 * (@w + 0.34u)' pd='2 * (@w + 0.34u)'"}
-C {lab_pin.sym} 120 230 0 1 {name=l29 lab=STROBE_B}
-C {lab_pin.sym} 80 200 0 0 {name=l30 lab=STROBE}
-C {lab_pin.sym} 120 170 0 1 {name=l31 lab=VDDA}
-C {lab_pin.sym} 120 200 0 1 {name=l32 lab=VDDA}
-T {drives only the gate of M7} 160 180 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 100 400 0 0 {name=M9 w=1u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng as='@w * 0.34u' ad='@w * 0.34u' ps='2 * (@w + 0.34u)' pd='2 * (@w + 0.34u)'"}
-C {lab_pin.sym} 120 430 0 1 {name=l33 lab=VSS}
-C {lab_pin.sym} 80 400 0 0 {name=l34 lab=STROBE}
-C {lab_pin.sym} 120 370 0 1 {name=l35 lab=STROBE_B}
-C {lab_pin.sym} 120 400 0 1 {name=l36 lab=VSS}
-T {as M8} 160 380 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 100 600 0 0 {name=M10 w=0.3u l=0.45u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng as='@w * 0.34u' ad='@w * 0.34u' ps='2 * (@w + 0.34u)' pd='2 * (@w + 0.34u)'"}
 C {lab_pin.sym} 120 630 0 1 {name=l37 lab=SENSE_P}

@@ -17,7 +17,7 @@ xdac2   s2p s2n u ub v vb vcg vpd VDDA VSS                      rz_dac2
 xint2   s2p s2n o2p o2n ib2 vcg cm2 cm2 VDDA VSS                integrator2
 
 * decision: int2 ON carries the positive state, so it feeds the comparator's IP
-xcmp    o2n o2p strobe comp VDDA VSS                            comparator
+xcmp    o2n o2p cksh comp VDDA VSS                              comparator
 
 * clock path
 xlvup   CK4 ckh VDDA VDDD VSS                                   level_up
