@@ -1,6 +1,6 @@
 * loop_integrators: integrator and DAC figures of the loop model
 * ---------------------------------------------------------------------------
-* loop_integrators.sp   gain, UGF, offset, range and static DAC levels
+* loop_integrators.sp   gain, UGF, offset, range, transfer and DAC levels
 * ---------------------------------------------------------------------------
 * The first integrator drives the second, which drives the comparator, as in
 * the modulator. Slow, noiseless servos in the bench hold both outputs at
@@ -65,6 +65,13 @@ cs2  sv2 0 1
 rs2  sv2 0 1e6
 g2p  s2p 0 sv2 0 {gs}
 g2n  0 s2n sv2 0 {gs}
+
+* summing-node sources, each from a summing node to its own integrating node;
+* ngspice takes the integrating node by its hierarchical name on the element
+i1p  s1p xint1.xp dc 0
+i1n  xint1.xn s1n dc 0
+i2p  s2p xint2.xp dc 0
+i2n  xint2.xn s2n dc 0
 
 .control
 set num_threads=1
@@ -202,6 +209,55 @@ if $range2n < $range2p
 end
 echo "range1_a = $&range1"
 echo "range2_a = $&range2"
+
+* ---------------------------------------------------------------------------
+* Large-signal transfer
+* ---------------------------------------------------------------------------
+* State rows: set point, then output current, state voltage and holding input
+* of each integrator. Rows beyond the range, where the servo lets go, are
+* dropped by tools/loop_bench.py.
+foreach level -140e-6 -120e-6 -100e-6 -80e-6 -60e-6 -40e-6 -20e-6 0 20e-6 40e-6 60e-6 80e-6 100e-6 120e-6 140e-6
+  alter is1 dc = $level
+  alter is2 dc = $level
+  op
+  let y1 = i(vm1p) - i(vm1n)
+  let y2 = i(vm2p) - i(vm2n)
+  let w1 = v(xint1.xp) - v(xint1.xn)
+  let w2 = v(xint2.xp) - v(xint2.xn)
+  let in1 = -2e-4 * v(sv1)
+  let in2 = -2e-4 * v(sv2) + y1
+  echo "state_row $level $&y1 $&w1 $&in1 $&y2 $&w2 $&in2"
+end
+
+* Summing rows: the differential current pushed through each cascode (3 uA
+* and 8 uA a step), the holding input and the summing-node voltage. With the
+* state held, the change of the holding input is the current that the node
+* loses to the input source and the DAC. Node 1 stays within 24 uA because
+* its cascode cuts off near 30 uA.
+alter is1 dc = 0
+alter is2 dc = 0
+foreach step -8 -7 -6 -5 -4 -3 -2 -1 0 1 2 3 4 5 6 7 8
+  let through1 = $step * 3e-6
+  let through2 = $step * 8e-6
+  let half1 = -through1 / 2
+  let half2 = -through2 / 2
+  alter i1p dc = half1
+  alter i1n dc = half1
+  alter i2p dc = half2
+  alter i2n dc = half2
+  op
+  let through1 = $step * 3e-6
+  let through2 = $step * 8e-6
+  let in1 = -2e-4 * v(sv1)
+  let in2 = -2e-4 * v(sv2) + i(vm1p) - i(vm1n)
+  let node1 = v(s1p) - v(s1n)
+  let node2 = v(s2p) - v(s2n)
+  echo "summing_row $&through1 $&in1 $&node1 $&through2 $&in2 $&node2"
+end
+alter i1p dc = 0
+alter i1n dc = 0
+alter i2p dc = 0
+alter i2n dc = 0
 
 * ---------------------------------------------------------------------------
 * Static DAC levels, both decisions

@@ -24,6 +24,16 @@ module loop_model;
     real dac2_high_a;
     real dac2_low_a;
     real dac2_zero_a;
+    real out1_k2_per_a;
+    real out1_k3_per_a2;
+    real loss1_k1;
+    real loss1_k2_per_a;
+    real loss1_k3_per_a2;
+    real loss1_span_a;
+    real loss2_k1;
+    real loss2_k2_per_a;
+    real loss2_k3_per_a2;
+    real loss2_span_a;
     real window_start_s;
     real window_width_s;
     real input_dc_a;
@@ -209,20 +219,46 @@ module loop_model;
         return value;
     endfunction
 
-    // Both integrators over a span with constant inputs, exact with leak:
-    //   dx1/dt = w1 (into1 - leak1 x1)
-    //   dx2/dt = w2 (x1 + into2 - leak2 x2)
-    task automatic integrate(real span, real into1, real into2);
-        real slope1, next1, next2;
+    // Output current of the first integrator against its state
+    function automatic real output1(real state);
+        return state + out1_k2_per_a * state * state + out1_k3_per_a2 * state * state * state;
+    endfunction
+
+    // Current that a summing node loses to its source and DAC conductances
+    // against the current through it. The fit holds only over its span, so
+    // the current is clipped there.
+    function automatic real loss(real current, real k1, real k2, real k3, real span);
+        real held;
+        held = clip(current, span);
+        return k1 * held + k2 * held * held + k3 * held * held * held;
+    endfunction
+
+    // Both integrators over a span with constant summing-node currents,
+    // offsets included, exact with leak when the transfer is linear:
+    //   dx1/dt = w1 (sum1 - loss1(sum1) - leak1 x1)
+    //   dx2/dt = w2 (y1 + sum2 - loss2(y1 + sum2) - leak2 x2)
+    //   y1     = x1 + k2 x1^2 + k3 x1^3
+    // The bend of y1 and the second loss are taken at the middle of the span
+    // and held over it.
+    task automatic integrate(real span, real sum1, real sum2);
+        real into1, into2, slope1, next1, middle1, current1, next2;
+        into1  = sum1 - loss(sum1, loss1_k1, loss1_k2_per_a, loss1_k3_per_a2, loss1_span_a);
         slope1 = w1 * into1 - rate1 * x1;
-        if (rate1 == 0.0 && rate2 == 0.0) begin
+        if (rate1 == 0.0)
             next1 = x1 + slope1 * span;
-            next2 = x2 + w2 * (x1 + into2) * span + 0.5 * w2 * slope1 * span * span;
-        end else begin
+        else
             next1 = x1 + slope1 * span * phi(rate1 * span);
+
+        middle1  = 0.5 * (x1 + next1);
+        current1 = output1(middle1);
+        into2    = current1 - middle1 + sum2
+                 - loss(current1 + sum2, loss2_k1, loss2_k2_per_a, loss2_k3_per_a2, loss2_span_a);
+
+        if (rate1 == 0.0 && rate2 == 0.0)
+            next2 = x2 + w2 * (x1 + into2) * span + 0.5 * w2 * slope1 * span * span;
+        else
             next2 = x2 + (w2 * (x1 + into2) - rate2 * x2) * span * phi(rate2 * span)
                   + w2 * slope1 * span * span * psi(rate1 * span, rate2 * span);
-        end
         x1 = clip(next1, range1_a);
         x2 = clip(next2, range2_a);
     endtask

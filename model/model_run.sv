@@ -6,7 +6,7 @@ module model_run;
 
     loop_model loop ();
 
-    localparam int FIGURES = 26;
+    localparam int FIGURES = 36;
 
     int  periods;
     bit  seen [FIGURES];
@@ -49,6 +49,16 @@ module model_run;
             23: return "x2_init_a";
             24: return "jitter_rms_s";
             25: return "jitter_seed";
+            26: return "out1_k2_per_a";
+            27: return "out1_k3_per_a2";
+            28: return "loss1_k1";
+            29: return "loss1_k2_per_a";
+            30: return "loss1_k3_per_a2";
+            31: return "loss1_span_a";
+            32: return "loss2_k1";
+            33: return "loss2_k2_per_a";
+            34: return "loss2_k3_per_a2";
+            35: return "loss2_span_a";
             default: return "";
         endcase
     endfunction
@@ -167,32 +177,42 @@ module model_run;
             $fatal(1, "model_run: %s: %s is out of range, got \"%s\"", where, name, text);
 
         case (index)
-            0:  loop.tper           = value;
-            1:  periods             = text.atoi();
-            2:  loop.ugf1_hz        = value;
-            3:  loop.ugf2_hz        = value;
-            4:  loop.leak1          = value;
-            5:  loop.leak2          = value;
-            6:  loop.range1_a       = value;
-            7:  loop.range2_a       = value;
-            8:  loop.offset1_a      = value;
-            9:  loop.offset2_a      = value;
-            10: loop.cmp_offset_a   = value;
-            11: loop.dac1_high_a    = value;
-            12: loop.dac1_low_a     = value;
-            13: loop.dac1_zero_a    = value;
-            14: loop.dac2_high_a    = value;
-            15: loop.dac2_low_a     = value;
-            16: loop.dac2_zero_a    = value;
-            17: loop.window_start_s = value;
-            18: loop.window_width_s = value;
-            19: loop.input_dc_a     = value;
-            20: loop.input_amp_a    = value;
-            21: loop.input_freq_hz  = value;
-            22: loop.x1             = value;
-            23: loop.x2             = value;
-            24: loop.jitter_rms_s   = value;
-            25: loop.jitter_seed    = longint'(text.atoi());
+            0:  loop.tper            = value;
+            1:  periods              = text.atoi();
+            2:  loop.ugf1_hz         = value;
+            3:  loop.ugf2_hz         = value;
+            4:  loop.leak1           = value;
+            5:  loop.leak2           = value;
+            6:  loop.range1_a        = value;
+            7:  loop.range2_a        = value;
+            8:  loop.offset1_a       = value;
+            9:  loop.offset2_a       = value;
+            10: loop.cmp_offset_a    = value;
+            11: loop.dac1_high_a     = value;
+            12: loop.dac1_low_a      = value;
+            13: loop.dac1_zero_a     = value;
+            14: loop.dac2_high_a     = value;
+            15: loop.dac2_low_a      = value;
+            16: loop.dac2_zero_a     = value;
+            17: loop.window_start_s  = value;
+            18: loop.window_width_s  = value;
+            19: loop.input_dc_a      = value;
+            20: loop.input_amp_a     = value;
+            21: loop.input_freq_hz   = value;
+            22: loop.x1              = value;
+            23: loop.x2              = value;
+            24: loop.jitter_rms_s    = value;
+            25: loop.jitter_seed     = longint'(text.atoi());
+            26: loop.out1_k2_per_a   = value;
+            27: loop.out1_k3_per_a2  = value;
+            28: loop.loss1_k1        = value;
+            29: loop.loss1_k2_per_a  = value;
+            30: loop.loss1_k3_per_a2 = value;
+            31: loop.loss1_span_a    = value;
+            32: loop.loss2_k1        = value;
+            33: loop.loss2_k2_per_a  = value;
+            34: loop.loss2_k3_per_a2 = value;
+            35: loop.loss2_span_a    = value;
         endcase
     endtask
 
@@ -233,6 +253,8 @@ module model_run;
             $fatal(1, "model_run: %s: ugf1_hz and ugf2_hz must be more than 0", path);
         if (!(loop.range1_a > 0.0) || !(loop.range2_a > 0.0))
             $fatal(1, "model_run: %s: range1_a and range2_a must be more than 0", path);
+        if (!(loop.loss1_span_a > 0.0) || !(loop.loss2_span_a > 0.0))
+            $fatal(1, "model_run: %s: loss1_span_a and loss2_span_a must be more than 0", path);
         if (!(loop.window_start_s >= 0.0 && loop.window_start_s < loop.tper))
             $fatal(1, "model_run: %s: window_start_s must lie in 0 <= start < tper", path);
         if (!(loop.window_width_s > 0.0 && loop.window_width_s <= loop.tper))

@@ -69,7 +69,10 @@ proc parameters {name td tau args} {
         dac2_zero_a 0 \
         window_start_s [expr {$td * $::period}]  window_width_s [expr {$tau * $::period}] \
         input_dc_a 0  input_amp_a 0  input_freq_hz 0  x1_init_a 0  x2_init_a 0 \
-        jitter_rms_s 0  jitter_seed 1]
+        jitter_rms_s 0  jitter_seed 1 \
+        out1_k2_per_a 0  out1_k3_per_a2 0 \
+        loss1_k1 0  loss1_k2_per_a 0  loss1_k3_per_a2 0  loss1_span_a 1 \
+        loss2_k1 0  loss2_k2_per_a 0  loss2_k3_per_a2 0  loss2_span_a 1]
     set figures [dict merge $figures $args]
     set lines {}
     dict for {key value} $figures {
@@ -287,6 +290,20 @@ test model_loop-2.6 {the start states are taken from the parameter file} -body {
     lmap row $rows {format "%.3g %.3g" [lindex $row 2] [lindex $row 3]}
 } -result {{3e-06 -2e-06} {3e-06 1e-06} {3e-06 4e-06} {3e-06 7e-06}}
 
+# With x1 held at 1 uA and a unity second integrator, x2 gains y1 each period:
+# 1 uA + 1e4 (1 uA)^2 + 1e10 (1 uA)^3. A first summing node that carries 1 uA
+# but fits only to 0.5 uA loses 0.01 (0.5 uA) + 1e10 (0.5 uA)^3.
+test model_loop-2.7 {the first output's bend and both losses reach the states} -body {
+    set bend [run_model [quiet bend.params periods 3 x1_init_a 1e-6 out1_k2_per_a 1e4 \
+            out1_k3_per_a2 1e10] +drive=$driveFile]
+    set first [run_model [quiet loss1.params periods 2 input_dc_a 1e-6 loss1_k1 0.01 \
+            loss1_k3_per_a2 1e10 loss1_span_a 0.5e-6] +drive=$driveFile]
+    set second [run_model [quiet loss2.params periods 2 x1_init_a 1e-6 loss2_k1 0.02] \
+            +drive=$driveFile]
+    list [lmap row $bend {format %.6g [lindex $row 3]}] \
+            [format %.6g [lindex $first end 2]] [format %.6g [lindex $second end 3]]
+} -result {{0 1.02e-06 2.04e-06} 9.9375e-07 9.8e-07}
+
 # ---------------------------------------------------------------------------
 # Window
 # ---------------------------------------------------------------------------
@@ -399,7 +416,7 @@ test model_loop-5.2 {a value that is not a number fails} -body {
 test model_loop-5.3 {an unknown name fails} -body {
     set text "[viewFile [parameters good.params 0.25 0.75]]\ngain1 3"
     failed_run [makeFile $text unknown.params]
-} -match glob -result {1 {{model_run: *unknown.params line 27: unknown name "gain1"}}}
+} -match glob -result {1 {{model_run: *unknown.params line 37: unknown name "gain1"}}}
 
 test model_loop-5.4 {a missing name fails} -body {
     set text [join [lsearch -all -inline -not [split [viewFile \
@@ -413,8 +430,8 @@ test model_loop-5.5 {a name given twice, a third field and a fractional period c
             [failed_run [makeFile "$good\nleak3 0 0" third.params]] \
             [lindex [failed_run [makeFile [string map {"periods 300" "periods 300.5"} $good] \
                     fraction.params]] 0]
-} -match glob -result {{1 {{model_run: *line 27: "leak1" is given twice}}}\
-        {1 {{model_run: *line 27: expected "name value", got 3 fields}}} 1}
+} -match glob -result {{1 {{model_run: *line 37: "leak1" is given twice}}}\
+        {1 {{model_run: *line 37: expected "name value", got 3 fields}}} 1}
 
 test model_loop-5.6 {a window past the period and no +bits fail} -body {
     set wide [parameters wide.params 0.25 0.75 window_width_s 1e-7]
@@ -428,6 +445,10 @@ test model_loop-5.7 {a short noise file and a garbled drive file fail} -body {
             [failed_run $params +drive=[makeFile "0101\n01x1" bad.bits]]
 } -match glob -result {{1 {{model_run: *short.noise holds 2 values, 300 needed}}}\
         {1 {{model_run: *bad.bits line 2: expected '0' or '1', got "x"}}}}
+
+test model_loop-5.8 {a loss span of zero fails} -body {
+    failed_run [parameters nospan.params 0.25 0.75 loss2_span_a 0]
+} -match glob -result {1 {{model_run: *nospan.params: loss1_span_a and loss2_span_a must be more than 0}}}
 
 file delete $vvp
 cleanupTests

@@ -87,6 +87,65 @@ class DacFigures(unittest.TestCase):
             loop_bench.dac_figures(self.path, VDD)
 
 
+class TransferFigures(unittest.TestCase):
+    """State rows y = g w + c w^3, summing rows loss = k1 i + k3 i^3."""
+
+    def setUp(self):
+        self.folder = tempfile.mkdtemp()
+        self.path = os.path.join(self.folder, "loop_integrators.log")
+
+    def write_log(self, slope=1.75e-4, cube=-1.5e-5, rows=True):
+        lines = ["range1_a = 1e-4"]
+        for state in np.arange(-7, 8) * 0.125 if rows else []:
+            output = slope * state + cube * state ** 3
+            level = output
+            # beyond the range the servo lets go and the row is dropped
+            if abs(output) > 100.5e-6:
+                level = 1.5 * output
+            lines.append(f"state_row {level:.9e} {output:.9e} {state:.9e} 1e-9 {output:.9e}"
+                         f" {state:.9e} 1e-9")
+        for step in range(-8, 9):
+            through1, through2 = step * 3e-6, step * 8e-6
+            lines.append(f"summing_row {through1:.6e} {5e-4 * through1 + 2e5 * through1 ** 3:.9e}"
+                         f" 0 {through2:.6e} {3e-4 * through2 + 1.4e4 * through2 ** 3:.9e} 0")
+        with open(self.path, "w") as handle:
+            handle.write("\n".join(lines) + "\n")
+
+    def test_known_cubes(self):
+        self.write_log()
+        figures = loop_bench.transfer_figures(self.path, 100e-6)
+        self.assertAlmostEqual(figures["out1_k2_per_a"], 0, delta=1e-3)
+        # y = x + (c / g^3) x^3 with x = g w
+        self.assertAlmostEqual(figures["out1_k3_per_a2"] / (-1.5e-5 / 1.75e-4 ** 3), 1, places=4)
+        self.assertAlmostEqual(figures["loss1_k1"], 5e-4, places=9)
+        self.assertAlmostEqual(figures["loss1_k3_per_a2"] / 2e5, 1, places=4)
+        self.assertAlmostEqual(figures["loss2_k3_per_a2"] / 1.4e4, 1, places=4)
+        self.assertAlmostEqual(figures["loss1_span_a"], 24e-6)
+        self.assertAlmostEqual(figures["loss2_span_a"], 64e-6)
+
+    def test_missing_rows_fail(self):
+        self.write_log(rows=False)
+        with self.assertRaisesRegex(loop_bench.BenchError, "no state row"):
+            loop_bench.transfer_figures(self.path, 100e-6)
+        with self.assertRaisesRegex(loop_bench.BenchError, "was not written"):
+            loop_bench.transfer_figures(os.path.join(self.folder, "none.log"), 100e-6)
+
+    def test_falling_output_fails(self):
+        self.write_log(slope=1.75e-4, cube=-1.5e-5)
+        with open(self.path) as handle:
+            text = handle.read()
+        flipped = []
+        for line in text.split("\n"):
+            fields = line.split()
+            if fields[:1] == ["state_row"]:
+                fields[3] = f"{-float(fields[3]):.9e}"
+            flipped.append(" ".join(fields))
+        with open(self.path, "w") as handle:
+            handle.write("\n".join(flipped))
+        with self.assertRaisesRegex(loop_bench.BenchError, "does not rise"):
+            loop_bench.transfer_figures(self.path, 100e-6)
+
+
 class ComparatorOffset(unittest.TestCase):
     def setUp(self):
         self.folder = tempfile.mkdtemp()

@@ -15,8 +15,10 @@ import unittest
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "tools"))
 import model_sweep  # noqa: E402
+import sine_fit  # noqa: E402
 
 IDEAL = os.path.join(ROOT, "tests", "cases", "model_ideal.params")
+IDEAL_CASE = os.path.join(ROOT, "tests", "cases", "model_sine_m6dbfs.bits")
 SOURCES = [os.path.join(ROOT, "model", name) for name in ("loop_model.sv", "model_run.sv")]
 
 
@@ -111,6 +113,42 @@ class Sweeps(unittest.TestCase):
                                           "--steps", "3", "--periods", "4096")
         self.assertEqual((code, errors), (0, ""))
         self.assertLess(figures(output)["transfer_error_pct"], 0.1)
+
+    # -----------------------------------------------------------------------
+    # Large-signal transfer
+    # -----------------------------------------------------------------------
+
+    # The case was written before the model took the transfer, so a linear
+    # transfer must give its bits exactly. The amplitude is the one that awk
+    # wrote into the case's parameters, at six digits.
+    def test_linear_transfer_repeats_the_recorded_case(self):
+        with open(IDEAL_CASE) as handle:
+            recorded = "".join(line.strip() for line in handle if not line.startswith("#"))
+        model = model_sweep.Model(self.model, self.folder.name, IDEAL)
+        bits = model.run("case", 8192, input_dc_a=0.0, input_amp_a=5.01187e-6,
+                         input_freq_hz=10000, loss1_span_a=2e-5, loss2_span_a=3e-5)
+        self.assertEqual("".join(str(bit) for bit in bits), recorded)
+
+    # A cube k3 i^3 lost at the first summing node, with i the input u plus
+    # the RZ pulse of DAC1 (level D over 3T/4), averages over a period to
+    # k3 (1.25 D^2 u - 2 u^3), so the input reaches the loop as
+    # u (1 - 1.25 k3 D^2) + 2 k3 u^3.
+    def test_cubic_loss_gives_its_third_harmonic(self):
+        amplitude = 10e-6 * 10 ** (-3 / 20)
+        level = 4 / 3 * 10e-6
+        cube = 1.26e8
+        model = model_sweep.Model(self.model, self.folder.name, IDEAL)
+        bits = model.run("cube", 64 + 16384, input_dc_a=0.0, input_amp_a=amplitude,
+                         input_freq_hz=12.5e3, loss1_k3_per_a2=cube)
+        result = sine_fit.figures(2.0 * bits[64:] - 1, model.fs, 12.5e3)
+        fundamental = 1 - 1.25 * cube * level ** 2 + 1.5 * cube * amplitude ** 2
+        expected = 20 * math.log10(0.5 * cube * amplitude ** 2 / fundamental)
+        self.assertAlmostEqual(result["hd3_dbc"], expected, delta=0.5)
+
+        linear = model.run("linear", 64 + 16384, input_dc_a=0.0, input_amp_a=amplitude,
+                           input_freq_hz=12.5e3)
+        self.assertLess(sine_fit.figures(2.0 * linear[64:] - 1, model.fs, 12.5e3)["hd3_dbc"],
+                        expected - 25)
 
     # A flat density d over the 115 noise bins of a 2^15 record (44.9 kHz)
     # sets the SNDR of a -6 dBFS tone far above the loop's own noise floor.

@@ -348,6 +348,69 @@ INTEGRATOR_FIGURES = ("dac1_zero_a", "dac2_zero_a", "offset1_a", "offset2_a", "s
                       "dac1_low_static_a", "dac2_high_static_a", "dac2_low_static_a")
 
 
+def table_rows(log_path, label, count):
+    """The rows of one label in a deck's log, count numbers each."""
+    if not os.path.isfile(log_path):
+        raise BenchError(f"{log_path} was not written")
+    with open(log_path) as handle:
+        lines = [line.split()[1:] for line in handle if line.startswith(label + " ")]
+    rows = []
+    for fields in lines:
+        if len(fields) != count:
+            raise BenchError(f"{log_path}: a {label} holds {len(fields)} numbers, {count} expected")
+        rows.append([number(field, f"{log_path} {label}") for field in fields])
+    return np.array(rows).reshape(-1, count)
+
+
+def odd_even_fit(argument, value, where):
+    """Least-squares k1 x + k2 x^2 + k3 x^3 through the origin, and its worst residual."""
+    if len(argument) < 5:
+        raise BenchError(f"{where}: {len(argument)} points, at least 5 needed for a cubic fit")
+    basis = np.column_stack([argument, argument ** 2, argument ** 3])
+    solution, *_ = np.linalg.lstsq(basis, value, rcond=None)
+    return solution, float(np.max(np.abs(value - basis @ solution)))
+
+
+def transfer_figures(log_path, range1):
+    """Large-signal transfer of the loop model from the state and summing rows.
+
+    The first integrator's output current is fitted against its state
+    voltage over the set points that the servo held within the output
+    range, and its curvature is put against the state in amperes at the
+    slope through zero. Each summing node's loss is fitted against the
+    current through its cascode over the whole sweep.
+    """
+    states = table_rows(log_path, "state_row", 7)
+    if not len(states) or not np.any(states[:, 0] == 0):
+        raise BenchError(f"{log_path}: no state row at the zero set point")
+    zero = states[states[:, 0] == 0][0]
+    held = (np.abs(states[:, 1] - states[:, 0]) < 0.5e-6) & (np.abs(states[:, 0]) <= range1 * 1.0001)
+    (slope, bend, cube), residual = odd_even_fit(states[held, 2] - zero[2], states[held, 1],
+                                                 f"{log_path} state rows")
+    if not slope > 0:
+        raise BenchError(f"{log_path}: the first integrator's output does not rise with its state")
+    figures = {"out1_k2_per_a": bend / slope ** 2, "out1_k3_per_a2": cube / slope ** 3,
+               "out1_fit_a": residual}
+
+    summing = table_rows(log_path, "summing_row", 6)
+    for node, (through, holding) in ((1, (0, 1)), (2, (3, 4))):
+        base = summing[summing[:, through] == 0]
+        if not len(base):
+            raise BenchError(f"{log_path}: no summing row at zero current")
+        (k1, k2, k3), residual = odd_even_fit(summing[:, through], summing[:, holding] - base[0, holding],
+                                              f"{log_path} summing rows")
+        figures.update({f"loss{node}_k1": k1, f"loss{node}_k2_per_a": k2,
+                        f"loss{node}_k3_per_a2": k3,
+                        f"loss{node}_span_a": float(np.max(np.abs(summing[:, through]))),
+                        f"loss{node}_fit_a": residual})
+    return figures
+
+
+TRANSFER_FIGURES = ("out1_k2_per_a", "out1_k3_per_a2", "loss1_k1", "loss1_k2_per_a",
+                    "loss1_k3_per_a2", "loss1_span_a", "loss2_k1", "loss2_k2_per_a",
+                    "loss2_k3_per_a2", "loss2_span_a")
+
+
 def dac_run(folder, vdd):
     """The DAC charge transient with the real clock path, and its pulse figures."""
     run_deck("loop_dac.sp", "loop_dac", folder)
@@ -357,6 +420,7 @@ def dac_run(folder, vdd):
 def block_runs(folder, transient_dac=True, noise=True):
     vdd = number(setting("SIGNOFF_VDD"), "SIGNOFF_VDD")
     blocks = run_deck("loop_integrators.sp", "loop_integrators", folder, INTEGRATOR_FIGURES)
+    blocks.update(transfer_figures(os.path.join(folder, "loop_integrators.log"), blocks["range1_a"]))
     run_deck("loop_comparator.sp", "loop_comparator", folder)
     threshold = comparator_offset(os.path.join(folder, "comparator.txt"), vdd)
 
@@ -372,6 +436,7 @@ def block_runs(folder, transient_dac=True, noise=True):
         "offset2_a": blocks["offset2_a"],
         "cmp_offset_a": -threshold,
     }
+    params.update({name: blocks[name] for name in TRANSFER_FIGURES})
     if transient_dac:
         params.update(dac_run(folder, vdd))
     else:
