@@ -41,7 +41,7 @@ vm1p    o1p s2ap 0
 vm1n    o1n s2an 0
 xdac2a  s2ap s2an 0 hi 0 hi vcga vpda vdda 0                 rz_dac2
 xint2a  s2ap s2an o2ap o2an ib2a vcga cm2a cm2a vdda 0       integrator2
-xcmpa   c2an c2ap vdda cmpa vdda 0                              comparator
+xcmpa   c2an c2ap vdda cmpa vdda 0                           comparator
 xwirea  0 0 0 0 vcga vpda ib1a ib2a s2ap s2an c2ap c2an 0 0 cmpa 0 0 0 0 0  wire_loads
 
 rs1p  s1p 0 10meg noisy=0
@@ -87,7 +87,7 @@ xdac2b  s2bp s2bn 0 hi 0 hi vcgb vpdb vdda 0                 rz_dac2
 xint2b  s2bp s2bn o2bp o2bn ib2b vcgb cm2b cm2b vdda 0       integrator2
 vm2bp   o2bp c2bp 0
 vm2bn   o2bn c2bn 0
-xcmpb   c2bn c2bp vdda cmpb vdda 0                              comparator
+xcmpb   c2bn c2bp vdda cmpb vdda 0                           comparator
 xwireb  0 0 0 0 vcgb vpdb ib1b ib2b s2bp s2bn c2bp c2bn 0 0 cmpb 0 0 0 0 0  wire_loads
 
 rs2p  s2bp 0 10meg noisy=0

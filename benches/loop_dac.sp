@@ -44,7 +44,7 @@ vd2n    d2n s2n 0
 xint2   s2p s2n o2p o2n ib2 vcg cm2 cm2 vdda 0          integrator2
 vm2p    o2p c2p 0
 vm2n    o2n c2n 0
-xcmp    c2n c2p cksh cmp vdda 0                       comparator
+xcmp    c2n c2p cksh cmp vdda 0                         comparator
 xlvup   ck4 ckh vdda vddd 0                             level_up
 xphase  ckh comp strobe u ub v vb qh qhb cksh ckshb vdda 0  clock_phases
 xlvbs   qh qhb bs vddd 0                                level_down

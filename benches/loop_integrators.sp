@@ -33,7 +33,7 @@ vd2n   d2n s2n 0
 xint2  s2p s2n o2p o2n ib2 vcg cm2 cm2 vdda 0        integrator2
 vm2p   o2p c2p 0
 vm2n   o2n c2n 0
-xcmp   c2n c2p vdda cmp vdda 0                          comparator
+xcmp   c2n c2p vdda cmp vdda 0                       comparator
 
 * DAC drives, low = on; zero state as set, pu = 1 sinks from SP, pv = 1 from SN
 vu   u  0 {pu * vdd}

@@ -30,7 +30,7 @@ xdac2  s2p s2n 0 hi 0 hi vcg vpd vdda 0                   rz_dac2
 xint2  s2p s2n o2p o2n ib2 vcg cm2 cm2 vdda 0          integrator2
 vm2p   o2p c2p 0
 vm2n   o2n c2n 0
-xcmp   c2n c2p vdda cmp vdda 0                               comparator
+xcmp   c2n c2p vdda cmp vdda 0                            comparator
 xwire  0 0 0 0 vcg vpd ib1 ib2 s2p s2n c2p c2n 0 0 cmp 0 0 0 0 0  wire_loads
 
 * DAC state: zero state as set here, pulse state by alter below

@@ -79,27 +79,34 @@ period T = 78.125 ns. The events of one period are listed below.
 ========== ============== ====================================================
 Time       CK4 edge       Event
 ========== ============== ====================================================
-0          rising, Q0     the comparator latches the second integrator's output
-T/8        falling        the decision register takes the comparator output (q, BS)
-T/4        rising, Q1     the RZ window opens and each DAC steers by q
+0          rising, Q0     the comparator latches the second integrator's output,
+                          and the decision register opens
+T/4        rising, Q1     the register holds the decision (q, BS), the RZ window
+                          opens and each DAC steers by q
 T/2        rising, Q2     the comparator returns to reset and CKS rises
 T          rising, Q0     the RZ window closes
 ========== ============== ====================================================
 
 The window opens and closes on rising CK4 edges only, so its width does not
-depend on the CK4 duty cycle. Each DAC source steers between two PMOS
-switches driven by a complementary pair (U and UB, V and VB). Taken where the
-switches turn (about 1.1 V, from a replica of the summing node), each line of
-a pair rises only after its complement has fallen: the falling line leads by
-at least +0.188, +0.235 and +0.161 ns at typical, slow_cold and fast_hot, so
-a source always has a switch on (clock_path, schematic, doc/failures.rst
-4.1). The comparator's latch pulls its high side up with its
-input current alone, so a decision comes late when the second integrator
-hands it little current: at fast_hot a positive decision with 1 uA a side
-came 27 to 31 ns after STROBE, after the decision register closes at T/4,
-and was lost (decks of level_up, a trial clock_phases whose register also
-closes at T/4, and the comparator, outside the sign-off, schematic,
-2026-12-23; doc/failures.rst 4.7). The decimator takes BS at the rising edge of
+depend on the CK4 duty cycle. level_up lifts CK4 to VDDA with a current
+mirror and holds no latch. The counter and the decision register are static
+CMOS: each stored node is written through a transmission gate and held by a
+clocked inverter that is off while the gate writes. The register follows the
+comparator through Q0 and holds q from T/4 to the next period. Each DAC
+source steers between two PMOS switches driven by a complementary pair (U and
+UB, V and VB). Taken where the switches turn (about 1.1 V, from a replica of
+the summing node), each line of a pair rises only after its complement has
+fallen. The falling line leads by at least +0.170, +0.211 and +0.145 ns at
+typical, slow_cold and fast_hot, so a source always has a switch on
+(clock_path, schematic, runs of 2026-12-23, doc/failures.rst 4.1 and 4.2).
+
+The comparator's latch pulls its high side up with its input current alone,
+so a decision comes late when the second integrator hands it little current.
+At fast_hot a positive decision with 1 uA a side came 27 to 31 ns after
+STROBE, after the decision register closes at T/4, and was lost (decks of
+level_up, a trial clock_phases whose register also closes at T/4, and the
+comparator, outside the sign-off, schematic, 2026-12-23; doc/failures.rst
+4.7). The decimator takes BS at the rising edge of
 CKS. After reset is released, valid is high for one clock after every 128th
 CKS edge, and the first word (two clocks after reset) is zero.
 
@@ -200,40 +207,37 @@ Power by block
 
 The table below gives the mean supply current of each block over 6 to 12 us
 of the half-scale (+5 uA) run, with every block on a supply source of its own
-(`make modulator-power`, runs of 2026-12-23, first integrator and DAC1
-extracted). These runs predate the landed clock_phases (make-before-break
-drive, twelve devices more) and level_down (two devices instead of four,
-doc/failures.rst 4.1 and 4.2) and have not been rerun with them; the total
-power of the landed design is in the table of characteristics above.
-IREF's 10 uA comes from the user's reference and is not counted.
-The bench fails unless the blocks' currents add up to the supply currents
-within 1%. The slow_cold run stopped with "timestep too small" at 3.6 us
-(doc/failures.rst 4.2) and gave no figures; its total power from the
-modulator bench is 1.88 mW.
+(`make modulator-power`, runs of 2026-12-24 on the static clock path, first
+integrator and DAC1 extracted). IREF's 10 uA comes from the user's reference
+and is not counted. The bench fails unless the blocks' currents add up to the
+supply currents within 1%.
 
-=============================== ========== ==========
-Block, supply (uA)              typical    fast_hot
-=============================== ========== ==========
-integrator, VDDA                232.12     296.82
-integrator2, VDDA               187.68     206.51
-comparator, VDDA                118.65     167.70
-rz_dac2, VDDA                   71.86      72.63
-rz_dac1, VDDA                   59.50      60.16
-bias_gm, VDDA                   35.37      48.51
-clock_phases, VDDA              20.56      25.11
-level_up, VDDA / VDDD           7.98/0.52  8.85/0.68
-bias_ref, VDDA                  6.68       6.74
-level_down x 2, VDDD            1.62       1.85
-Total VDDA                      740.41     893.02
-Total VDDD                      2.13       2.53
-Power (mW)                      2.446      3.218
-=============================== ========== ==========
+=============================== ========== ========== ==========
+Block, supply (uA)              typical    slow_cold  fast_hot
+=============================== ========== ========== ==========
+integrator, VDDA                232.14     185.20     296.83
+integrator2, VDDA               187.65     172.82     206.50
+comparator, VDDA                118.11     83.00      167.70
+rz_dac2, VDDA                   71.86      70.51      72.63
+rz_dac1, VDDA                   59.50      58.37      60.16
+level_up, VDDA / VDDD           38.51/0.17 25.60/0.12 52.96/0.28
+bias_gm, VDDA                   35.37      26.13      48.51
+clock_phases, VDDA              25.24      21.33      29.67
+bias_ref, VDDA                  6.68       6.57       6.74
+level_down x 2, VDDD            0.63       0.52       0.74
+Total VDDA                      775.06     649.52     941.69
+Total VDDD                      0.80       0.64       1.02
+Power (mW)                      2.559      1.949      3.391
+=============================== ========== ========== ==========
+
+level_up's mirror conducts while CK4 is low, which costs about 0.1 mW at
+typical against the latch it replaced (doc/failures.rst 4.2).
 
 The comparator's current is that of the second integrator's output pair,
 which flows through the comparator's input diodes. The specification bounds
 power at the typical corner (3 mW); at fast_hot (ff, 3.6 V, 85 C) the
-modulator takes 3.22 mW, over that figure. The two integrators and the
-comparator take 75% of it (73% at typical) and grow with the constant-gm
+modulator takes 3.39 mW, over that figure. The two integrators and the
+comparator take 71% of it (69% at typical) and grow with the constant-gm
 bias, which runs 37% above typical there (bias_gm); doc/failures.rst 4.6 says
 what sets the output pairs' current.
 
@@ -282,6 +286,34 @@ reads one half step (0.125 uA) without mismatch. The window width is 3T/4
 (58.59 ns) to 0.1 ns at every corner, because it runs from one rising CK4
 edge to another. The figures are those of the model_sndr runs of 2026-12-22
 (`make model-long` at fast_hot and `signoff sim` at the other corners).
+
+The model also takes the integrators' large-signal transfer from two sweeps
+of loop_integrators. The first integrator's output current y1 against its
+state x1 (the output pair's differential current against the integrating
+node's differential voltage, with the common-mode feedback working, scaled
+by the slope through zero) is fitted as y1 = x1 + k2 x1^2 + k3 x1^3 within its
+output range. The current that each summing node loses to the source, the
+DACs and the cascode is fitted as k1 h + k2 h^2 + k3 h^3 against the current h
+pushed through it, up to 24 uA (first node) and 64 uA (second node), because
+the first node's cascode cuts off near 30 uA. The second integrator's bend is
+left out, because the comparator reads only its sign. The fitted figures are
+listed below (model_sndr runs of 2026-12-23, first integrator and DAC1
+extracted).
+
+======================================== ========= ========= =========
+Transfer figure                          typical   slow_cold fast_hot
+======================================== ========= ========= =========
+Integrator 1 bend k2 (1/A)               -3.6e-8   1.2e-9    -1.6e-7
+Integrator 1 bend k3 (1/A^2)             -2.25e7   -3.41e7   -1.03e7
+Summing node 1 loss k1                   4.64e-4   4.40e-4   4.97e-4
+Summing node 1 loss k3 (1/A^2)           1.90e5    1.82e5    2.04e5
+Summing node 2 loss k1                   3.25e-4   3.81e-4   3.03e-4
+Summing node 2 loss k3 (1/A^2)           1.44e4    1.58e4    1.38e4
+======================================== ========= ========= =========
+
+The static transfer is odd to six digits, so it gives no second harmonic,
+and at -3 dBFS its third harmonic lies near -100 dBc. At fast_hot the first
+integrator's output is 0.92% compressed at the 29 uA state of -3 dBFS.
 
 The modulator bench starts the model from the transistors' integrator states
 at the decision of period 64 and runs it over the same 384 periods at the same

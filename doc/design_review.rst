@@ -18,7 +18,8 @@ it. Figures name their run and say whether the schematic or the extracted
 layout of the drawn cells (rz_dac1, integrator) was simulated. The signed-off
 modulator was then reviewed as a designer would at a design review, from its
 netlists, waveforms, benches and documents and from runs of the reviewer's
-own, which gave cases V1 to V10 (section 6).
+own, which gave cases V1 to V10 (section 6), and the landings of those
+repairs were read again, which gave cases L1 to L4 (section 7).
 
 2. Findings
 ===========
@@ -291,9 +292,10 @@ findings below are entered as reported, with the fix that was made.
    * - A6
      - The plan's device table summed to 214, not 211.
      - minor
-     - Counts taken from the netlists: 234 MOS on the schematic (226 before
-       the steering drive of V1 and the two-device level_down of V9), and
-       the same count simulated with both drawn cells merged.
+     - Counts taken from the netlists: 248 MOS on the schematic (226 before
+       the steering drive of V1 and the two-device level_down of V9, 234
+       before the static clock path), and the same count simulated with both
+       drawn cells merged.
      - modulator_devices (CI).
    * - A7
      - "+5 uA" input could be read as 5 uA on each pin.
@@ -417,14 +419,14 @@ were extracted (the other blocks are schematics).
      - moderate
      - A power bench runs the top with each block on its own supply source
        and checks that the blocks add up to the supplies. The datasheet has
-       the table by block at the corners whose runs went through and says
-       plainly that
-       fast_hot, 3.22 mW, is over the typical limit; doc/failures.rst 4.6
+       the table by block at the three corners and says plainly that
+       fast_hot, 3.39 mW, is over the typical limit; doc/failures.rst 4.6
        says what sets the output-pair current.
-     - ``make modulator-power``, runs of 2026-12-23 (first integrator and
-       DAC1 extracted): 2.446 and 3.218 mW at typical and fast_hot, the
-       integrators and the comparator 73% and 75% of it; the slow_cold run
-       stopped at 3.6 us (V9).
+     - ``make modulator-power``, runs of 2026-12-24 on the static clock path
+       (first integrator and DAC1 extracted): 2.559, 1.949 and 3.391 mW at
+       typical, slow_cold and fast_hot, the integrators and the comparator
+       69% and 71% of it at typical and fast_hot. The runs of 2026-12-23
+       gave 2.446 and 3.218 mW, and the slow_cold one stopped at 3.6 us (V9).
    * - V3
      - The model is linear, and there was no record of the transistors'
        distortion.
@@ -496,16 +498,21 @@ were extracted (the other blocks are schematics).
        at a regenerative pair of the clock path reaches voltages where the
        kit's PSP model returns NaN, and ngspice starts each retry of the
        kit's OSDI devices from that NaN iterate, so the step falls to its
-       minimum. level_down, the main source of runaway attempts, is now two
-       thick-oxide NMOS devices with no regenerative pair. ``make
-       modulator-dc-sweep`` runs five DC levels from -0.9 to +0.9 of full
-       scale at the three corners, each judged against its own mean; a run
-       that stops fails it.
-     - Open. ``make modulator-dc-sweep``, run of 2026-12-23 with the landed
-       clock_phases and level_down: 13 of 15 runs through with their judged rows met (mean errors 0.13 to 1.15% of full scale, model agreement within 0.53%); -4.7 and +0.37 uA at typical stopped at 8.17 and 16.2 us. The runaway attempts left
-       start at the second master latch of the clock_phases counter (M2X,
-       M2Y, M13), which is still to be made numerically sound; the case is
-       listed in signoff/pending (whole_loop_stops).
+       minimum. level_down is two thick-oxide NMOS devices with no
+       regenerative pair. clock_phases is static CMOS, every stored node
+       written through a transmission gate and held by clocked feedback that
+       is off while the gate writes. level_up is a current-mirror shifter
+       with no latch. The whole-modulator decks start their operating point
+       from one consistent clock-path state (a nodeset), since the static
+       latches made it fail at -9 uA. ``make modulator-dc-sweep`` runs five
+       DC levels from -0.9 to +0.9 of full scale at the three corners, each
+       judged against its own mean; a run that stops fails it.
+     - ``make modulator-dc-sweep``, run of 2026-12-23 (static clock path,
+       first integrator and DAC1 extracted): all 15 runs went through, with
+       137,000 to 147,000 accepted timepoints, mean errors 0.13 to 1.67% of
+       full scale and the model within one decision (0.52%) everywhere
+       (datasheet section 8 has each level). Before the redraw 2 of 15 had
+       stopped (-4.7 and +0.37 uA at typical, 8.17 and 16.2 us).
    * - V10
      - The datasheet gave the decimator's words but not its frequency
        response.
@@ -517,3 +524,66 @@ were extracted (the other blocks are schematics).
        (CI), run of 2026-12-23: droop 0.43, 1.74 and 11.77 dB at 10, 20 and
        50 kHz; alias rejection 11.77 dB for the 50 kHz band, 37.86 dB for
        20 kHz and 57.68 dB for 10 kHz.
+
+7. Review of the repairs
+========================
+
+The landings of the repairs above were read again as at a design review: the
+changed cells, the benches, the pending list and the records, and
+whole-modulator waveforms of new DC levels at the three corners (first
+integrator and DAC1 extracted). The cases found are below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - The loop starts from railed states, so its start grows with a
+       positive input. The operating point holds each DAC in one state, and
+       an integrator with a static input can only sit at its rail. The states
+       unwind at (full scale - input) / C: 26 periods at +0.13 of full scale,
+       146 at +0.9 (typical). The overload hold of V4 is the same mechanism.
+     - serious
+     - Not fixed. Clamps on the states were tried and not landed
+       (doc/failures.rst 4.8): each made the whole modulator's operating point
+       fail at typical. The start against the input is recorded, and the
+       datasheet (section 8) gives the time to the first word clear of it.
+     - ``make modulator-dc-sweep``, run of 2026-12-23: first decision change
+       after 13 to 14 periods at -0.9 of full scale, 16 to 18 at -0.47, 24 to
+       26 at +0.037, 51 to 56 at +0.63 and 144 to 156 at +0.9, over the
+       three corners; listed in signoff/pending (overload_recovery).
+   * - L2
+     - Stops still in the records: 2 of 15 DC levels and 1 of 16 mismatch
+       samples.
+     - serious
+     - The clock path is static CMOS and level_up has no latch (V9,
+       doc/failures.rst 4.2).
+     - V9 and V6.
+   * - L3
+     - The power by block, overload and mismatch-16 records predated the
+       landed clock path.
+     - moderate
+     - Rerun on the landed design.
+     - V2, V4 and V6.
+   * - L4
+     - Distortion above the model at fast_hot: HD2 -89.5 and HD3 -85.0 dBc on
+       transistors against -97.8 and -89.5 dBc on the loop model, and an
+       in-band error 6.7 dB above the model's (``make modulator-sine``,
+       nominal devices).
+     - serious
+     - The model takes the first integrator's output bend and both summing
+       nodes' losses from two sweeps of loop_integrators, and the SNDR rows use
+       it (datasheet section 6). The static transfer is odd to six digits, so
+       it gives no HD2, and its HD3 lies near -100 dBc at -3 dBFS. On 262,144
+       periods the model's own HD3 is -83.9 dBc, so a 2048-period fit, which
+       moves between -81 and -92 dBc when one term is switched, cannot tell a
+       3 dB difference near -85 dBc. The transistors' HD2 does not come from
+       the static transfer, and what gives it is not modelled.
+     - tests/model_loop.test and tests/test_model_sweep.py (CI): a linear
+       transfer repeats the recorded bits, a known cubic gives its HD3;
+       peak_sndr at every corner (CI); the sine records of V3.

@@ -420,8 +420,8 @@ met at +0.188, +0.235 and +0.161 ns at typical, slow_cold and fast_hot, the
 windows stay within +0.115 ns of 3T/4, and all seven whole-modulator runs
 and the fault runs went through.
 
-4.2 Timestep collapse in the whole-modulator run, again (cause found, open)
---------------------------------------------------------------------------
+4.2 Timestep collapse in the whole-modulator run, again
+------------------------------------------------------
 
 After the fixes of 2.6 the whole-modulator decks still stopped now and
 then with "timestep too small", naming the bias node n1, at times from
@@ -478,20 +478,55 @@ stop); the records below ran on ngspice alone.
 The loop_dac deck of the rz_dac2_mirror_width fault, which had found no
 operating point with the redrawn clock path, reached it.
 
-What is left. With the landed clock_phases (the drive of 4.1) and the new
-level_down, `make modulator-dc-sweep` (2026-12-23) gave 13 of 15 runs
-through with their judged rows met (mean errors 0.13 to 1.15% of full scale,
-model agreement within 0.53%); -4.7 and +0.37 uA at typical stopped at 8.17
-and 16.2 us. In the stop of -4.7 uA at typical (8.17 us), printed as above,
-every runaway attempt of the run, the recovered ones at 4.97, 7.86 and 7.94
-us and the fatal one, began at the second master latch of the clock_phases
-counter: M2Y and M2X (the inverter M11/M12 and the NMOS restorer M13 that
-pulls a PMOS-passed low to ground) went to hundreds of volts in the first
-iterations, and the fatal attempt passed 2,600 V there before the model
-returned NaN. That latch and its twin (M1X, M1Y, M4) are the regenerative
-pairs still to make numerically sound, for instance with a full pass gate
-and no restorer; until then the case stays open and whole_loop_stops stays
-in signoff/pending.
+The clock_phases counter left runaways. With the landed clock_phases (the
+drive of 4.1) and the new level_down, `make modulator-dc-sweep` (2026-12-23)
+gave 13 of 15 runs through; -4.7 and +0.37 uA at typical stopped at 8.17 and
+16.2 us. In the -4.7 uA stop every runaway attempt, the recovered ones at
+4.97, 7.86 and 7.94 us and the fatal one, began at the second master latch of
+the counter: M2Y and M2X (the inverter M11/M12 and the NMOS restorer M13 that
+pulled a PMOS-passed low to ground against the pass device) went to hundreds
+of volts in the first iterations, and the fatal attempt passed 2,600 V there.
+
+Fix, second part. clock_phases is now static CMOS throughout. Each of the
+four counter latches and the decision register is written through a full
+transmission gate and held by a clocked inverter that is off while the gate
+writes, so no node is fought and none is handed a degraded level. CKHB comes
+from one inverter in the cell. The register is open while the window is
+closed (WB high) and closes at T/4, where the previous two-stage register
+closed too. The drive of 4.1 is kept, less the two NMOS that held UB and VB
+low while U or V was high, which the series pair on QH and W (QHB and W)
+already does. The cell has 72 devices (56 before). To stay inside the
+250-device budget the comparator lost its STROBE inverter: its reset device
+takes CKSH, the complement of STROBE, directly.
+
+The first whole-modulator runs of the static counter stopped sooner:
+-4.7 uA at 0.26 us, +0.37 uA at 2.67 us and +5 uA at 8.31 us (typical), each
+about 1.1 ns after a falling CK4 edge, while CKH was falling through
+level_up. The node where each runaway began was not traced. At the last
+accepted timepoint of the -4.7 uA stop, CKH stood at 1.45 V and falling,
+level_up's LATB at 2.85 V and rising, and the first master was opening (M1X
+at 0.31 V). The same decks with an ideal 3.3 V CKH (a tanh of CK4 in place of
+level_up) ran 10 us through. level_up was a DCVS latch, whose NMOS writers
+fight the cross-coupled PMOS until it flips, and its CKH took 0.53 ns from 90
+to 10% at the fall, which also widens the overlap of CKH and CKHB at every
+transmission gate. level_up is now a current-mirror shifter. The thin-oxide
+inverter's CK4B turns on the mirror diode's NMOS while CK4 is low, the mirror
+pulls LAT up, and CK4 itself pulls LAT down. Nothing latches, and the output
+inverter is four times wider. The three decks then ran 12 us through. The
+mirror draws about 55 uA while CK4 is low, so the clock path's VDDA current
+rose from 35.8 to 63.5 uA at typical (clock_path, schematic).
+
+With static latches the operating point of the -9 uA deck at typical failed:
+gmin stepping and source stepping found no solution, and the transient
+operating point stopped as the latches regenerated while the supplies ramped.
+Replacing the clock path with fixed sources made it converge, so the several
+DC solutions of the latches, the steering pairs and the comparator are the
+cause. benches/modulator_top.inc now sets one consistent state of the clock
+path as a nodeset (the counter in Q2, the comparator in reset, q = 0), and
+the operating point then converged at -9, -4.7, +0.37, +5 and +9 uA at each
+of the three corners. With these changes `make modulator-dc-sweep` of
+2026-12-23 ran all 15 of its runs through (137,000 to 147,000 accepted
+timepoints, doc/design_review.rst V9).
 
 Earlier attempts, before the cause was known, all moved the stops:
 
@@ -602,10 +637,11 @@ known miss until its servo operating point is made robust.
 
 The datasheet gave one power figure. With each block on its own supply
 (`make modulator-power`, first integrator and DAC1 extracted) the half-scale
-run takes 2.45 mW at typical and 3.22 mW at fast_hot, over the 3 mW that the
-specification sets at typical; the two integrators and the comparator's input
-diodes, which carry the second integrator's output pair, take 73% and 75% of
-it. What sets the output pairs' current: each integrator's state leaves as the
+run took 2.45 mW at typical and 3.22 mW at fast_hot, and takes 2.56 and
+3.39 mW with the static clock path (runs of 2026-12-24). The fast_hot figure
+is over the 3 mW that the specification sets at typical. The two integrators and the
+comparator's input diodes, which carry the second integrator's output pair,
+take 69% and 71% of it. What sets the output pairs' current: each integrator's state leaves as the
 differential drain current of its output pair, so the pair's standing current
 is the largest state current that the loop can use (range1_a and range2_a of
 the loop_integrators block run, 80 uA at typical and 60 uA at slow_cold),
@@ -631,3 +667,37 @@ random decks of 4.2, so it is not landed. The fix still to find is a pull-up
 that does not wait for the input current and leaves the transient sound,
 or a floor on the currents that the second integrator hands over.
 
+
+4.8 State clamps (not landed)
+-----------------------------
+
+A clamp on each integrator's state was tried to shorten the overload hold
+and the railed start (doc/design_review.rst V4). None is landed, because each
+made the operating point of the whole modulator fail at typical.
+
+- First integrator: two diode-connected PMOS (10/1 um) across XP and XN, each
+  with its source and its own well on one state node. Second integrator: an
+  NMOS (1/4 um) between XP and XN with its gate on CMS, and the CMS diode made
+  one device to keep the device count. Over 1.5 times the -3 dBFS swing the
+  first clamp carried 0.1 nA at typical and 3.7 nA at fast_hot, the second
+  0.82 uA at typical and 3.1 uA (3.4% of the state) at slow_cold. Every row of
+  integrator_ac, noise, cmfb_loop and dac_leak was met (schematic). In
+  `make modulator-overload` at typical (schematic, previous clock path) the
+  first decision change came 28 periods after the step and the running mean
+  was back after 83, against 39 and 92 without clamps. The first state peaked
+  at 0.72 V differential instead of 1.10 V, while the second still railed
+  (1.60 V). The half-scale operating point failed at typical (gmin stepping,
+  source stepping and the transient operating point).
+- The same with the PMOS at 1/1 um, and with NMOS diodes (10/1 um, bulk on
+  VSS) across the first state: with the nodeset of 4.2 the operating point
+  still failed at typical (-9 and +0.37 uA) and converged at slow_cold and
+  fast_hot. Each clamp alone, in either integrator, failed it at -9 uA.
+
+A clamp outside the in-band swing also cannot bring the running mean inside
+64 periods. Each volt of the first state's differential voltage holds about
+16 decisions (12.6 pF against 10 uA for one period), a loop that follows the
+step at once needs 62 periods to clear the overload decisions from its
+64-period window, and a hard clamp at 1.5 times the -3 dBFS peak (0.28 V,
+against about 0.05 V at half scale) still holds about 7 periods. The running
+mean needs the state at the step within about 60 mV of its normal level,
+which only a clamp inside the signal swing could give.

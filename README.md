@@ -59,7 +59,7 @@ The project adds rows of its own, also held by sign-off:
 | steering window error, U and V | +-0.25 ns | +0.016 / +0.015 | +0.110 / +0.114 | -0.043 / -0.044 | schematic | clock_path |
 | steering lead where the switches turn | 0 ns min | +0.188 | +0.235 | +0.161 | schematic | clock_path |
 | comparator decision time, 0.2 uA | 9.8 ns | 3.42 | 2.78 | 4.04 | schematic | comparator_tran |
-| MOS devices in the whole-modulator run | 250 | 234 | - | - | extracted | modulator |
+| MOS devices in the whole-modulator run | 250 | 248 | - | - | extracted | modulator |
 | accepted timepoints of the whole-modulator run | 250,000 | 143,278 | 137,840 | 142,283 | extracted | modulator |
 
 The drawn cells have configurations of their own, each with one row on the cell alone, zero DRC errors and an LVS match:
@@ -149,7 +149,7 @@ The whole-modulator bench simulates 448 periods (35 us). It is held to 250 MOS d
 
 The modulator bench also runs its own block simulations (about a minute) and the loop model after the transistor deck. Its three corners and four mismatch samples run in parallel with the other benches, and the model benches run the Verilator build of the model. `make test` runs the three sign-off configurations side by side, the modulator's first. A clean clone's `.ci/run` (empty HOME, beside the lock) took 22.6 minutes on 8 cores (2026-12-23, the latest run, of commit b765d2d; earlier runs that day took 20.5 and 20.6). It ended SIGNOFF PASS for the modulator, integrator and rz_dac1, with the stretch row peak_sndr_stretch and the project's open records in signoff/pending. The first clean-clone run of that day failed: one model_offset mismatch sample's operating point did not converge once loop_integrators carried the wire loads (doc/failures.rst 4.5). The README and datasheet figures of the whole-modulator, model, coefficient, clock-path and decimator rows agree with that run.
 
-Whole-modulator runs away from the +5 uA of CI can stop with "timestep too small"; doc/failures.rst 4.2 records what is known, and `make modulator-dc-sweep` records which runs stop.
+Whole-modulator runs once stopped with "timestep too small" away from the +5 uA of CI. doc/failures.rst 4.2 gives the cause and the fix (a static clock path and a level shifter with no latch), and `make modulator-dc-sweep` went through all 15 of its runs on 2026-12-23.
 
 ## 6. Documents
 
