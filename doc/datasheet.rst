@@ -165,24 +165,23 @@ fast_hot (ff, 3.6 V, 85 C, bcs passives), with VDDD at 1.2, 1.08 and 1.32 V.
 Magic extraction and the other blocks from their schematics. Each figure names
 the bench that made it; the runs are `signoff sim signoff/modulator.toml BENCH
 --corner CORNER` of 2026-12-22, and for the modulator, model and coefficient
-rows one `signoff run signoff/modulator.toml` of 2026-12-23 with the landed
-clock_phases and level_down.
+rows the clean-clone CI run of 2026-12-24 with the static clock path.
 
 ======================================= ======== ======== ======== ============ ========= ===============
 Characteristic                          Min      Typ      Max      Limit        Source    Bench
 ======================================= ======== ======== ======== ============ ========= ===============
-Peak SNDR, 61 Hz to 50 kHz (dB)         77.26    79.51    80.41    70 min       model     model_sndr
+Peak SNDR, 61 Hz to 50 kHz (dB)         77.36    79.50    80.00    70 min       model     model_sndr
 Amplitude at peak SNDR (dBFS)           -3       -2       -2                    model     model_sndr
-Power, VDDA and VDDD (mW)               1.90     2.46     3.24     3 (typical)  extracted modulator
-Bitstream mean error at +5 uA (% FS)    0.52     0.52     0.52     2 / 3        extracted modulator
+Power, VDDA and VDDD (mW)               1.95     2.56     3.39     3 (typical)  extracted modulator
+Bitstream mean error at +5 uA (% FS)    0.00     0.52     0.52     2 / 3        extracted modulator
 Model against transistors (% FS)        0.00     0.00     0.52     1.5          extracted modulator
 Input noise, 20 Hz to 50 kHz (nA rms)   0.477    0.513    0.535    0.7          extracted noise
 Integrator 1 UGF (MHz)                  1.656    1.976    2.381    1.528-2.546  extracted integrator_ac
 Integrator 2 UGF (MHz)                  1.691    1.992    2.397    1.528-2.546  extracted integrator_ac
 Integrator 1 DC gain, worst (dB)        68.9     71.3     73.2     50 min       extracted integrator_ac
 Integrator 2 DC gain, worst (dB)        57.2     59.4     61.2     50 min       extracted integrator_ac
-Feedback coefficient a2                 -1.34341 -1.34062 -1.33915 -4/3 +-1%    extracted model_coefficients
-Feedback coefficient a1                 -2.20083 -2.18229 -2.14989 -13/6 +-3%   extracted model_coefficients
+Feedback coefficient a2                 -1.33987 -1.33870 -1.33825 -4/3 +-1%    extracted model_coefficients
+Feedback coefficient a1                 -2.19933 -2.17922 -2.14438 -13/6 +-3%   extracted model_coefficients
 Periods to the first decision change    40       42       44       48           extracted modulator
 ======================================= ======== ======== ======== ============ ========= ===============
 
@@ -190,7 +189,7 @@ The peak SNDR is lowest at fast_hot, where both integrator gains are 17% above
 1/(2 pi T) and the quantization noise rises from about -4 dBFS (section 3.5 of
 doc/failures.rst has the model runs that show it). With
 this figure and the typical power, the Schreier figure of merit, peak SNDR +
-10 log10(50 kHz / power), is 77.26 + 73.07 = 150.3 dB.
+10 log10(50 kHz / power), is 77.36 + 72.91 = 150.3 dB.
 
 The noise figure is an estimate from .noise, because ngspice has no periodic
 noise analysis and its devices are silent in transient. The noise bench runs
@@ -241,6 +240,30 @@ comparator take 71% of it (69% at typical) and grow with the constant-gm
 bias, which runs 37% above typical there (bias_gm); doc/failures.rst 4.6 says
 what sets the output pairs' current.
 
+Distortion
+----------
+
+The whole transistor modulator and the loop model, with the same corner's
+block figures, were run on a -3 dBFS sine at 12.5 kHz over 64 + 2048 periods
+(`make modulator-sine`, runs of 2026-12-24, first integrator and DAC1
+extracted, nominal devices). Both bitstreams are reduced by one weighted sine
+fit (tools/sine_fit.py), and the results are listed below. The record holds
+two cycles of the sine, so a harmonic under about -80 dBc is near its floor.
+
+================================ =========== ========== =========== ==========
+Figure                           typical     typical    fast_hot    fast_hot
+                                 transistors model      transistors model
+================================ =========== ========== =========== ==========
+HD2 (dBc)                        -91.14      -92.96     -91.76      -102.68
+HD3 (dBc)                        -76.95      -80.55     -77.31      -85.90
+In-band error (dBFS)             -82.94      -94.84     -82.76      -95.21
+================================ =========== ========== =========== ==========
+
+The transistors' third harmonic and in-band error lie above the model's, and
+the model's static integrator transfer does not account for the difference
+(doc/failures.rst 4.9). The transistor runs carry no device noise, so their
+in-band error is quantization and distortion alone.
+
 6. Loop model
 =============
 
@@ -270,22 +293,22 @@ Integrator 2 UGF (MHz)                   2.008     1.691     2.427
 Integrator 1 DC gain (dB)                72.9      71.9      74.2
 Integrator 2 DC gain (dB)                61.1      60.1      62.4
 Output range, integrator 1 / 2 (uA)      80 / 80   60 / 60   120 / 100
-DAC1 pulse, decision 1 / 0 (uA)          -13.306   -13.311   -13.298
-                                         / 13.302  / 13.306  / 13.295
-DAC2 pulse, decision 1 / 0 (uA)          -21.666   -21.305   -21.863
-                                         / 21.656  / 21.295  / 21.855
-Window opening after STROBE (ns)         19.45     19.39     19.45
-Window width (ns)                        58.59     58.66     58.58
+DAC1 pulse, decision 1 / 0 (uA)          -13.346   -13.333   -13.352
+                                         / 13.351  / 13.336  / 13.358
+DAC2 pulse, decision 1 / 0 (uA)          -21.730   -21.342   -21.948
+                                         / 21.730  / 21.340  / 21.949
+Window opening after STROBE (ns)         19.47     19.44     19.49
+Window width (ns)                        58.76     58.87     58.71
 Input noise, weighted (nA rms)           0.513     0.477     0.535
 ======================================== ========= ========= =========
 
 The output range is the largest set point on a 20 uA grid at which the
 bench's servo still holds the output and the gain from the last point stays
 above 20 dB. The comparator offset is found on a ramp in steps of 0.25 uA and
-reads one half step (0.125 uA) without mismatch. The window width is 3T/4
-(58.59 ns) to 0.1 ns at every corner, because it runs from one rising CK4
-edge to another. The figures are those of the model_sndr runs of 2026-12-22
-(`make model-long` at fast_hot and `signoff sim` at the other corners).
+reads one half step (0.125 uA) without mismatch. The window width, taken on
+the DAC currents, is 3T/4 (58.59 ns) to 0.3 ns at every corner, because it
+runs from one rising CK4 edge to another. The figures are those of the
+model_sndr runs of the clean-clone CI run of 2026-12-24.
 
 The model also takes the integrators' large-signal transfer from two sweeps
 of loop_integrators. The first integrator's output current y1 against its
@@ -361,31 +384,47 @@ phase of both at typical (model_sndr block run, extracted first integrator).
 ========================
 
 The states of both integrators clip at their output range (80 uA at
-typical, 60 uA at slow_cold, loop_integrators block run). The whole-modulator
-run starts from its operating point with both integrators railed, the state
-that an overload leaves, and reaches its first decision change within 40 to
-44 periods (modulator bench, extracted, all corners), well inside the 64
-periods that the DC rows allow to settle. The model clips each state at its
-measured range. Its DC transfer stays within 0.002% of full scale of a
-straight line up to 0.9 of full scale (section 6), and its SNDR falls from
-75.4 dB at -1 dBFS to 62.8 dB at -0.5 dBFS at fast_hot, which marks the
-onset of overload.
+typical, 60 uA at slow_cold, loop_integrators block run). The model clips
+each state at its measured range. Its DC transfer stays within 0.002% of full
+scale of a straight line up to 0.9 of full scale (section 6), and its SNDR
+falls from 75.4 dB at -1 dBFS to 62.8 dB at -0.5 dBFS at fast_hot, which
+marks the onset of overload.
+
+The operating point holds each DAC in one state, so the loop starts with
+both integrators railed, the state that an overload leaves. The whole
+modulator's operating point starts from the counter in Q2 with q = 0, the
+worst start for a positive input. The periods from that point to the first
+decision change are listed below (`make modulator-dc-sweep` and the modulator
+bench, runs of 2026-12-23 and 2026-12-24, first integrator and DAC1
+extracted). The bias settles within 8.6 us of power-up (bias_startup), and
+the decimator's first word clear of the start comes 384 periods (30 us)
+after the first decision change, so at +0.9 of full scale the first valid
+word comes about 50 us after power-up.
+
+============================= ======= ======= ======= ======= ======= =======
+Input (of full scale)         -0.9    -0.47   +0.037  +0.5    +0.63   +0.9
+============================= ======= ======= ======= ======= ======= =======
+typical                       13      17      25      42      53      148
+slow_cold                     14      18      26      44      56      156
+fast_hot                      13      16      24      40      51      144
+============================= ======= ======= ======= ======= ======= =======
+
+The +0.5 column is the loop_start row of the clean-clone CI run of 2026-12-24. Beyond about +0.6 of full
+scale the start outlasts the 64 settling periods of the DC rows. At +0.9 the
+mean still reads within 1.67% of full scale.
 
 Recovery from an input held beyond full scale was simulated on transistors
-(`make modulator-overload`, runs of 2026-12-23, first integrator and DAC1
-extracted, before the landed level_down of doc/failures.rst 4.2; not rerun
-with it): the input is held at 1.5 of full scale for 64 periods and then
-stepped to half scale. The bitstream holds 1 for 40 and 39 periods after the
-step at typical and fast_hot, and the running mean of the last 64 decisions
-comes back within 2% of full scale of 0.5 after 95 and 93 periods; a loop
-that followed the step at once would take 64 for the running mean alone. The
-slow_cold run stopped with "timestep too small" at 0.09 us (doc/failures.rst
-4.2); with the steering drive of doc/failures.rst 4.1, now landed, the three corners gave
-39, 42 and 38 periods to the first change and 93, 95 and 92 to the running
-mean. In overload the first integrator's state reaches 1.10 V differential
-against a normal swing of -0.03 to +0.14 V (typical), and its unwinding sets
-the hold. A clamp on the states that would shorten it is not yet in the
-design.
+(`make modulator-overload`, runs of 2026-12-24, static clock path, first
+integrator and DAC1 extracted). The input is held at 1.5 of full scale for 64
+periods and then stepped to half scale. The bitstream holds 1 for 39, 42 and
+38 periods after the step at typical, slow_cold and fast_hot, and the running
+mean of the last 64 decisions comes back within 2% of full scale of 0.5 after
+94, 96 and 93 periods. A loop that followed the step at once would take 62
+for the running mean alone. In overload the first integrator's state reaches
+1.10 V differential against a normal swing of -0.03 to +0.14 V (typical),
+and its unwinding sets the hold. Clamps on the states were tried and are not
+in the design, because each made the operating point fail (doc/failures.rst
+4.8).
 
 9. Matching
 ===========

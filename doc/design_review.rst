@@ -355,8 +355,9 @@ below; the schematic run differs by less than 1% in each.
      - 8.7 us
      - 20 us
    * - ss, -40 C, VDDD 1.08 V, VDDA 3.6 V
-     - level_up delay, window error U
-     - 0.54 ns, -0.009 ns
+     - level_up delay, window error U (static clock path, schematic,
+       2026-12-23)
+     - 0.57 ns, -0.015 ns
      - 0.25 ns window error
 
 The UGF window holds at every crossing, so the switched-capacitor bias was
@@ -375,8 +376,8 @@ at its 60 uA range. At the +5 uA of the CI runs the first change comes after
 42, 45 and 41 periods at typical, slow_cold and fast_hot (loop_start, limit
 48).
 
-The 16-sample whole-modulator run (``make modulator-mismatch-16``) has not
-been run yet, so no figure of it is recorded; CI runs four samples.
+The 16-sample whole-modulator run (``make modulator-mismatch-16``, 2026-12-24)
+is in V6; CI runs four samples.
 
 6. Review of the signed-off modulator
 =====================================
@@ -409,11 +410,11 @@ were extracted (the other blocks are schematics).
        NOR(QHB, WB, UB), UB = not(QH.W + U), V and VB alike; doc/failures.rst
        4.1). It had made whole-modulator runs stop until V9's cause was
        found and level_down lost its regenerative pair.
-     - steering_overlap at every corner (CI): +0.188, +0.235 and +0.161 ns at
-       typical, slow_cold and fast_hot (schematic, ``signoff run
-       signoff/modulator.toml`` of 2026-12-23), +0.163 ns least over the five
-       crossings (schematic runs of the same drive, 2026-12-23); the seven
-       whole-modulator runs of that sign-off run went through.
+     - steering_overlap at every corner (CI): +0.170, +0.211 and +0.145 ns at
+       typical, slow_cold and fast_hot with the static clock path (schematic,
+       clean-clone CI run of 2026-12-24), +0.147 ns least over the five
+       crossings (schematic runs of 2026-12-23); the seven whole-modulator
+       runs of that CI run went through.
    * - V2
      - The datasheet gave one power figure and no split.
      - moderate
@@ -435,7 +436,14 @@ were extracted (the other blocks are schematics).
        loop model, with the same corner's block figures, on a -3 dBFS sine at
        12.5 kHz over 64 + 2048 periods, both reduced by one weighted sine fit
        (tools/sine_fit.py) to HD2, HD3 and in-band error.
-     - Not yet run: the target and the fit's tests (tests/test_sine_fit.py, CI) are in place, and the records wait for the stops of V9, since the reviewer's fast_hot sine run stopped at 73.6 us.
+     - ``make modulator-sine``, runs of 2026-12-24 (static clock path, first
+       integrator and DAC1 extracted): both corners ran through. HD2 -91.14
+       and -91.76 dBc, HD3 -76.95 and -77.31 dBc and in-band error -82.94
+       and -82.76 dBFS on transistors at typical and fast_hot, against
+       -92.96 and -102.68, -80.55 and -85.90 dBc and -94.84 and -95.21 dBFS
+       from the model. The model takes the integrators' transfer (L4), and
+       the excess stays open (doc/failures.rst 4.9, signoff/pending
+       transistor_distortion).
    * - V4
      - Overload recovery was never simulated, and the railed start grows with
        the input.
@@ -445,8 +453,13 @@ were extracted (the other blocks are schematics).
        decision change and until the 64-period running mean is back within 2%
        of full scale (tools/overload_figures.tcl). The running mean counts the
        decisions before the step, so a loop that followed at once would reach
-       it at 64 periods and every hold adds to that. Not fixed yet: the first integrator's state reaches 1.10 V differential in overload against a normal swing of -0.03 to +0.14 V, and its unwinding sets the hold; a clamp on that state, in the drawn integrator, is the fix still to be made.
-     - ``make modulator-overload``, runs of 2026-12-23 (first integrator and DAC1 extracted): first decision change after 40 and 39 periods and running mean back after 95 and 93 periods at typical and fast_hot, the second figure over 64; the slow_cold run stopped at 0.09 us (V9). With the drive of V1 the three corners gave 39, 42 and 38, and 93, 95 and 92 periods.
+       it at 64 periods and every hold adds to that. Not fixed. The first integrator's state reaches 1.10 V differential in overload against a normal swing of -0.03 to +0.14 V, and its unwinding sets the hold. Clamps on the states were tried and none is landed, because each made the operating point fail (doc/failures.rst 4.8).
+     - ``make modulator-overload``, runs of 2026-12-24 (static clock path,
+       first integrator and DAC1 extracted): first decision change after
+       39, 42 and 38 periods and running mean back after 94, 96 and 93 at
+       typical, slow_cold and fast_hot. Three clamps were tried and not
+       landed (doc/failures.rst 4.8), so the row stays in signoff/pending
+       (overload_recovery).
    * - V5
      - ``make modulator`` ran five whole-modulator simulations for 53 minutes
        on a fresh clone and stopped for want of the loop model.
@@ -460,13 +473,12 @@ were extracted (the other blocks are schematics).
      - ``make modulator-mismatch-16`` had never run.
      - minor
      - Run once; the target now runs RECORD_JOBS samples at a time.
-     - ``make modulator-mismatch-16``, run of 2026-12-23 at typical (landed
-       clock_phases, first integrator and DAC1 extracted): the nominal and 13
-       samples gave a figure, mean error 0.00% of full scale in ten samples
-       and 0.52% (one decision) in samples 5, 9 and 13, all within the 2%
-       row; samples 11, 12 and 14 stopped with "timestep too small" at 34.95,
-       0.33 and 19.28 us (V9), so the target ended with an error and the
-       record is three figures short. Open until V9 is fixed.
+     - ``make modulator-mismatch-16``, run of 2026-12-24 at typical (static
+       clock path, first integrator and DAC1 extracted): the nominal and all
+       16 samples ran through (139,700 to 142,800 accepted timepoints), mean
+       error 0.00% of full scale in five samples, 0.52% in ten and 1.04% in
+       sample 11, within the 2% row. The run of 2026-12-23 on the previous
+       clock path had three samples stopped.
    * - V7
      - Wire loads sat in netlist/modulator.spice and as fixed copies in
        loop_dac.sp and clock_path.sp, so a change to one left the window,

@@ -421,7 +421,7 @@ windows stay within +0.115 ns of 3T/4, and all seven whole-modulator runs
 and the fault runs went through.
 
 4.2 Timestep collapse in the whole-modulator run, again
-------------------------------------------------------
+-------------------------------------------------------
 
 After the fixes of 2.6 the whole-modulator decks still stopped now and
 then with "timestep too small", naming the bias node n1, at times from
@@ -701,3 +701,24 @@ step at once needs 62 periods to clear the overload decisions from its
 against about 0.05 V at half scale) still holds about 7 periods. The running
 mean needs the state at the step within about 60 mV of its normal level,
 which only a clamp inside the signal swing could give.
+
+4.9 Third harmonic on transistors above the model (open)
+--------------------------------------------------------
+
+With the static clock path, `make modulator-sine` (runs of 2026-12-24, -3
+dBFS at 12.5 kHz, 64 + 2048 periods, first integrator and DAC1 extracted,
+nominal devices) gave HD3 -76.95 and -77.31 dBc on transistors at typical
+and fast_hot, against -80.55 and -85.90 dBc from the loop model on the same
+input and fit. The in-band error is -82.9 and -82.8 dBFS against the model's
+-94.8 and -95.2 dBFS, and at fast_hot HD2 is 10.9 dB above the model's. The
+record of the previous clock path at fast_hot, run in review, gave -85.0 dBc
+of HD3 and an in-band error 6.7 dB above the model's, so part of the excess
+came with the redraw. The model already takes the first integrator's
+measured bend and both summing nodes' losses (datasheet section 6), which
+add about -100 dBc of HD3, so the cause lies elsewhere and is not found.
+
+One candidate is the decision register. It is open through all of Q0, so at
+each STROBE rise the comparator output meets the register's stored node
+(about 50 fF) and the previous decision's charge while the latch is still
+resolving. The previous register took COMP only from T/8, through a small
+node. That candidate has not been tested.

@@ -21,15 +21,15 @@ The first integrator (integrator) and the first DAC with its mirrors (rz_dac1) a
 
 ## 1. Results
 
-The table below gives every binding row at the three corners. The figures come from `signoff sim signoff/modulator.toml BENCH --corner CORNER` runs of 2026-12-22 and 2026-12-23 with the bench named in the last column; the whole-modulator, model, DAC-coefficient and clock-path rows come from one `signoff run signoff/modulator.toml` of 2026-12-23 with the landed clock_phases and level_down, and the decimator rows from the clean-clone `.ci/run` of 2026-12-23. In every run marked "extracted" the drawn cells are simulated from their Magic extraction (parallel units merged, every capacitance kept) and the other blocks from their schematics. Rows marked "model" come from the real-number loop model (model/), fed with block figures that its bench simulates at the same corner, extracted where the cells are drawn, and with a seeded noise sequence shaped to the .noise estimate.
+The table below gives every binding row at the three corners. The figures come from `signoff sim signoff/modulator.toml BENCH --corner CORNER` runs of 2026-12-22 and 2026-12-23 with the bench named in the last column; the whole-modulator, model, DAC-coefficient, clock-path, comparator and decimator rows come from the clean-clone `.ci/run` of 2026-12-24 with the static clock path. In every run marked "extracted" the drawn cells are simulated from their Magic extraction (parallel units merged, every capacitance kept) and the other blocks from their schematics. Rows marked "model" come from the real-number loop model (model/), fed with block figures that its bench simulates at the same corner, extracted where the cells are drawn, and with a seeded noise sequence shaped to the .noise estimate.
 
 | row | limit | typical | slow_cold | fast_hot | source | bench |
 |---|---|---|---|---|---|---|
-| DC mean error at +5 uA, 384 periods | 2% FS (typical), 3% FS | 0.52 | 0.52 | 0.52 | extracted | modulator |
+| DC mean error at +5 uA, 384 periods | 2% FS (typical), 3% FS | 0.52 | 0.52 | 0.00 | extracted | modulator |
 | model bitstream mean against the transistors', same 384 periods | 1.5% FS | 0.00 | 0.00 | 0.52 | model and extracted | modulator |
-| peak SNDR with the noise estimate, noise bins from 61 Hz to 50 kHz | 70 dB min (stretch 78 dB) | 79.51 | 80.41 | 77.26 | model | model_sndr |
+| peak SNDR with the noise estimate, noise bins from 61 Hz to 50 kHz | 70 dB min (stretch 78 dB) | 79.50 | 80.00 | 77.36 | model | model_sndr |
 | modulator offset, mean +- 3 sigma, 30 samples | +-1% FS | -0.588 / +0.612 | - | - | model | model_offset |
-| power, VDDA and VDDD | 3 mW (typical) | 2.46 | 1.90 | 3.24 | extracted | modulator |
+| power, VDDA and VDDD | 3 mW (typical) | 2.56 | 1.95 | 3.39 | extracted | modulator |
 | integrator 1 DC gain, least over the set points | 50 dB min | 71.3 | 68.9 | 73.2 | extracted | integrator_ac |
 | integrator 2 DC gain, least over the set points | 50 dB min | 59.4 | 57.2 | 61.2 | extracted | integrator_ac |
 | integrator 1 UGF | 1.528 to 2.546 MHz | 1.976 | 1.656 | 2.381 | extracted | integrator_ac |
@@ -42,7 +42,7 @@ The table below gives every binding row at the three corners. The figures come f
 | decimator routed: violations, setup slack slow / fast (5% derate) | 0, 0 ns min | 0, 58.56 / 60.73 ns | - | - | routed | decimator_flow |
 | decimator routed: hold slack slow / fast (5% derate) | 0 ns min | 0.416 / 0.176 ns | - | - | routed | decimator_flow |
 
-The stretch row of 78 dB peak SNDR is met at typical and slow_cold and missed at fast_hot (77.26 dB), where both integrator gains are 17% above 1/(2 pi T); with the first at nominal the model gives 79.24 dB there with the same noise (doc/failures.rst, 3.5). Each amplitude's SNDR comes from one record of 2^20 periods, whose noise bins start at 61 Hz above the window's DC bins; the .noise estimate under 61 Hz (0.12 dB of the in-band noise at fast_hot) is left out (3.6). It is printed and gates nothing. The Schreier figure of merit, peak SNDR + 10 log10(50 kHz / power), is 150.3 dB from the worst-corner model SNDR (77.26 dB, fast_hot) and the typical transistor power (2.46 mW). The decimator and flow benches have no corners; the flow times its own slow and fast Liberty corners. Its routed core is 57,497 um2 with 1,586 cells, 169 of them flip-flops.
+The stretch row of 78 dB peak SNDR is met at typical and slow_cold and missed at fast_hot (77.36 dB), where both integrator gains are 17% above 1/(2 pi T); with the first at nominal the model gives 79.24 dB there with the same noise (doc/failures.rst, 3.5). Each amplitude's SNDR comes from one record of 2^20 periods, whose noise bins start at 61 Hz above the window's DC bins; the .noise estimate under 61 Hz (0.12 dB of the in-band noise at fast_hot) is left out (3.6). It is printed and gates nothing. The Schreier figure of merit, peak SNDR + 10 log10(50 kHz / power), is 150.3 dB from the worst-corner model SNDR (77.36 dB, fast_hot) and the typical transistor power (2.56 mW). The decimator and flow benches have no corners; the flow times its own slow and fast Liberty corners. Its routed core is 57,497 um2 with 1,586 cells, 169 of them flip-flops.
 
 The set points of integrator_ac hold the output at 0 and +-35 uA, each with and without the largest summing-node current of the loop at -3 dBFS (24.5 uA and 60.8 uA differential, in both directions). With 200 mismatch samples (`make dac-residual-200`) the DAC1 residual lies between -0.302 and +0.321% at typical and between -0.329 and +0.350% at slow_cold (mean +- 3 sigma, extracted).
 
@@ -51,16 +51,16 @@ The project adds rows of its own, also held by sign-off:
 | row | limit | typical | slow_cold | fast_hot | source | bench |
 |---|---|---|---|---|---|---|
 | gain lost under the summing-node current, integrator 1 / 2 | 1 dB | 0.003 / 0.001 | 0.003 / 0.000 | 0.007 / 0.002 | extracted | integrator_ac |
-| whole modulator with mismatch, 4 samples, each | 2% FS | 0.00, 0.52, 1.04, 1.04 | - | - | extracted | modulator |
+| whole modulator with mismatch, 4 samples, each | 2% FS | 0.52, 0.52, 0.00, 0.00 | - | - | extracted | modulator |
 | periods to the first decision change | 48 | 42 | 44 | 40 | extracted | modulator |
 | in-loop leak of DAC1 switching, per g_m | 1 per mille | 0.24 | 0.28 | 0.20 | extracted | dac_leak |
 | noise bench input scale, I(INP) - I(INN) per source unit | 1 | 1 | 1 | 1 | extracted | noise |
-| DAC1 and DAC2 coefficients a2, a1 from the pulse charge | -4/3 +-1%, -13/6 +-3% | -1.34062, -2.18229 | -1.34341, -2.14989 | -1.33915, -2.20083 | extracted | model_coefficients |
-| steering window error, U and V | +-0.25 ns | +0.016 / +0.015 | +0.110 / +0.114 | -0.043 / -0.044 | schematic | clock_path |
-| steering lead where the switches turn | 0 ns min | +0.188 | +0.235 | +0.161 | schematic | clock_path |
-| comparator decision time, 0.2 uA | 9.8 ns | 3.42 | 2.78 | 4.04 | schematic | comparator_tran |
+| DAC1 and DAC2 coefficients a2, a1 from the pulse charge | -4/3 +-1%, -13/6 +-3% | -1.33870, -2.17922 | -1.33987, -2.14438 | -1.33825, -2.19933 | extracted | model_coefficients |
+| steering window error, U and V | +-0.25 ns | -0.034 / -0.031 | -0.008 / -0.005 | -0.048 / -0.047 | schematic | clock_path |
+| steering lead where the switches turn | 0 ns min | +0.170 | +0.211 | +0.145 | schematic | clock_path |
+| comparator decision time, 0.2 uA | 9.8 ns | 3.34 | 2.71 | 3.97 | schematic | comparator_tran |
 | MOS devices in the whole-modulator run | 250 | 248 | - | - | extracted | modulator |
-| accepted timepoints of the whole-modulator run | 250,000 | 143,278 | 137,840 | 142,283 | extracted | modulator |
+| accepted timepoints of the whole-modulator run | 250,000 | 139,820 | 140,310 | 146,317 | extracted | modulator |
 
 The drawn cells have configurations of their own, each with one row on the cell alone, zero DRC errors and an LVS match:
 
@@ -147,7 +147,7 @@ Magic's extraction keeps every unit of an array as a device. tools/merge_paralle
 
 The whole-modulator bench simulates 448 periods (35 us). It is held to 250 MOS devices and 250,000 accepted timepoints and runs at reltol = 1e-3. The 384-period mean moves in steps of 0.52% of full scale (one decision), so the DC-mean figure resolves nothing finer.
 
-The modulator bench also runs its own block simulations (about a minute) and the loop model after the transistor deck. Its three corners and four mismatch samples run in parallel with the other benches, and the model benches run the Verilator build of the model. `make test` runs the three sign-off configurations side by side, the modulator's first. A clean clone's `.ci/run` (empty HOME, beside the lock) took 22.6 minutes on 8 cores (2026-12-23, the latest run, of commit b765d2d; earlier runs that day took 20.5 and 20.6). It ended SIGNOFF PASS for the modulator, integrator and rz_dac1, with the stretch row peak_sndr_stretch and the project's open records in signoff/pending. The first clean-clone run of that day failed: one model_offset mismatch sample's operating point did not converge once loop_integrators carried the wire loads (doc/failures.rst 4.5). The README and datasheet figures of the whole-modulator, model, coefficient, clock-path and decimator rows agree with that run.
+The modulator bench also runs its own block simulations (about a minute) and the loop model after the transistor deck. Its three corners and four mismatch samples run in parallel with the other benches, and the model benches run the Verilator build of the model. `make test` runs the three sign-off configurations side by side, the modulator's first. A clean clone's `.ci/run` (empty HOME, beside the lock) took 26.0 minutes on 8 cores (2026-12-24, commit a0d5378, with the static clock path; 22.6 minutes on 2026-12-23 before it). It ended SIGNOFF PASS for the modulator, integrator and rz_dac1, with the stretch row peak_sndr_stretch and the project's open records in signoff/pending. The README and datasheet figures of the whole-modulator, model, coefficient, clock-path and comparator rows agree with that run.
 
 Whole-modulator runs once stopped with "timestep too small" away from the +5 uA of CI. doc/failures.rst 4.2 gives the cause and the fix (a static clock path and a level shifter with no latch), and `make modulator-dc-sweep` went through all 15 of its runs on 2026-12-23.
 
