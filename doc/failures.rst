@@ -721,4 +721,9 @@ One candidate is the decision register. It is open through all of Q0, so at
 each STROBE rise the comparator output meets the register's stored node
 (about 50 fF) and the previous decision's charge while the latch is still
 resolving. The previous register took COMP only from T/8, through a small
-node. That candidate has not been tested.
+node. A trial outside the records with a second transmission gate on M1X
+and M1Y ahead of the register (open from T/8, two devices more) ran a 50 kHz
+sine over 64 + 512 periods at typical beside the landed register. Both
+records were too short for tools/sine_fit.py, and a plain least-squares fit
+put HD3 near -68 dBc in both, at its own floor, so the trial could not tell
+the two registers apart.

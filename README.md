@@ -79,7 +79,7 @@ Each block's shortest bench was also run outside CI at the crossings of the spec
 | ff, 85 C, 3.0 V, wcs passives | integrator 2 DC gain | 55.7 dB | 50 dB | 5.7 dB |
 | ff, 85 C, 3.0 V, bcs passives | CMFB 1 phase margin | 54.1 deg | 45 deg | 9.1 deg |
 | ff, 85 C, 3.0 V, either passives | input noise | 0.535 nA | 0.7 nA | 24% |
-| ss, -40 C, VDDD 1.08 V, VDDA 3.6 V | window error, U | -0.009 ns | 0.25 ns | |
+| ss, -40 C, VDDD 1.08 V, VDDA 3.6 V | steering lead (static clock path, schematic) | +0.147 ns | 0 ns | |
 
 ## 2. Ports
 
