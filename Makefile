@@ -12,7 +12,7 @@ CROSSINGS := benches/crossings.toml
 
 .PHONY: all netlists modulator test unit signoff integrator-ac-0pf dac-residual-200 \
         crossings crossings-schematic modulator-mismatch-16 modulator-start-8u \
-        modulator-dc-sweep modulator-overload modulator-sine modulator-power clean
+        modulator-dc-sweep modulator-overload modulator-sine modulator-sine-amplitudes modulator-power clean
 
 all: netlists
 
@@ -118,7 +118,8 @@ CORNERS      := typical slow_cold fast_hot
 RECORD_RUN   := xargs -P $(RECORD_JOBS) -L 1 sh -c ' \
   config=$$0; bench=$$1; corner=$$2; level=$$3; rows=$$4; \
   at=""; name=$$corner; \
-  if [ "$$level" != - ]; then at="--at iin=$$level"; name=$$corner.$$level; fi; \
+  case $$level in -) ;; *=*) at="--at $$level"; name=$$corner.$$level;; \
+    *) at="--at iin=$$level"; name=$$corner.$$level;; esac; \
   out=$(RECORDS)/$$bench/$$name; mkdir -p $(RECORDS)/$$bench; \
   signoff sim $$config $$bench --corner $$corner --samples 0 $$at --out $$out > $$out.log 2>&1; \
   grep -h "^$$bench " $$out.log || { echo "$$bench $$name: the run gave no figures, see $$out.log"; exit 1; }; \
@@ -148,6 +149,15 @@ modulator-power: netlists layout model
 modulator-sine: netlists layout model
 	@for corner in typical fast_hot; do echo "$(LONG_CONFIG) modulator_sine $$corner - .*"; done \
 	  | $(RECORD_RUN)
+
+# The same record with the amplitude 0.2% and 0.1% under and over -3 dBFS, so
+# that the transistors' harmonics have a spread of their own beside the model's
+SINE_AMPLITUDES := 7.0654u 7.0724u 7.0866u 7.0937u
+
+modulator-sine-amplitudes: netlists layout model
+	@for corner in typical fast_hot; do for amplitude in $(SINE_AMPLITUDES); do \
+	  echo "$(LONG_CONFIG) modulator_sine $$corner iamp=$$amplitude .*"; \
+	done; done | $(RECORD_RUN)
 
 # ---------------------------------------------------------------------------
 # Loop model

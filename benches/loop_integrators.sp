@@ -98,6 +98,13 @@ let w1 = v(xint1.xp) - v(xint1.xn)
 let w2 = v(xint2.xp) - v(xint2.xn)
 set zero1 = "$&servo1"
 set zero2 = "$&servo2"
+* the larger side of the second output pair is what pulls the comparator's
+* latch up; its least over the held states is kept from here on
+let side2 = abs(i(vm2p))
+if abs(i(vm2n)) > side2
+  let side2 = abs(i(vm2n))
+end
+set least2 = "$&side2"
 echo "dac1_zero_a = $&dac1z"
 echo "dac2_zero_a = $&dac2z"
 echo "offset1_a = $&off1"
@@ -187,6 +194,13 @@ foreach sign 1 -1
     if good2 > 0
       set last2 = $level
       set base2 = "$&in2"
+      let side2 = abs(i(vm2p))
+      if abs(i(vm2n)) > side2
+        let side2 = abs(i(vm2n))
+      end
+      if side2 < $least2
+        set least2 = "$&side2"
+      end
     else
       set held2 = 0
     end
@@ -209,6 +223,7 @@ if $range2n < $range2p
 end
 echo "range1_a = $&range1"
 echo "range2_a = $&range2"
+echo "least_high_side2_a = $least2"
 
 * ---------------------------------------------------------------------------
 * Large-signal transfer

@@ -101,14 +101,17 @@ typical, slow_cold and fast_hot, so a source always has a switch on
 (clock_path, schematic, runs of 2026-12-23, doc/failures.rst 4.1 and 4.2).
 
 The comparator's latch pulls its high side up with its input current alone,
-so a decision comes late when the second integrator hands it little current.
-At fast_hot a positive decision with 1 uA a side came 27 to 31 ns after
-STROBE, after the decision register closes at T/4, and was lost (decks of
-level_up, a trial clock_phases whose register also closes at T/4, and the
-comparator, outside the sign-off, schematic, 2026-12-23; doc/failures.rst
-4.7). The decimator takes BS at the rising edge of
-CKS. After reset is released, valid is high for one clock after every 128th
-CKS edge, and the first word (two clocks after reset) is zero.
+so its decision time follows that current: 1.5 ns at 40 uA a side, 3.8 ns at
+10 uA and 24 ns at 1 uA at fast_hot (the comparator alone, outside the
+sign-off, schematic, 2026-12-24; doc/failures.rst 4.7). The side that pulls
+up is the larger side of the second integrator's output pair, which never
+falls under the pair's zero-state current: 41.6, 29.2 and 59.0 uA at
+typical, slow_cold and fast_hot (comparator_least_current, held at 10 uA or
+more, where comparator_decisions starts; modulator bench, CI-RUN).
+
+The decimator takes BS at the rising edge of CKS. After reset is released,
+valid is high for one clock after every 128th CKS edge, and the first word
+(two clocks after reset) is zero.
 
 4. Conditions of use
 ====================

@@ -586,9 +586,10 @@ T/4, and the register kept the wrong decision. A PMOS cross-coupled pair
 enabled by STROBE made every decision within 1 ns at any current from 2 to
 75 uA, but in the random decks 12 of 24 stopped with "timestep too small",
 each within 0.5 ns of a STROBE edge, and a narrower enable device (with
-the redrawn clock_phases) still stopped 11 of 24, so it is not landed. How low the second integrator's
-output currents fall in overload has not been measured; the comparator's
-least current is an open item (4.7).
+the redrawn clock_phases) still stopped 11 of 24, so it is not landed. The
+larger side of the second integrator's output pair, the one a decision
+pulls up, never falls under its zero-state current, 29 uA or more at every
+corner, so the loop does not meet the 1 uA case (4.7).
 
 
 4.3 Bench input parameter ignored
@@ -654,18 +655,40 @@ against 35.4 uA), and the pairs' current with it. A lower current needs a
 smaller state swing, a scaling of the loop's states and coefficients that
 this design has not made; the fast_hot figure stands as recorded.
 
-4.7 Slow comparator decisions at low input current (open)
----------------------------------------------------------
+4.7 Slow comparator decisions at low input current
+--------------------------------------------------
 
 The comparator's latch pulls its high side up with the mirrored input
-current alone. At fast_hot a positive decision with 2 uA a side crosses
-VDDA/2 up to 17 ns after STROBE, and with 1 uA a side 27 to 31 ns, after
-the decision register closes at T/4, so the wrong decision is kept (decks
-outside the project with the redrawn clock_phases, 2026-12-23, 4.2). A PMOS regenerative pair fixed the
-delay but made the transient stop at the STROBE edges in half of the
-random decks of 4.2, so it is not landed. The fix still to find is a pull-up
-that does not wait for the input current and leaves the transient sound,
-or a floor on the currents that the second integrator hands over.
+current alone, so its decision time grows as that current falls. At
+fast_hot a positive decision with 2 uA a side crossed VDDA/2 up to 17 ns
+after STROBE, and with 1 uA a side 27 to 31 ns, after the decision register
+closes at T/4 (decks outside the project with the redrawn clock_phases,
+2026-12-23, 4.2). A deck outside the project with the comparator alone at
+fast_hot (schematic, 2026-12-24), a small difference on each common level,
+gave 24 to 27 ns at 1 uA a side, 12 ns at 2 uA, 6 ns at 5 uA, 3.8 ns at
+10 uA and 1.5 ns at 40 uA: the time follows the side current. A PMOS
+regenerative pair fixed the delay but made the transient stop at the STROBE
+edges in half of the random decks of 4.2, so it is not landed.
+
+Cause of the concern, and why the loop never meets it: the case of 1 uA a
+side was a bench condition, not one the loop makes. The second integrator's
+output pair runs at four bias units from a fixed common level, so its two
+sides sum to at least twice the zero-state current, and the side that must
+pull the latch up is the larger one. Its least value over the states that
+the integrator holds is the zero-state current: 41.6, 29.2 and 59.0 uA at
+typical, slow_cold and fast_hot (benches/loop_integrators.sp, the same deck
+run outside the sign-off, 2026-12-24). A decision with a small difference
+therefore has both sides near that current, and a decision with one side
+near zero has the other near twice it. comparator_decisions takes decisions
+from 10 uA a side. The whole-modulator sine records of 2026-12-24 agree: every
+decision matched the sign of the second state at STROBE except where that
+state was within 0.65 mV of zero (the comparator's offset), 2 of 2,010 at
+typical and 7 of 2,010 at fast_hot (decisions read from the records'
+waveforms outside the sign-off).
+
+Fix: none to the circuit. The modulator bench now prints the least current
+on the larger side (comparator_high_side_ua, from loop_integrators), and the
+row comparator_least_current holds it at 10 uA or more at every corner.
 
 
 4.8 State clamps (not landed)

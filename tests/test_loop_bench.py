@@ -304,3 +304,31 @@ xb n1 VDDA VDDD VSS blockb
         with self.assertRaisesRegex(loop_bench.BenchError, "no block"):
             loop_bench.split_supplies(self.TOP.replace("VDDA VSS blocka", "VSS blocka")
                                       .replace("n1 VDDA VDDD", "n1"))
+
+
+class SineSpread(unittest.TestCase):
+    def test_draws_are_fixed_and_bounded(self):
+        first = loop_bench.spread_draws()
+        self.assertEqual(first, loop_bench.spread_draws())
+        self.assertEqual(len(first), loop_bench.SPREAD_RECORDS)
+        for amplitude, ugf in first:
+            self.assertLessEqual(abs(amplitude), loop_bench.SPREAD_AMPLITUDE)
+            self.assertLessEqual(abs(ugf), loop_bench.SPREAD_UGF1)
+        self.assertNotEqual(first, loop_bench.spread_draws(seed=loop_bench.SPREAD_SEED + 1))
+
+    def test_median_and_worst(self):
+        records = [{"hd2_dbc": -100.0 + k, "hd3_dbc": -90.0 - k, "in_band_error_dbfs": -95.0}
+                   for k in range(5)]
+        summary = loop_bench.spread_figures(records)
+        self.assertEqual(summary["hd2_dbc"], (-98.0, -96.0))
+        self.assertEqual(summary["hd3_dbc"], (-92.0, -90.0))
+        self.assertEqual(summary["in_band_error_dbfs"], (-95.0, -95.0))
+
+    def test_no_records_fail(self):
+        with self.assertRaisesRegex(loop_bench.BenchError, "no model records"):
+            loop_bench.spread_figures([])
+
+    def test_infinite_figure_fails(self):
+        records = [{"hd2_dbc": -float("inf"), "hd3_dbc": -90.0, "in_band_error_dbfs": -95.0}]
+        with self.assertRaisesRegex(loop_bench.BenchError, "not finite"):
+            loop_bench.spread_figures(records)

@@ -37,6 +37,7 @@ class MakeTargets(unittest.TestCase):
 
     def test_long_records(self):
         for target in ("modulator-dc-sweep", "modulator-overload", "modulator-sine",
+                       "modulator-sine-amplitudes",
                        "modulator-start-8u", "modulator-mismatch-16"):
             with self.subTest(target=target):
                 self.assert_builds_bench_needs(dry_run(target))

@@ -345,7 +345,8 @@ def noise_density(folder):
 INTEGRATOR_FIGURES = ("dac1_zero_a", "dac2_zero_a", "offset1_a", "offset2_a", "state1_zero_v",
                       "state2_zero_v", "gain1", "gain2", "ugf1_hz", "ugf2_hz", "state1_a_per_v",
                       "state2_a_per_v", "range1_a", "range2_a", "dac1_high_static_a",
-                      "dac1_low_static_a", "dac2_high_static_a", "dac2_low_static_a")
+                      "dac1_low_static_a", "dac2_high_static_a", "dac2_low_static_a",
+                      "least_high_side2_a")
 
 
 def table_rows(log_path, label, count):
@@ -553,6 +554,8 @@ def bench_modulator(folder):
     if "model_mean" not in values:
         raise BenchError("the model printed no model_mean")
     agreement = 100 * abs(values["model_mean"] - transistor_mean)
+    # The larger side of the second output pair pulls the comparator's latch up
+    lines += [f"comparator_high_side_ua = {blocks['least_high_side2_a'] * 1e6:.3f}"]
     lines += [f"model_mean = {values['model_mean']:.6f}",
               f"model_start_x1_ua = {x1 * 1e6:.4f}",
               f"model_start_x2_ua = {x2 * 1e6:.4f}",
@@ -596,6 +599,37 @@ def bench_overload(folder):
 SINE_INPUT = FULL_SCALE * 10 ** (-3 / 20)
 SINE_FREQUENCY = 12.5e3
 SINE_PERIODS = 2048
+
+# The record holds two cycles of the tone, and a 1-bit loop's harmonics on
+# it move by many dB when the input amplitude or a UGF moves by a few parts
+# in a thousand. So the model also runs SPREAD_RECORDS records with the
+# amplitude and the first UGF drawn evenly within SPREAD_AMPLITUDE and
+# SPREAD_UGF1 of their own, and the transistors' figures are set against the
+# median and the worst of them as well as against the model's own record.
+SPREAD_RECORDS = 32
+SPREAD_AMPLITUDE = 0.002
+SPREAD_UGF1 = 0.005
+SPREAD_SEED = 7003
+SPREAD_FIGURES = ("hd2_dbc", "hd3_dbc", "in_band_error_dbfs")
+
+
+def spread_draws(records=SPREAD_RECORDS, seed=SPREAD_SEED):
+    """Relative changes of the amplitude and of the first UGF, one pair a record."""
+    draws = np.random.default_rng(seed).uniform(-1.0, 1.0, (records, 2))
+    return [(SPREAD_AMPLITUDE * amplitude, SPREAD_UGF1 * ugf) for amplitude, ugf in draws]
+
+
+def spread_figures(records):
+    """Median and worst (highest) of each distortion figure over the records."""
+    if not records:
+        raise BenchError("no model records to take a spread of")
+    summary = {}
+    for name in SPREAD_FIGURES:
+        values = [record[name] for record in records]
+        if not all(math.isfinite(value) for value in values):
+            raise BenchError(f"a model record gives {name} that is not finite")
+        summary[name] = (float(np.median(values)), max(values))
+    return summary
 
 
 def frequency_setting(name, default):
@@ -641,6 +675,7 @@ def bench_sine(folder):
         model_bits = model.run("sine", SETTLE_PERIODS + SINE_PERIODS, input_dc_a=0.0,
                                input_amp_a=amplitude, input_freq_hz=frequency)
         modelled = sine_fit.figures(2.0 * model_bits[SETTLE_PERIODS:] - 1, fs, frequency)
+        spread = model_spread(model, amplitude, frequency, float(params["ugf1_hz"]))
     except (sine_fit.FitError, model_sweep.SweepError) as problem:
         raise BenchError(str(problem)) from None
     lines = [f"amplitude_ua = {amplitude * 1e6:.4f}", f"frequency_hz = {frequency:.1f}",
@@ -649,6 +684,30 @@ def bench_sine(folder):
         lines += [f"{source}_{name} = {value:.2f}" for name, value in values.items()]
     lines += [f"hd2_excess_db = {transistors['hd2_dbc'] - modelled['hd2_dbc']:.2f}",
               f"hd3_excess_db = {transistors['hd3_dbc'] - modelled['hd3_dbc']:.2f}"]
+    return lines + spread_lines(spread, transistors)
+
+
+def model_spread(model, amplitude, frequency, ugf1):
+    """The loop model's figures on the spread records; median and worst of each."""
+    import sine_fit
+    records = []
+    for index, (amplitude_change, ugf_change) in enumerate(spread_draws()):
+        bits = model.run(f"sine_spread_{index:02d}", SETTLE_PERIODS + SINE_PERIODS,
+                         input_dc_a=0.0, input_amp_a=amplitude * (1 + amplitude_change),
+                         input_freq_hz=frequency, ugf1_hz=ugf1 * (1 + ugf_change))
+        records.append(sine_fit.figures(2.0 * bits[SETTLE_PERIODS:] - 1, 1 / PERIOD, frequency))
+    return spread_figures(records)
+
+
+def spread_lines(spread, transistors):
+    """Printed lines of a spread and the transistors' excess over its medians."""
+    lines = [f"model_spread_records = {SPREAD_RECORDS}"]
+    for name in SPREAD_FIGURES:
+        median, worst = spread[name]
+        lines += [f"model_spread_median_{name} = {median:.2f}",
+                  f"model_spread_worst_{name} = {worst:.2f}"]
+    lines += [f"hd2_excess_over_median_db = {transistors['hd2_dbc'] - spread['hd2_dbc'][0]:.2f}",
+              f"hd3_excess_over_median_db = {transistors['hd3_dbc'] - spread['hd3_dbc'][0]:.2f}"]
     return lines
 
 

@@ -59,6 +59,7 @@ The project adds rows of its own, also held by sign-off:
 | steering window error, U and V | +-0.25 ns | -0.034 / -0.031 | -0.008 / -0.005 | -0.048 / -0.047 | schematic | clock_path |
 | steering lead where the switches turn | 0 ns min | +0.170 | +0.211 | +0.145 | schematic | clock_path |
 | comparator decision time, 0.2 uA | 9.8 ns | 3.34 | 2.71 | 3.97 | schematic | comparator_tran |
+| least current on the larger side of the second output pair, which pulls the comparator's latch up | 10 uA min | 41.6 | 29.2 | 59.0 | extracted | modulator |
 | MOS devices in the whole-modulator run | 250 | 248 | - | - | extracted | modulator |
 | accepted timepoints of the whole-modulator run | 250,000 | 139,820 | 140,310 | 146,317 | extracted | modulator |
 
@@ -120,7 +121,8 @@ make test         # unit tests, then signoff run on every configuration in signo
 | `make modulator-start-8u` | the whole modulator at +8 uA, slow_cold, for the start-up periods |
 | `make modulator-dc-sweep` | the whole modulator at -0.9, -0.47, +0.037, +0.63 and +0.9 of full scale at the three corners, each judged against its own expected mean, in build/records/modulator |
 | `make modulator-overload` | the whole modulator held at 1.5 of full scale for 64 periods, then stepped to half scale, at the three corners: periods to the first decision change and until the 64-period running mean is back within 2% of full scale |
-| `make modulator-sine` | the whole modulator and the loop model on a -3 dBFS sine at 12.5 kHz over 64 + 2048 periods at typical and fast_hot, each reduced by one weighted sine fit to HD2, HD3 and in-band error (about 100 minutes a corner) |
+| `make modulator-sine` | the whole modulator and the loop model on a -3 dBFS sine at 12.5 kHz over 64 + 2048 periods at typical and fast_hot, each reduced by one weighted sine fit to HD2, HD3 and in-band error, with the median and worst of 32 model records whose amplitude and first UGF are moved by up to 0.2% and 0.5% (about 100 minutes a corner) |
+| `make modulator-sine-amplitudes` | the same record at amplitudes 0.1% and 0.2% under and over -3 dBFS, at typical and fast_hot, so that the transistors' harmonics have a spread of their own (eight runs) |
 | `make modulator-power` | the supply current of each block over 6 to 12 us of the half-scale run at the three corners |
 | `make decimator-response` | the decimator's frequency response from the RTL's own impulse response (Icarus), with doc/plots/decimator_response.png |
 | `make integrator-ac-0pf` | integrator_ac without source capacitance |
