@@ -62,6 +62,13 @@ rsn   s1n 0 10meg
 csp   s1p 0 2p
 csn   s1n 0 2p
 
+* An input current iin1 (positive into INP, a parameter of each run) through
+* the first summing node, handed back at the integrating node so that it is
+* not integrated, as the summing-node sources of loop_integrators.sp do; the
+* DAC1 pulse is then taken with the summing node where the input puts it.
+ixp   s1p xint1.xp dc {-iin1 / 2}
+ixn   xint1.xn s1n dc {-iin1 / 2}
+
 * ---------------------------------------------------------------------------
 * Decision pattern
 * ---------------------------------------------------------------------------

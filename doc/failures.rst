@@ -725,28 +725,64 @@ against about 0.05 V at half scale) still holds about 7 periods. The running
 mean needs the state at the step within about 60 mV of its normal level,
 which only a clamp inside the signal swing could give.
 
-4.9 Third harmonic on transistors above the model (open)
---------------------------------------------------------
+4.9 Third harmonic on transistors above the model
+-------------------------------------------------
 
-With the static clock path, `make modulator-sine` (runs of 2026-12-24, -3
-dBFS at 12.5 kHz, 64 + 2048 periods, first integrator and DAC1 extracted,
-nominal devices) gave HD3 -76.95 and -77.31 dBc on transistors at typical
-and fast_hot, against -80.55 and -85.90 dBc from the loop model on the same
-input and fit. The in-band error is -82.9 and -82.8 dBFS against the model's
--94.8 and -95.2 dBFS, and at fast_hot HD2 is 10.9 dB above the model's. The
-record of the previous clock path at fast_hot, run in review, gave -85.0 dBc
-of HD3 and an in-band error 6.7 dB above the model's, so part of the excess
-came with the redraw. The model already takes the first integrator's
-measured bend and both summing nodes' losses (datasheet section 6), which
-add about -100 dBc of HD3, so the cause lies elsewhere and is not found.
+Symptom. With the static clock path, `make modulator-sine` (runs of
+2026-12-24, -3 dBFS at 12.5 kHz, 64 + 2048 periods, first integrator and
+DAC1 extracted, nominal devices) gave HD3 -76.95 and -77.31 dBc on
+transistors at typical and fast_hot, against -80.55 and -85.90 dBc from the
+loop model on the same input and fit, and an in-band error 12 dB above the
+model's.
 
-One candidate is the decision register. It is open through all of Q0, so at
-each STROBE rise the comparator output meets the register's stored node
-(about 50 fF) and the previous decision's charge while the latch is still
-resolving. The previous register took COMP only from T/8, through a small
-node. A trial outside the records with a second transmission gate on M1X
-and M1Y ahead of the register (open from T/8, two devices more) ran a 50 kHz
-sine over 64 + 512 periods at typical beside the landed register. Both
-records were too short for tools/sine_fit.py, and a plain least-squares fit
-put HD3 near -68 dBc in both, at its own floor, so the trial could not tell
-the two registers apart.
+First cause: the record. It holds two cycles of the tone, and a 1-bit loop's
+harmonics on it move by many dB with changes of a few parts in a thousand.
+The loop model on those runs' block figures, with the input amplitude drawn
+within 0.2% and the first UGF within 0.5% over 32 records, gave HD3 from
+-101 to -78 dBc at typical (median -82.8) and from -102 to -76 at fast_hot
+(median -82.8), and the in-band error spread over 20 dB (model before the
+DAC bend below, run outside the sign-off through tools/loop_bench.py's
+spread functions). One record on each side could not tell 3 dB, and the
+-85.0 dBc of the review's record on the previous clock path did not show
+that the redraw added distortion. The sine bench now prints the median and
+the worst of 32 such model records beside the model's own record, and `make
+modulator-sine-amplitudes` runs the transistors at four amplitudes within
+0.2% of -3 dBFS for a spread of their own.
+
+Second cause: DAC1's pulse follows the input current through its summing
+node, and the model took its levels at zero input. loop_dac with the input
+current handed through the first summing node and back at the integrating
+node (so not integrated), at -7, 0 and +7 uA (outside the sign-off,
+2026-12-24, the same in the bench now), gave a pulse that shrinks by 2.4e-4
+at +-7 uA at typical (-4.91e6 per A^2; -5.21e6 at fast_hot; the same to
+0.04% at reltol = 1e-4), and a current in the window of -0.35% of the input,
+the same for both decisions. In band the decision follows the input, so a
+pulse that shrinks with the input's square gives a third harmonic. With the
+bend in the model the median of the 32 records is -78.1 and -77.4 dBc HD3
+at typical and fast_hot, and HD2 -92.0 and -90.1 dBc, against the
+transistors' -76.95 and -77.31 dBc and -91.1 and -91.8 dBc. The square term
+alone gives the same HD3, and the first integrator's bend and losses
+(datasheet section 6) move the median by under 1 dB.
+
+Within DAC1 the mechanism is not separated in a run. Each switched source
+has a node between its cascode and its two switches, and when its summing
+switch closes, that node takes the summing node's level; the summing node
+steps with the DAC current at each window edge by an amount set by the
+g_m of its common-gate device, which the input current moves. The DUMP
+replica holds the zero-input level only.
+
+Fix. The model takes DAC1's bend from three loop_dac runs (tools/loop_bench.py,
+dac_bend): its pulse over the zero-state current scales by 1 + k1 u + k2 u^2
+and a current follow u adds to it, where u is the input; the zero state's own
+change with the input stays in loss1. The sine and SNDR benches take the
+bend, and the DC bench takes the DAC levels at its own input. The SNDR rows
+therefore fall by about 2 dB (datasheet section 5), and the stretch row is
+now missed at every corner. A circuit that moves less charge on the switched
+nodes, or a summing node that steps less with the input, belongs with the
+redrawing of DAC1 and the first integrator and is not done here.
+
+The earlier candidate, the decision register meeting COMP at the STROBE
+rise, is not the cause: in the records every decision matched the sign of
+the second state at STROBE except within 0.65 mV of zero (4.7). A trial of a
+second transmission gate ahead of the register (outside the records) had
+been too short to fit.

@@ -34,6 +34,9 @@ module loop_model;
     real loss2_k2_per_a;
     real loss2_k3_per_a2;
     real loss2_span_a;
+    real dac1_k1_per_a;
+    real dac1_k2_per_a2;
+    real dac1_follow;
     real window_start_s;
     real window_width_s;
     real input_dc_a;
@@ -139,6 +142,15 @@ module loop_model;
 
     function automatic real dac1_level(bit decision);
         return decision ? dac1_high_a : dac1_low_a;
+    endfunction
+
+    // DAC1's pulse over its zero-state current while the input current u also
+    // runs through its summing node: it scales by 1 + k1 u + k2 u^2, and a
+    // current that follows the input, the same for both decisions, adds to
+    // it. The zero-state current's own change with u is in loss1.
+    function automatic real dac1_pulse(real pulse, real source_a);
+        return pulse * (1.0 + dac1_k1_per_a * source_a + dac1_k2_per_a2 * source_a * source_a)
+             + dac1_follow * source_a;
     endfunction
 
     function automatic real dac2_level(bit decision);
@@ -272,7 +284,7 @@ module loop_model;
     endfunction
 
     task automatic integrate_span(real start, real stop);
-        real middle, origin, into1, into2;
+        real middle, origin, into1, into2, source_a;
         middle = 0.5 * (start + stop);
         origin = period * tper;
         into1  = dac1_zero_a;
@@ -280,15 +292,16 @@ module loop_model;
 
         // Pulses that overlap add, which only a full-period window with
         // jitter can give
+        source_a = input_mean(origin + start, origin + stop);
         if (covers(middle, tail_rise, tail_fall)) begin
-            into1 += tail_level1 - dac1_zero_a;
+            into1 += dac1_pulse(tail_level1 - dac1_zero_a, source_a);
             into2 += tail_level2 - dac2_zero_a;
         end
         if (covers(middle, pulse_rise, pulse_fall)) begin
-            into1 += pulse_level1 - dac1_zero_a;
+            into1 += dac1_pulse(pulse_level1 - dac1_zero_a, source_a);
             into2 += pulse_level2 - dac2_zero_a;
         end
-        into1 += input_mean(origin + start, origin + stop) + noise_a + offset1_a;
+        into1 += source_a + noise_a + offset1_a;
         into2 += offset2_a;
         integrate(stop - start, into1, into2);
     endtask

@@ -6,7 +6,7 @@ module model_run;
 
     loop_model loop ();
 
-    localparam int FIGURES = 36;
+    localparam int FIGURES = 39;
 
     int  periods;
     bit  seen [FIGURES];
@@ -59,6 +59,9 @@ module model_run;
             33: return "loss2_k2_per_a";
             34: return "loss2_k3_per_a2";
             35: return "loss2_span_a";
+            36: return "dac1_k1_per_a";
+            37: return "dac1_k2_per_a2";
+            38: return "dac1_follow";
             default: return "";
         endcase
     endfunction
@@ -213,6 +216,9 @@ module model_run;
             33: loop.loss2_k2_per_a  = value;
             34: loop.loss2_k3_per_a2 = value;
             35: loop.loss2_span_a    = value;
+            36: loop.dac1_k1_per_a   = value;
+            37: loop.dac1_k2_per_a2  = value;
+            38: loop.dac1_follow     = value;
         endcase
     endtask
 

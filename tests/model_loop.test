@@ -72,7 +72,8 @@ proc parameters {name td tau args} {
         jitter_rms_s 0  jitter_seed 1 \
         out1_k2_per_a 0  out1_k3_per_a2 0 \
         loss1_k1 0  loss1_k2_per_a 0  loss1_k3_per_a2 0  loss1_span_a 1 \
-        loss2_k1 0  loss2_k2_per_a 0  loss2_k3_per_a2 0  loss2_span_a 1]
+        loss2_k1 0  loss2_k2_per_a 0  loss2_k3_per_a2 0  loss2_span_a 1 \
+        dac1_k1_per_a 0  dac1_k2_per_a2 0  dac1_follow 0]
     set figures [dict merge $figures $args]
     set lines {}
     dict for {key value} $figures {
@@ -304,6 +305,24 @@ test model_loop-2.7 {the first output's bend and both losses reach the states} -
             [format %.6g [lindex $first end 2]] [format %.6g [lindex $second end 3]]
 } -result {{0 1.02e-06 2.04e-06} 9.9375e-07 9.8e-07}
 
+# With 1 uA through the first summing node, DAC1's pulse of 10 uA scales by
+# 1 + 1e4 (1 uA) + 1e10 (1 uA)^2 and 0.02 (1 uA) follows the input: each
+# period adds the input and 3/4 of that pulse to x1.
+test model_loop-2.8 {DAC1's pulse follows the input through its summing node} -body {
+    set params [parameters dacbend.params 0.25 0.75 dac2_high_a 0 dac2_low_a 0 \
+            dac1_high_a -1e-5 dac1_low_a 1e-5 input_dc_a 1e-6 dac1_k1_per_a 1e4 \
+            dac1_k2_per_a2 1e10 dac1_follow 0.02]
+    set rows [run_model $params +drive=$driveFile]
+    set want 0.0
+    set worst 0.0
+    foreach row $rows bit $driveBits {
+        set worst [expr {max($worst, abs([lindex $row 2] - $want))}]
+        set pulse [expr {($bit ? -1e-5 : 1e-5) * (1 + 1e4 * 1e-6 + 1e10 * 1e-12) + 0.02e-6}]
+        set want [expr {$want + 1e-6 + 0.75 * $pulse}]
+    }
+    expr {$worst < 1e-9 * $fullScale}
+} -result 1
+
 # ---------------------------------------------------------------------------
 # Window
 # ---------------------------------------------------------------------------
@@ -416,7 +435,7 @@ test model_loop-5.2 {a value that is not a number fails} -body {
 test model_loop-5.3 {an unknown name fails} -body {
     set text "[viewFile [parameters good.params 0.25 0.75]]\ngain1 3"
     failed_run [makeFile $text unknown.params]
-} -match glob -result {1 {{model_run: *unknown.params line 37: unknown name "gain1"}}}
+} -match glob -result {1 {{model_run: *unknown.params line 40: unknown name "gain1"}}}
 
 test model_loop-5.4 {a missing name fails} -body {
     set text [join [lsearch -all -inline -not [split [viewFile \
@@ -430,8 +449,8 @@ test model_loop-5.5 {a name given twice, a third field and a fractional period c
             [failed_run [makeFile "$good\nleak3 0 0" third.params]] \
             [lindex [failed_run [makeFile [string map {"periods 300" "periods 300.5"} $good] \
                     fraction.params]] 0]
-} -match glob -result {{1 {{model_run: *line 37: "leak1" is given twice}}}\
-        {1 {{model_run: *line 37: expected "name value", got 3 fields}}} 1}
+} -match glob -result {{1 {{model_run: *line 40: "leak1" is given twice}}}\
+        {1 {{model_run: *line 40: expected "name value", got 3 fields}}} 1}
 
 test model_loop-5.6 {a window past the period and no +bits fail} -body {
     set wide [parameters wide.params 0.25 0.75 window_width_s 1e-7]

@@ -332,3 +332,39 @@ class SineSpread(unittest.TestCase):
         records = [{"hd2_dbc": -float("inf"), "hd3_dbc": -90.0, "in_band_error_dbfs": -95.0}]
         with self.assertRaisesRegex(loop_bench.BenchError, "not finite"):
             loop_bench.spread_figures(records)
+
+
+class DacBend(unittest.TestCase):
+    INPUTS = (-7e-6, 0.0, 7e-6)
+
+    def pulses(self, k1, k2, follow, pulse=13.3e-6):
+        highs, lows = [], []
+        for current in self.INPUTS:
+            scale = 1 + k1 * current + k2 * current ** 2
+            highs.append(-pulse * scale + follow * current)
+            lows.append(pulse * scale + follow * current)
+        return highs, lows
+
+    def test_recovers_the_bend(self):
+        highs, lows = self.pulses(6.5, -4.9e6, -3.5e-3)
+        bend = loop_bench.dac_bend(self.INPUTS, highs, lows)
+        self.assertAlmostEqual(bend["dac1_k1_per_a"], 6.5, places=6)
+        self.assertAlmostEqual(bend["dac1_k2_per_a2"] / -4.9e6, 1.0, places=6)
+        self.assertAlmostEqual(bend["dac1_follow"], -3.5e-3, places=9)
+
+    def test_no_bend(self):
+        highs, lows = self.pulses(0.0, 0.0, 0.0)
+        bend = loop_bench.dac_bend(self.INPUTS, highs, lows)
+        # each term over the outer input, against the pulse
+        self.assertLess(abs(bend["dac1_k1_per_a"] * 7e-6), 1e-12)
+        self.assertLess(abs(bend["dac1_k2_per_a2"] * 49e-12), 1e-12)
+        self.assertLess(abs(bend["dac1_follow"]), 1e-12)
+
+    def test_swapped_levels_fail(self):
+        highs, lows = self.pulses(0.0, 0.0, 0.0)
+        with self.assertRaisesRegex(loop_bench.BenchError, "does not lie above"):
+            loop_bench.dac_bend(self.INPUTS, lows, highs)
+
+    def test_inputs_must_straddle_zero(self):
+        with self.assertRaisesRegex(loop_bench.BenchError, "one input, or three"):
+            loop_bench.dac_run(self.id(), 3.3, (0.0, 1e-6))

@@ -412,13 +412,66 @@ TRANSFER_FIGURES = ("out1_k2_per_a", "out1_k3_per_a2", "loss1_k1", "loss1_k2_per
                     "loss2_k3_per_a2", "loss2_span_a")
 
 
-def dac_run(folder, vdd):
-    """The DAC charge transient with the real clock path, and its pulse figures."""
-    run_deck("loop_dac.sp", "loop_dac", folder)
-    return dac_figures(os.path.join(folder, "dac.txt"), vdd)
+# Input currents through the first summing node at which DAC1's pulse is
+# taken for the model's DAC bend, about the peak of a -3 dBFS sine
+DAC_BEND_INPUTS = (-7e-6, 0.0, 7e-6)
 
 
-def block_runs(folder, transient_dac=True, noise=True):
+def dac_run(folder, vdd, inputs=(0.0,)):
+    """The DAC charge transient with the real clock path, and its pulse figures.
+
+    Each run puts one input current through the first summing node. With one
+    input the figures are those at that input and DAC1 has no bend. With three
+    (the middle one zero), the figures are those at zero and DAC1's levels at
+    the others give its bend (dac_bend)."""
+    if len(inputs) not in (1, 3):
+        raise BenchError("the DAC transient takes one input, or three for the bend")
+    tags = [""] if len(inputs) == 1 else ["_below", "", "_above"]
+    runs = []
+    for tag, current in zip(tags, inputs):
+        run_deck("loop_dac.sp", f"loop_dac{tag}", folder, defaults={"iin1": current})
+        path = os.path.join(folder, f"dac{tag}.txt")
+        if tag:
+            os.replace(os.path.join(folder, "dac.txt"), path)
+        runs.append(dac_figures(path, vdd))
+    if len(inputs) == 1:
+        figures = dict(runs[0])
+        figures.update({"dac1_k1_per_a": 0.0, "dac1_k2_per_a2": 0.0, "dac1_follow": 0.0})
+        return figures
+    if inputs[1] != 0.0 or not inputs[0] < 0.0 < inputs[2]:
+        raise BenchError("the DAC bend takes three inputs, below, at and above zero")
+    figures = dict(runs[1])
+    figures.update(dac_bend(inputs, [run["dac1_high_a"] - run["dac1_zero_a"] for run in runs],
+                            [run["dac1_low_a"] - run["dac1_zero_a"] for run in runs]))
+    return figures
+
+
+def dac_bend(inputs, highs, lows):
+    """DAC1's pulse against the input u through its summing node, from three runs.
+
+    Each pulse is taken over the zero-state current of its own run, whose
+    change with the input is the summing node's loss (loss1). The model takes
+    pulse (1 + k1 u + k2 u^2) + follow u: the half difference of the two
+    pulses gives k1 and k2 exactly through the three points, and their mean,
+    less its zero-input value so scaled, gives the current that follows the
+    input by least squares over the two outer runs.
+    """
+    inputs = np.asarray(inputs, dtype=float)
+    magnitude = 0.5 * (np.asarray(lows) - np.asarray(highs))
+    middle = 0.5 * (np.asarray(lows) + np.asarray(highs))
+    if not magnitude[1] > 0.0:
+        raise BenchError("DAC1's low level does not lie above its high level at zero input")
+    unit = float(np.max(np.abs(inputs)))
+    k2, k1, _ = np.polyfit(inputs / unit, magnitude / magnitude[1], 2)
+    k2, k1 = k2 / unit ** 2, k1 / unit
+    scale = 1.0 + k1 * inputs + k2 * inputs ** 2
+    rest = middle - middle[1] * scale
+    outer = inputs != 0.0
+    follow = float(np.sum(rest[outer] * inputs[outer]) / np.sum(inputs[outer] ** 2))
+    return {"dac1_k1_per_a": float(k1), "dac1_k2_per_a2": float(k2), "dac1_follow": follow}
+
+
+def block_runs(folder, transient_dac=True, noise=True, dac_inputs=DAC_BEND_INPUTS):
     vdd = number(setting("SIGNOFF_VDD"), "SIGNOFF_VDD")
     blocks = run_deck("loop_integrators.sp", "loop_integrators", folder, INTEGRATOR_FIGURES)
     blocks.update(transfer_figures(os.path.join(folder, "loop_integrators.log"), blocks["range1_a"]))
@@ -439,7 +492,7 @@ def block_runs(folder, transient_dac=True, noise=True):
     }
     params.update({name: blocks[name] for name in TRANSFER_FIGURES})
     if transient_dac:
-        params.update(dac_run(folder, vdd))
+        params.update(dac_run(folder, vdd, dac_inputs))
     else:
         params.update({
             "dac1_high_a": blocks["dac1_high_static_a"],
@@ -450,6 +503,9 @@ def block_runs(folder, transient_dac=True, noise=True):
             "dac2_zero_a": blocks["dac2_zero_a"],
             "window_start_s": PERIOD / 4,
             "window_width_s": 3 * PERIOD / 4,
+            "dac1_k1_per_a": 0.0,
+            "dac1_k2_per_a2": 0.0,
+            "dac1_follow": 0.0,
         })
     density = None
     if noise:
@@ -538,7 +594,10 @@ def bench_modulator(folder):
     lines = [f"input_ua = {iin * 1e6:.4f}", f"power_mw = {run['power_mw']:.4f}"] \
         + result.stdout.strip().split("\n")
 
-    params, blocks, density = block_runs(folder, transient_dac=True, noise=False)
+    # the DC input runs through the first summing node all the time, so the
+    # DAC levels are taken at it
+    params, blocks, density = block_runs(folder, transient_dac=True, noise=False,
+                                         dac_inputs=(iin,))
     x1, x2, start = transistor_states(folder, blocks, first_measured)
     # A state railed beyond the integrator's output range starts the model at
     # that range, where the model clips it; the bench says how many it clipped.
@@ -814,7 +873,8 @@ def coefficients(params):
 def bench_coefficients(folder):
     """The DAC transient alone: the pulse figures that the model takes, and both coefficients."""
     figures = dac_run(folder, number(setting("SIGNOFF_VDD"), "SIGNOFF_VDD"))
-    return [f"{name} = {value:.6g}" for name, value in figures.items()] + coefficients(figures)
+    return [f"{name} = {value:.6g}" for name, value in figures.items()
+            if not name.startswith("dac1_k") and name != "dac1_follow"] + coefficients(figures)
 
 
 def bench_offset(folder):
