@@ -4,6 +4,7 @@
 # ---------------------------------------------------------------------------
 
 import argparse
+import concurrent.futures
 import math
 import os
 import re
@@ -579,7 +580,14 @@ def dc_input():
 
 def bench_modulator(folder):
     iin = dc_input()
-    run = run_deck("modulator.sp", "run", folder, ("power_mw",), defaults={"iin": iin})
+    # The block runs need nothing from the whole-modulator deck, so they run
+    # beside it. The DC input runs through the first summing node all the
+    # time, so the DAC levels are taken at it.
+    with concurrent.futures.ThreadPoolExecutor(max_workers=1) as pool:
+        blocks_run = pool.submit(block_runs, folder, True, False, (iin,))
+        # a failed deck still waits here for the block runs, then stops the bench
+        run = run_deck("modulator.sp", "run", folder, ("power_mw",), defaults={"iin": iin})
+        params, blocks, density = blocks_run.result()
     environment = dict(os.environ, SIGNOFF_IIN=f"{iin:.9g}")
     result = subprocess.run(["tclsh", os.path.join(ROOT, "tools", "modulator_figures.tcl")],
                             cwd=ROOT, capture_output=True, text=True, env=environment)
@@ -594,10 +602,6 @@ def bench_modulator(folder):
     lines = [f"input_ua = {iin * 1e6:.4f}", f"power_mw = {run['power_mw']:.4f}"] \
         + result.stdout.strip().split("\n")
 
-    # the DC input runs through the first summing node all the time, so the
-    # DAC levels are taken at it
-    params, blocks, density = block_runs(folder, transient_dac=True, noise=False,
-                                         dac_inputs=(iin,))
     x1, x2, start = transistor_states(folder, blocks, first_measured)
     # A state railed beyond the integrator's output range starts the model at
     # that range, where the model clips it; the bench says how many it clipped.
