@@ -107,7 +107,7 @@ sign-off, schematic, 2026-12-24; doc/failures.rst 4.7). The side that pulls
 up is the larger side of the second integrator's output pair, which never
 falls under the pair's zero-state current: 41.6, 29.2 and 59.0 uA at
 typical, slow_cold and fast_hot (comparator_least_current, held at 10 uA or
-more, where comparator_decisions starts; modulator bench, CI-RUN).
+more, where comparator_decisions starts; modulator bench, the clean-clone CI run of 2026-12-24 (commit 559c808)).
 
 The decimator takes BS at the rising edge of CKS. After reset is released,
 valid is high for one clock after every 128th CKS edge, and the first word
@@ -168,16 +168,17 @@ fast_hot (ff, 3.6 V, 85 C, bcs passives), with VDDD at 1.2, 1.08 and 1.32 V.
 Magic extraction and the other blocks from their schematics. Each figure names
 the bench that made it; the runs are `signoff sim signoff/modulator.toml BENCH
 --corner CORNER` of 2026-12-22, and for the modulator, model and coefficient
-rows the clean-clone CI run of 2026-12-24 with the static clock path.
+rows the clean-clone CI run of 2026-12-24 (commit 559c808) with the static
+clock path and the model with DAC1's bend (section 6).
 
 ======================================= ======== ======== ======== ============ ========= ===============
 Characteristic                          Min      Typ      Max      Limit        Source    Bench
 ======================================= ======== ======== ======== ============ ========= ===============
-Peak SNDR, 61 Hz to 50 kHz (dB)         77.36    79.50    80.00    70 min       model     model_sndr
-Amplitude at peak SNDR (dBFS)           -3       -2       -2                    model     model_sndr
+Peak SNDR, 61 Hz to 50 kHz (dB)         76.33    77.21    77.55    70 min       model     model_sndr
+Amplitude at peak SNDR (dBFS)           -4       -3       -3                    model     model_sndr
 Power, VDDA and VDDD (mW)               1.95     2.56     3.39     3 (typical)  extracted modulator
 Bitstream mean error at +5 uA (% FS)    0.00     0.52     0.52     2 / 3        extracted modulator
-Model against transistors (% FS)        0.00     0.00     0.52     1.5          extracted modulator
+Model against transistors (% FS)        0.00     0.00     0.00     1.5          extracted modulator
 Input noise, 20 Hz to 50 kHz (nA rms)   0.477    0.513    0.535    0.7          extracted noise
 Integrator 1 UGF (MHz)                  1.656    1.976    2.381    1.528-2.546  extracted integrator_ac
 Integrator 2 UGF (MHz)                  1.691    1.992    2.397    1.528-2.546  extracted integrator_ac
@@ -188,11 +189,14 @@ Feedback coefficient a1                 -2.19933 -2.17922 -2.14438 -13/6 +-3%   
 Periods to the first decision change    40       42       44       48           extracted modulator
 ======================================= ======== ======== ======== ============ ========= ===============
 
-The peak SNDR is lowest at fast_hot, where both integrator gains are 17% above
-1/(2 pi T) and the quantization noise rises from about -4 dBFS (section 3.5 of
-doc/failures.rst has the model runs that show it). With
-this figure and the typical power, the Schreier figure of merit, peak SNDR +
-10 log10(50 kHz / power), is 77.36 + 72.91 = 150.3 dB.
+At every corner the peak SNDR carries the third harmonic of DAC1's pulse,
+which shrinks with the square of the input current through its summing node
+(section 6 and the distortion records of section 5; doc/failures.rst 4.9);
+without that bend the model gave 79.50, 80.00 and 77.36 dB in the CI run of
+2026-12-24 (commit a0d5378). It is lowest at fast_hot, where both integrator
+gains are also 17% above 1/(2 pi T) and the quantization noise rises from
+about -4 dBFS (doc/failures.rst 3.5). With this figure and the typical power, the Schreier figure of merit, peak SNDR +
+10 log10(50 kHz / power), is 76.33 + 72.91 = 149.2 dB.
 
 The noise figure is an estimate from .noise, because ngspice has no periodic
 noise analysis and its devices are silent in transient. The noise bench runs
@@ -249,23 +253,44 @@ Distortion
 The whole transistor modulator and the loop model, with the same corner's
 block figures, were run on a -3 dBFS sine at 12.5 kHz over 64 + 2048 periods
 (`make modulator-sine`, runs of 2026-12-24, first integrator and DAC1
-extracted, nominal devices). Both bitstreams are reduced by one weighted sine
-fit (tools/sine_fit.py), and the results are listed below. The record holds
-two cycles of the sine, so a harmonic under about -80 dBc is near its floor.
+extracted, nominal devices, the model with DAC1's bend of section 6). Both
+bitstreams are reduced by one weighted sine fit (tools/sine_fit.py). The
+record holds two cycles of the sine, and a 1-bit loop's harmonics on it move
+by many dB when the amplitude or a UGF moves by a few parts in a thousand.
+So the bench also runs the model on 32 records with the amplitude drawn
+within 0.2% and the first UGF within 0.5%, and gives their median and worst,
+and `make modulator-sine-amplitudes` runs the transistors at 0.1% and 0.2%
+under and over -3 dBFS (runs of 2026-12-24, whose own model columns came
+from the model before it took DAC1's bend and are not used here).
 
-================================ =========== ========== =========== ==========
-Figure                           typical     typical    fast_hot    fast_hot
-                                 transistors model      transistors model
-================================ =========== ========== =========== ==========
-HD2 (dBc)                        -91.14      -92.96     -91.76      -102.68
-HD3 (dBc)                        -76.95      -80.55     -77.31      -85.90
-In-band error (dBFS)             -82.94      -94.84     -82.76      -95.21
-================================ =========== ========== =========== ==========
+============================================ =============== ===============
+Figure                                       typical         fast_hot
+============================================ =============== ===============
+HD2 (dBc), transistors at -3 dBFS            -91.14          -91.76
+HD2, transistors, median of 5 amplitudes     -96.09          -91.76
+HD2, model at -3 dBFS                        -90.26          -89.95
+HD2, model, median / worst of 32             -92.04 / -85.57 -90.11 / -82.39
+HD3 (dBc), transistors at -3 dBFS            -76.95          -77.31
+HD3, transistors, median of 5 amplitudes     -80.18          -77.31
+HD3, model at -3 dBFS                        -75.43          -75.74
+HD3, model, median / worst of 32             -78.12 / -75.35 -77.37 / -72.24
+In-band error (dBFS), transistors at -3 dBFS -82.94          -82.76
+In-band error, transistors, median of 5      -93.22          -82.76
+In-band error, model at -3 dBFS              -95.14          -89.90
+In-band error, model, median / worst of 32   -90.08 / -85.71 -86.16 / -80.01
+============================================ =============== ===============
 
-The transistors' third harmonic and in-band error lie above the model's, and
-the model's static integrator transfer does not account for the difference
-(doc/failures.rst 4.9). The transistor runs carry no device noise, so their
-in-band error is quantization and distortion alone.
+The transistors' harmonics lie within the model's spread. Their HD3 medians
+lie 2.1 and 0.1 dB under the model's at typical and fast_hot, and their HD2
+medians 4.1 and 1.7 dB under it; their in-band error median is 3.1 dB under
+the model's at typical and 3.4 dB over it at fast_hot, inside its worst. The
+third harmonic comes from DAC1's pulse, which shrinks with the square of the
+input current through the first summing node (section 6, doc/failures.rst
+4.9); the model before it took that bend gave a median HD3 of -82.8 dBc at
+both corners. Over the five transistor amplitudes HD3 lies between -87.47 and
+-76.95 dBc at typical and between -89.34 and -73.60 dBc at fast_hot. The
+transistor runs carry no device noise, so their in-band error is
+quantization and distortion alone.
 
 6. Loop model
 =============
@@ -340,6 +365,30 @@ Summing node 2 loss k3 (1/A^2)           1.44e4    1.58e4    1.38e4
 The static transfer is odd to six digits, so it gives no second harmonic,
 and at -3 dBFS its third harmonic lies near -100 dBc. At fast_hot the first
 integrator's output is 0.92% compressed at the 29 uA state of -3 dBFS.
+
+DAC1's pulse also follows the input current u through the first summing
+node. Three DAC transients (benches/loop_dac.sp) hand -7, 0 and +7 uA
+through that node and back at the integrating node, so that it is not
+integrated, and the model takes the pulse over the zero-state current as
+pulse (1 + k1 u + k2 u^2) + f u, exact through the three runs for k1 and k2
+and a least-squares fit for f. The zero state's own change with u is the
+summing node's loss above. The SNDR and sine benches take the bend; the DC
+bench takes the DAC levels at its own input instead, and model_coefficients
+at zero input. The fitted figures are listed below (model_sndr runs of
+the clean-clone CI run of 2026-12-24 (commit 559c808), first integrator and DAC1 extracted).
+
+======================================== ========= ========= =========
+DAC1 bend figure                         typical   slow_cold fast_hot
+======================================== ========= ========= =========
+k1 (1/A)                                 6.53      8.40      5.20
+k2 (1/A^2)                               -4.91e6   -4.83e6   -5.21e6
+f, current that follows the input        -3.53e-3  -3.82e-3  -3.44e-3
+Square term k2 u^2 at 7 uA               -2.41e-4  -2.37e-4  -2.55e-4
+======================================== ========= ========= =========
+
+The square term is what gives the third harmonic: in band the decision
+follows the input, so a pulse that shrinks with u^2 leaves an error in u^3
+(doc/failures.rst 4.9). At -3 dBFS it costs about 2 dB of peak SNDR.
 
 The modulator bench starts the model from the transistors' integrator states
 at the decision of period 64 and runs it over the same 384 periods at the same

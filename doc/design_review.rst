@@ -435,15 +435,28 @@ were extracted (the other blocks are schematics).
      - ``make modulator-sine`` runs the whole transistor modulator and the
        loop model, with the same corner's block figures, on a -3 dBFS sine at
        12.5 kHz over 64 + 2048 periods, both reduced by one weighted sine fit
-       (tools/sine_fit.py) to HD2, HD3 and in-band error.
+       (tools/sine_fit.py) to HD2, HD3 and in-band error, and sets the
+       transistors against the median and worst of 32 model records. The
+       model takes the first integrator's bend, both summing nodes' losses
+       (L4) and DAC1's pulse against the input current through its summing
+       node (datasheet section 6).
      - ``make modulator-sine``, runs of 2026-12-24 (static clock path, first
        integrator and DAC1 extracted): both corners ran through. HD2 -91.14
        and -91.76 dBc, HD3 -76.95 and -77.31 dBc and in-band error -82.94
-       and -82.76 dBFS on transistors at typical and fast_hot, against
-       -92.96 and -102.68, -80.55 and -85.90 dBc and -94.84 and -95.21 dBFS
-       from the model. The model takes the integrators' transfer (L4), and
-       the excess stays open (doc/failures.rst 4.9, signoff/pending
-       transistor_distortion).
+       and -82.76 dBFS on transistors at typical and fast_hot. The record
+       holds two cycles, and 32 model records within 0.2% of its amplitude
+       and 0.5% of its first UGF spread its HD3 over about 20 dB, so the
+       bench prints their median and worst, and ``make
+       modulator-sine-amplitudes`` adds four transistor records within 0.2%
+       of the amplitude. The excess over the model came from DAC1's pulse,
+       which shrinks with the square of the input current through its
+       summing node and which the model had taken at zero input (doc/failures.rst
+       4.9). With that bend in the model (three loop_dac runs), the model's
+       HD3 median is -78.12 and -77.37 dBc and the transistors' median of five
+       amplitudes -80.18 and -77.31 dBc; the SNDR rows use it (peak SNDR
+       77.21, 77.55 and 76.33 dB, so the stretch row is missed at every
+       corner). DAC2's pulse against its summing node is not modelled;
+       its error reaches the input through the first integrator's gain.
    * - V4
      - Overload recovery was never simulated, and the railed start grows with
        the input.
@@ -594,8 +607,12 @@ integrator and DAC1 extracted). The cases found are below.
        it gives no HD2, and its HD3 lies near -100 dBc at -3 dBFS. On 262,144
        periods the model's own HD3 is -83.9 dBc, so a 2048-period fit, which
        moves between -81 and -92 dBc when one term is switched, cannot tell a
-       3 dB difference near -85 dBc. The transistors' HD2 does not come from
-       the static transfer, and what gives it is not modelled.
+       3 dB difference near -85 dBc. DAC1's pulse against the input current
+       through its summing node was the missing part: with it the
+       transistors' medians of five amplitudes lie 0.1 to 4.1 dB under the
+       model's median over 32 records in HD2 and HD3 at both corners (V3).
      - tests/model_loop.test and tests/test_model_sweep.py (CI): a linear
-       transfer repeats the recorded bits, a known cubic gives its HD3;
-       peak_sndr at every corner (CI); the sine records of V3.
+       transfer repeats the recorded bits, a known cubic gives its HD3, and
+       a known DAC1 bend reaches the first state; tests/test_loop_bench.py
+       (CI) recovers a known bend from three pulses; peak_sndr at every
+       corner (CI); the sine records of V3.

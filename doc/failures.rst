@@ -329,7 +329,10 @@ over the corners, is that of the bias resistor and the MIM capacitors, which
 the constant-g_m bias does not cancel. Closing the stretch needs a trimmed
 integration capacitor or a bias that follows the capacitor, a change of the
 architecture that the specification does not ask for, so no fix was made. The
-stretch stands in signoff/pending with its figure.
+stretch stands in signoff/pending with its figure. Since the model took
+DAC1's pulse against the input current (4.9), the peak SNDR is 77.21, 77.55
+and 76.33 dB at typical, slow_cold and fast_hot (clean-clone CI run of
+2026-12-24, commit 559c808), so the stretch is missed at every corner.
 
 3.6 Peak SNDR from a short record
 ---------------------------------

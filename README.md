@@ -21,13 +21,13 @@ The first integrator (integrator) and the first DAC with its mirrors (rz_dac1) a
 
 ## 1. Results
 
-The table below gives every binding row at the three corners. The figures come from `signoff sim signoff/modulator.toml BENCH --corner CORNER` runs of 2026-12-22 and 2026-12-23 with the bench named in the last column; the whole-modulator, model, DAC-coefficient, clock-path, comparator and decimator rows come from the clean-clone `.ci/run` of 2026-12-24 with the static clock path. In every run marked "extracted" the drawn cells are simulated from their Magic extraction (parallel units merged, every capacitance kept) and the other blocks from their schematics. Rows marked "model" come from the real-number loop model (model/), fed with block figures that its bench simulates at the same corner, extracted where the cells are drawn, and with a seeded noise sequence shaped to the .noise estimate.
+The table below gives every binding row at the three corners. The figures come from `signoff sim signoff/modulator.toml BENCH --corner CORNER` runs of 2026-12-22 and 2026-12-23 with the bench named in the last column; the whole-modulator, model, DAC-coefficient, clock-path, comparator and decimator rows come from the clean-clone `.ci/run` of 2026-12-24 (commit 559c808) with the static clock path and the model with DAC1's pulse against its input current. In every run marked "extracted" the drawn cells are simulated from their Magic extraction (parallel units merged, every capacitance kept) and the other blocks from their schematics. Rows marked "model" come from the real-number loop model (model/), fed with block figures that its bench simulates at the same corner, extracted where the cells are drawn, and with a seeded noise sequence shaped to the .noise estimate.
 
 | row | limit | typical | slow_cold | fast_hot | source | bench |
 |---|---|---|---|---|---|---|
 | DC mean error at +5 uA, 384 periods | 2% FS (typical), 3% FS | 0.52 | 0.52 | 0.00 | extracted | modulator |
-| model bitstream mean against the transistors', same 384 periods | 1.5% FS | 0.00 | 0.00 | 0.52 | model and extracted | modulator |
-| peak SNDR with the noise estimate, noise bins from 61 Hz to 50 kHz | 70 dB min (stretch 78 dB) | 79.50 | 80.00 | 77.36 | model | model_sndr |
+| model bitstream mean against the transistors', same 384 periods | 1.5% FS | 0.00 | 0.00 | 0.00 | model and extracted | modulator |
+| peak SNDR with the noise estimate, noise bins from 61 Hz to 50 kHz | 70 dB min (stretch 78 dB) | 77.21 | 77.55 | 76.33 | model | model_sndr |
 | modulator offset, mean +- 3 sigma, 30 samples | +-1% FS | -0.588 / +0.612 | - | - | model | model_offset |
 | power, VDDA and VDDD | 3 mW (typical) | 2.56 | 1.95 | 3.39 | extracted | modulator |
 | integrator 1 DC gain, least over the set points | 50 dB min | 71.3 | 68.9 | 73.2 | extracted | integrator_ac |
@@ -42,7 +42,7 @@ The table below gives every binding row at the three corners. The figures come f
 | decimator routed: violations, setup slack slow / fast (5% derate) | 0, 0 ns min | 0, 58.56 / 60.73 ns | - | - | routed | decimator_flow |
 | decimator routed: hold slack slow / fast (5% derate) | 0 ns min | 0.416 / 0.176 ns | - | - | routed | decimator_flow |
 
-The stretch row of 78 dB peak SNDR is met at typical and slow_cold and missed at fast_hot (77.36 dB), where both integrator gains are 17% above 1/(2 pi T); with the first at nominal the model gives 79.24 dB there with the same noise (doc/failures.rst, 3.5). Each amplitude's SNDR comes from one record of 2^20 periods, whose noise bins start at 61 Hz above the window's DC bins; the .noise estimate under 61 Hz (0.12 dB of the in-band noise at fast_hot) is left out (3.6). It is printed and gates nothing. The Schreier figure of merit, peak SNDR + 10 log10(50 kHz / power), is 150.3 dB from the worst-corner model SNDR (77.36 dB, fast_hot) and the typical transistor power (2.56 mW). The decimator and flow benches have no corners; the flow times its own slow and fast Liberty corners. Its routed core is 57,497 um2 with 1,586 cells, 169 of them flip-flops.
+The stretch row of 78 dB peak SNDR is missed at every corner (77.21, 77.55 and 76.33 dB). The model takes DAC1's pulse against the input current through its summing node, which shrinks with the current's square and gives a third harmonic near -78 dBc at -3 dBFS; the transistor sine records agree with it (doc/failures.rst 4.9), and it costs about 2 dB of peak SNDR. At fast_hot both integrator gains are also 17% above 1/(2 pi T) (3.5). Each amplitude's SNDR comes from one record of 2^20 periods, whose noise bins start at 61 Hz above the window's DC bins; the .noise estimate under 61 Hz (0.12 dB of the in-band noise at fast_hot) is left out (3.6). It is printed and gates nothing. The Schreier figure of merit, peak SNDR + 10 log10(50 kHz / power), is 149.2 dB from the worst-corner model SNDR (76.33 dB, fast_hot) and the typical transistor power (2.56 mW). The decimator and flow benches have no corners; the flow times its own slow and fast Liberty corners. Its routed core is 57,497 um2 with 1,586 cells, 169 of them flip-flops.
 
 The set points of integrator_ac hold the output at 0 and +-35 uA, each with and without the largest summing-node current of the loop at -3 dBFS (24.5 uA and 60.8 uA differential, in both directions). With 200 mismatch samples (`make dac-residual-200`) the DAC1 residual lies between -0.302 and +0.321% at typical and between -0.329 and +0.350% at slow_cold (mean +- 3 sigma, extracted).
 
