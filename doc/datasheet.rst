@@ -408,7 +408,10 @@ lobe.
 .. image:: plots/sndr_amplitude.png
 
 The long records at fast_hot are listed below (run of 2026-12-22, model
-with the block figures and noise estimate of fast_hot).
+with the block figures and noise estimate of fast_hot). They and the two
+plots above were made before the model took DAC1's bend and have not been run
+again; with the bend, model_sndr gives 76.33 dB peak at -4 dBFS at fast_hot
+(section 5).
 
 =============================================== ===========================
 Record                                          Result
