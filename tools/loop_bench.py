@@ -416,6 +416,8 @@ TRANSFER_FIGURES = ("out1_k2_per_a", "out1_k3_per_a2", "loss1_k1", "loss1_k2_per
 # Input currents through the first summing node at which DAC1's pulse is
 # taken for the model's DAC bend, about the peak of a -3 dBFS sine
 DAC_BEND_INPUTS = (-7e-6, 0.0, 7e-6)
+# DAC1's bend where a run takes none
+NO_DAC_BEND = {"dac1_k1_per_a": 0.0, "dac1_k2_per_a2": 0.0, "dac1_follow": 0.0}
 
 
 def dac_run(folder, vdd, inputs=(0.0,)):
@@ -424,7 +426,7 @@ def dac_run(folder, vdd, inputs=(0.0,)):
     Each run puts one input current through the first summing node. With one
     input the figures are those at that input and DAC1 has no bend. With three
     (the middle one zero), the figures are those at zero and DAC1's levels at
-    the others give its bend (dac_bend)."""
+    the others give its bend (dac_bend) as well."""
     if len(inputs) not in (1, 3):
         raise BenchError("the DAC transient takes one input, or three for the bend")
     tags = [""] if len(inputs) == 1 else ["_below", "", "_above"]
@@ -436,9 +438,7 @@ def dac_run(folder, vdd, inputs=(0.0,)):
             os.replace(os.path.join(folder, "dac.txt"), path)
         runs.append(dac_figures(path, vdd))
     if len(inputs) == 1:
-        figures = dict(runs[0])
-        figures.update({"dac1_k1_per_a": 0.0, "dac1_k2_per_a2": 0.0, "dac1_follow": 0.0})
-        return figures
+        return runs[0]
     if inputs[1] != 0.0 or not inputs[0] < 0.0 < inputs[2]:
         raise BenchError("the DAC bend takes three inputs, below, at and above zero")
     figures = dict(runs[1])
@@ -492,6 +492,7 @@ def block_runs(folder, transient_dac=True, noise=True, dac_inputs=DAC_BEND_INPUT
         "cmp_offset_a": -threshold,
     }
     params.update({name: blocks[name] for name in TRANSFER_FIGURES})
+    params.update(NO_DAC_BEND)
     if transient_dac:
         params.update(dac_run(folder, vdd, dac_inputs))
     else:
@@ -504,9 +505,6 @@ def block_runs(folder, transient_dac=True, noise=True, dac_inputs=DAC_BEND_INPUT
             "dac2_zero_a": blocks["dac2_zero_a"],
             "window_start_s": PERIOD / 4,
             "window_width_s": 3 * PERIOD / 4,
-            "dac1_k1_per_a": 0.0,
-            "dac1_k2_per_a2": 0.0,
-            "dac1_follow": 0.0,
         })
     density = None
     if noise:
@@ -877,8 +875,7 @@ def coefficients(params):
 def bench_coefficients(folder):
     """The DAC transient alone: the pulse figures that the model takes, and both coefficients."""
     figures = dac_run(folder, number(setting("SIGNOFF_VDD"), "SIGNOFF_VDD"))
-    return [f"{name} = {value:.6g}" for name, value in figures.items()
-            if not name.startswith("dac1_k") and name != "dac1_follow"] + coefficients(figures)
+    return [f"{name} = {value:.6g}" for name, value in figures.items()] + coefficients(figures)
 
 
 def bench_offset(folder):
