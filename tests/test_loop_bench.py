@@ -365,6 +365,11 @@ class DacBend(unittest.TestCase):
         with self.assertRaisesRegex(loop_bench.BenchError, "does not lie above"):
             loop_bench.dac_bend(self.INPUTS, lows, highs)
 
-    def test_inputs_must_straddle_zero(self):
+    def test_two_inputs_fail(self):
         with self.assertRaisesRegex(loop_bench.BenchError, "one input, or three"):
             loop_bench.dac_run(self.id(), 3.3, (0.0, 1e-6))
+
+    def test_inputs_must_straddle_zero(self):
+        # refused before any transient runs
+        with self.assertRaisesRegex(loop_bench.BenchError, "below, at and above zero"):
+            loop_bench.dac_run(self.id(), 3.3, (0.0, 1e-6, 2e-6))

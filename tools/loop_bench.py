@@ -429,6 +429,8 @@ def dac_run(folder, vdd, inputs=(0.0,)):
     the others give its bend (dac_bend) as well."""
     if len(inputs) not in (1, 3):
         raise BenchError("the DAC transient takes one input, or three for the bend")
+    if len(inputs) == 3 and not (inputs[0] < 0.0 and inputs[1] == 0.0 and inputs[2] > 0.0):
+        raise BenchError("the DAC bend takes three inputs, below, at and above zero")
     tags = [""] if len(inputs) == 1 else ["_below", "", "_above"]
     runs = []
     for tag, current in zip(tags, inputs):
@@ -439,8 +441,6 @@ def dac_run(folder, vdd, inputs=(0.0,)):
         runs.append(dac_figures(path, vdd))
     if len(inputs) == 1:
         return runs[0]
-    if inputs[1] != 0.0 or not inputs[0] < 0.0 < inputs[2]:
-        raise BenchError("the DAC bend takes three inputs, below, at and above zero")
     figures = dict(runs[1])
     figures.update(dac_bend(inputs, [run["dac1_high_a"] - run["dac1_zero_a"] for run in runs],
                             [run["dac1_low_a"] - run["dac1_zero_a"] for run in runs]))
