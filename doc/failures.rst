@@ -369,6 +369,16 @@ does; against the old run the coefficients moved by at most 5e-5 at the
 three corners. The mismatch row comes first among the project's own rows.
 A clean clone's .ci/run then took 23.8 minutes on 8 cores (2026-12-22).
 
+Again on 2026-12-24: clean clones of commit 559c808 took 36.8 and 33.5
+minutes. The longest path is the slow_cold modulator bench. Its
+whole-modulator deck, unchanged since the 26.0-minute run of commit a0d5378
+the same day, took 1453 and 1464 s against 1187 s then, and the other
+corners' decks ran 23 to 27% slower too, so the host was slower. The bench
+also ran its block simulations (about 3 minutes) after the deck. They need
+nothing from it, so they now run beside it. A clean clone of commit ad97219
+then took 31.5 minutes, still over 30 on that host; README section 3 gives
+the latest run.
+
 4. Repairs after the review of the signed-off modulator
 =======================================================
 
