@@ -149,7 +149,7 @@ Magic's extraction keeps every unit of an array as a device. tools/merge_paralle
 
 The whole-modulator bench simulates 448 periods (35 us). It is held to 250 MOS devices and 250,000 accepted timepoints and runs at reltol = 1e-3. The 384-period mean moves in steps of 0.52% of full scale (one decision), so the DC-mean figure resolves nothing finer.
 
-The modulator bench also runs its own block simulations (about three minutes) beside the transistor deck, and the loop model after it. Its three corners and four mismatch samples run in parallel with the other benches, and the model benches run the Verilator build of the model. `make test` runs the three sign-off configurations side by side, the modulator's first. A clean clone's `.ci/run` (empty HOME, beside the lock) of commit ad97219 took 31.5 minutes on 8 cores (2026-12-24), over the 30-minute target, and ended SIGNOFF PASS for the modulator, integrator and rz_dac1, with the stretch row peak_sndr_stretch and overload_recovery in signoff/pending. Its longest path is the slow_cold modulator bench, whose whole-modulator deck (unchanged since the 26.0-minute run of commit a0d5378 earlier that day) took 1464 s against 1187 s then, and the typical and fast_hot decks ran 26% and 23% slower as well, so the host was slower. Runs of commit 559c808, before the bench ran its block simulations beside the deck, took 36.8 and 33.5 minutes on the same day. The README and datasheet figures of the whole-modulator, model, coefficient, clock-path and comparator rows agree with that run and with the run of 559c808.
+The modulator bench also runs its own block simulations (about three minutes) beside the transistor deck, and the loop model after it. Its three corners and four mismatch samples run in parallel with the other benches, and the model benches run the Verilator build of the model. `make test` runs the three sign-off configurations side by side, the modulator's first. A clean clone's `.ci/run` (empty HOME, beside the lock) of commit 529cab2 took 30.0 minutes (1802 s) on 8 cores (2026-12-24), at the 30-minute target; one of ad97219 took 31.5 minutes. Both and ended SIGNOFF PASS for the modulator, integrator and rz_dac1, with the stretch row peak_sndr_stretch and overload_recovery in signoff/pending. Its longest path is the slow_cold modulator bench, whose whole-modulator deck (unchanged since the 26.0-minute run of commit a0d5378 earlier that day) took 1464 s against 1187 s then, and the typical and fast_hot decks ran 26% and 23% slower as well, so the host was slower. Runs of commit 559c808, before the bench ran its block simulations beside the deck, took 36.8 and 33.5 minutes on the same day. The README and datasheet figures of the whole-modulator, model, coefficient, clock-path and comparator rows agree with that run and with the run of 559c808.
 
 Whole-modulator runs once stopped with "timestep too small" away from the +5 uA of CI. doc/failures.rst 4.2 gives the cause and the fix (a static clock path and a level shifter with no latch), and `make modulator-dc-sweep` went through all 15 of its runs on 2026-12-23.
 
