@@ -23,17 +23,17 @@ C {lab_pin.sym} 80 -50 0 0 {name=l2 sig_type=std_logic lab=n1}
 C {lab_pin.sym} 120 -20 0 1 {name=l3 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 120 -50 0 1 {name=l4 sig_type=std_logic lab=VSS}
 T {unit of the output pair, same density} 210 -70 0 0 0.2 0.2 {layer=8}
-C {sg13g2_pr/sg13_hv_nmos.sym} 620 -50 0 0 {name=M2 w=6u l=2u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X as=1.59p ad=1.14p ps=11.12u pd=7.52u
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_hv_nmos.sym} 620 -50 0 0 {name=M2 w=6u l=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng as='@w * 0.34u' ad='@w * 0.34u' ps='2 * (@w + 0.34u)' pd='2 * (@w + 0.34u)'"}
 C {lab_pin.sym} 640 -80 0 1 {name=l5 sig_type=std_logic lab=VBP}
 C {lab_pin.sym} 600 -50 0 0 {name=l6 sig_type=std_logic lab=n1}
 C {lab_pin.sym} 640 -20 0 1 {name=l7 sig_type=std_logic lab=nr}
 C {lab_pin.sym} 640 -50 0 1 {name=l8 sig_type=std_logic lab=VSS}
-T {four units (K = 4), so gm(M1) = 1/R} 730 -70 0 0 0.2 0.2 {layer=8}
+T {K = 4 in one 6 um finger: the narrow-width shift puts its threshold about 11 mV over M1 at -40 C and 4 mV under at 85 C, which offsets the fall of gm(M1) R with temperature} 730 -70 0 0 0.2 0.2 {layer=8}
 C {sg13g2_pr/rppd.sym} 1140 -50 0 0 {name=R1 w=1u l=80u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1140 -80 0 1 {name=l9 sig_type=std_logic lab=nr}
 C {lab_pin.sym} 1140 -20 0 1 {name=l10 sig_type=std_logic lab=VSS}
-T {sets gm(M1) = 40 uS, 10 uA at tt} 1250 -70 0 0 0.2 0.2 {layer=8}
+T {sets gm(M1) = 39 uS, 9.9 uA at tt} 1250 -70 0 0 0.2 0.2 {layer=8}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1660 -50 0 0 {name=M3 w=13.3u l=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng as='@w * 0.34u' ad='@w * 0.34u' ps='2 * (@w + 0.34u)' pd='2 * (@w + 0.34u)'"}
 C {lab_pin.sym} 1680 -80 0 1 {name=l11 sig_type=std_logic lab=VDDA}
