@@ -133,9 +133,8 @@ CK4 jitter                      50 ps rms or less                see below
 BS, CKS load                    one standard-cell input each
 =============================== ============================================== ===========================
 
-A common-mode current into both input pins moves the first integrator's g_m by
-about 3% per 0.5 uA (schematic, typical), so the source should keep it well
-under 1 uA.
+A common-mode current into both input pins moves the first integrator's g_m,
+so the source should keep it well under 1 uA.
 
 CK4 jitter moves both edges of every DAC pulse. The allowed jitter comes from
 the loop model at fast_hot with the block figures and noise estimate of that
@@ -171,10 +170,17 @@ the bench that made it; the runs are `signoff sim signoff/modulator.toml BENCH
 rows the clean-clone CI run of 2026-12-24 (commit 559c808) with the static
 clock path and the model with DAC1's bend (section 6).
 
+bias_gm's M2 has been one 6 um finger since commit 8d3f77d (doc/failures.rst
+4.10), which lowered the typical UGFs by about 2% and the typical bias
+current by about 4%. The records of `make model-long`, `make modulator-sine`,
+`make modulator-sine-amplitudes`, `make modulator-mismatch-16`, `make
+dac-residual-200` and `make integrator-ac-0pf` were made before that commit
+and were not run again.
+
 ======================================= ======== ======== ======== ============ ========= ===============
 Characteristic                          Min      Typ      Max      Limit        Source    Bench
 ======================================= ======== ======== ======== ============ ========= ===============
-Peak SNDR, 61 Hz to 50 kHz (dB)         76.33    77.21    77.55    70 min       model     model_sndr
+Peak SNDR, 61 Hz to 50 kHz (dB)         76.46    77.34    77.42    70 min       model     model_sndr
 Amplitude at peak SNDR (dBFS)           -4       -3       -3                    model     model_sndr
 Power, VDDA and VDDD (mW)               1.95     2.56     3.39     3 (typical)  extracted modulator
 Bitstream mean error at +5 uA (% FS)    0.00     0.52     0.52     2 / 3        extracted modulator
@@ -193,10 +199,10 @@ At every corner the peak SNDR carries the third harmonic of DAC1's pulse,
 which shrinks with the square of the input current through its summing node
 (section 6 and the distortion records of section 5; doc/failures.rst 4.9);
 without that bend the model gave 79.50, 80.00 and 77.36 dB in the CI run of
-2026-12-24 (commit a0d5378). It is lowest at fast_hot, where both integrator
-gains are also 17% above 1/(2 pi T) and the quantization noise rises from
+2026-12-24 (commit a0d5378). It is lowest at fast_hot, where the integrator
+gains are also 16% and 17% above 1/(2 pi T) and the quantization noise rises from
 about -4 dBFS (doc/failures.rst 3.5). With this figure and the typical power, the Schreier figure of merit, peak SNDR +
-10 log10(50 kHz / power), is 76.33 + 72.91 = 149.2 dB.
+10 log10(50 kHz / power), is 76.46 + 72.98 = 149.4 dB.
 
 The noise figure is an estimate from .noise, because ngspice has no periodic
 noise analysis and its devices are silent in transient. The noise bench runs
@@ -213,7 +219,7 @@ Power by block
 
 The table below gives the mean supply current of each block over 6 to 12 us
 of the half-scale (+5 uA) run, with every block on a supply source of its own
-(`make modulator-power`, runs of 2026-12-24 on the static clock path, first
+(`make modulator-power`, runs of 2026-12-24 at commit 8d3f77d, first
 integrator and DAC1 extracted). IREF's 10 uA comes from the user's reference
 and is not counted. The bench fails unless the blocks' currents add up to the
 supply currents within 1%.
@@ -221,19 +227,19 @@ supply currents within 1%.
 =============================== ========== ========== ==========
 Block, supply (uA)              typical    slow_cold  fast_hot
 =============================== ========== ========== ==========
-integrator, VDDA                232.14     185.20     296.83
-integrator2, VDDA               187.65     172.82     206.50
-comparator, VDDA                118.11     83.00      167.70
+integrator, VDDA                226.50     177.80     293.66
+integrator2, VDDA               186.18     170.92     205.66
+comparator, VDDA                114.23     77.67      165.70
 rz_dac2, VDDA                   71.86      70.51      72.63
-rz_dac1, VDDA                   59.50      58.37      60.16
+rz_dac1, VDDA                   59.50      58.38      60.16
 level_up, VDDA / VDDD           38.51/0.17 25.60/0.12 52.96/0.28
-bias_gm, VDDA                   35.37      26.13      48.51
-clock_phases, VDDA              25.24      21.33      29.67
+bias_gm, VDDA                   34.24      24.64      47.87
+clock_phases, VDDA              25.28      21.35      29.78
 bias_ref, VDDA                  6.68       6.57       6.74
-level_down x 2, VDDD            0.63       0.52       0.74
-Total VDDA                      775.06     649.52     941.69
-Total VDDD                      0.80       0.64       1.02
-Power (mW)                      2.559      1.949      3.391
+level_down x 2, VDDD            0.63       0.52       0.76
+Total VDDA                      762.98     633.44     935.15
+Total VDDD                      0.80       0.64       1.04
+Power (mW)                      2.519      1.901      3.368
 =============================== ========== ========== ==========
 
 level_up's mirror conducts while CK4 is low, which costs about 0.1 mW at
@@ -242,9 +248,9 @@ typical against the latch it replaced (doc/failures.rst 4.2).
 The comparator's current is that of the second integrator's output pair,
 which flows through the comparator's input diodes. The specification bounds
 power at the typical corner (3 mW); at fast_hot (ff, 3.6 V, 85 C) the
-modulator takes 3.39 mW, over that figure. The two integrators and the
+modulator takes 3.37 mW, over that figure. The two integrators and the
 comparator take 71% of it (69% at typical) and grow with the constant-gm
-bias, which runs 37% above typical there (bias_gm); doc/failures.rst 4.6 says
+bias, which runs 40% above typical there (bias_gm); doc/failures.rst 4.6 says
 what sets the output pairs' current.
 
 Distortion
@@ -316,15 +322,15 @@ each corner are listed below.
 ======================================== ========= ========= =========
 Block figure                             typical   slow_cold fast_hot
 ======================================== ========= ========= =========
-Integrator 1 UGF (MHz)                   1.976     1.656     2.381
-Integrator 2 UGF (MHz)                   2.008     1.691     2.427
-Integrator 1 DC gain (dB)                72.9      71.9      74.2
-Integrator 2 DC gain (dB)                61.1      60.1      62.4
-Output range, integrator 1 / 2 (uA)      80 / 80   60 / 60   120 / 100
+Integrator 1 UGF (MHz)                   1.937     1.586     2.363
+Integrator 2 UGF (MHz)                   1.970     1.625     2.409
+Integrator 1 DC gain (dB)                72.7      71.4      74.0
+Integrator 2 DC gain (dB)                60.8      59.6      62.3
+Output range, integrator 1 / 2 (uA)      80 / 80   40 / 40   100 / 100
 DAC1 pulse, decision 1 / 0 (uA)          -13.346   -13.333   -13.352
                                          / 13.351  / 13.336  / 13.358
-DAC2 pulse, decision 1 / 0 (uA)          -21.730   -21.342   -21.948
-                                         / 21.730  / 21.340  / 21.949
+DAC2 pulse, decision 1 / 0 (uA)          -21.728   -21.341   -21.947
+                                         / 21.728  / 21.338  / 21.949
 Window opening after STROBE (ns)         19.47     19.44     19.49
 Window width (ns)                        58.76     58.87     58.71
 Input noise, weighted (nA rms)           0.513     0.477     0.535
@@ -336,7 +342,7 @@ above 20 dB. The comparator offset is found on a ramp in steps of 0.25 uA and
 reads one half step (0.125 uA) without mismatch. The window width, taken on
 the DAC currents, is 3T/4 (58.59 ns) to 0.3 ns at every corner, because it
 runs from one rising CK4 edge to another. The figures are those of the
-model_sndr runs of the clean-clone CI run of 2026-12-24.
+model_sndr runs of 2026-12-24 at commit 8d3f77d.
 
 The model also takes the integrators' large-signal transfer from two sweeps
 of loop_integrators. The first integrator's output current y1 against its
@@ -348,23 +354,23 @@ DACs and the cascode is fitted as k1 h + k2 h^2 + k3 h^3 against the current h
 pushed through it, up to 24 uA (first node) and 64 uA (second node), because
 the first node's cascode cuts off near 30 uA. The second integrator's bend is
 left out, because the comparator reads only its sign. The fitted figures are
-listed below (model_sndr runs of 2026-12-23, first integrator and DAC1
-extracted).
+listed below (model_sndr runs of 2026-12-24 at commit 8d3f77d, first
+integrator and DAC1 extracted).
 
 ======================================== ========= ========= =========
 Transfer figure                          typical   slow_cold fast_hot
 ======================================== ========= ========= =========
-Integrator 1 bend k2 (1/A)               -3.6e-8   1.2e-9    -1.6e-7
-Integrator 1 bend k3 (1/A^2)             -2.25e7   -3.41e7   -1.03e7
-Summing node 1 loss k1                   4.64e-4   4.40e-4   4.97e-4
-Summing node 1 loss k3 (1/A^2)           1.90e5    1.82e5    2.04e5
-Summing node 2 loss k1                   3.25e-4   3.81e-4   3.03e-4
-Summing node 2 loss k3 (1/A^2)           1.44e4    1.58e4    1.38e4
+Integrator 1 bend k2 (1/A)               -9.5e-9   0.23      -6.4e-7
+Integrator 1 bend k3 (1/A^2)             -2.30e7   -5.37e7   -1.15e7
+Summing node 1 loss k1                   4.63e-4   4.38e-4   4.97e-4
+Summing node 1 loss k3 (1/A^2)           1.90e5    1.81e5    2.04e5
+Summing node 2 loss k1                   3.24e-4   3.77e-4   3.03e-4
+Summing node 2 loss k3 (1/A^2)           1.43e4    1.57e4    1.38e4
 ======================================== ========= ========= =========
 
 The static transfer is odd to six digits, so it gives no second harmonic,
 and at -3 dBFS its third harmonic lies near -100 dBc. At fast_hot the first
-integrator's output is 0.92% compressed at the 29 uA state of -3 dBFS.
+integrator's output is 0.97% compressed at the 29 uA state of -3 dBFS.
 
 DAC1's pulse also follows the input current u through the first summing
 node. Three DAC transients (benches/loop_dac.sp) hand -7, 0 and +7 uA
@@ -375,15 +381,15 @@ and a least-squares fit for f. The zero state's own change with u is the
 summing node's loss above. The SNDR and sine benches take the bend; the DC
 bench takes the DAC levels at its own input instead, and model_coefficients
 at zero input. The fitted figures are listed below (model_sndr runs of
-the clean-clone CI run of 2026-12-24 (commit 559c808), first integrator and DAC1 extracted).
+2026-12-24 at commit 8d3f77d, first integrator and DAC1 extracted).
 
 ======================================== ========= ========= =========
 DAC1 bend figure                         typical   slow_cold fast_hot
 ======================================== ========= ========= =========
-k1 (1/A)                                 6.53      8.40      5.20
-k2 (1/A^2)                               -4.91e6   -4.83e6   -5.21e6
-f, current that follows the input        -3.53e-3  -3.82e-3  -3.44e-3
-Square term k2 u^2 at 7 uA               -2.41e-4  -2.37e-4  -2.55e-4
+k1 (1/A)                                 5.64      8.95      4.75
+k2 (1/A^2)                               -4.83e6   -4.76e6   -5.14e6
+f, current that follows the input        -3.51e-3  -3.75e-3  -3.43e-3
+Square term k2 u^2 at 7 uA               -2.37e-4  -2.33e-4  -2.52e-4
 ======================================== ========= ========= =========
 
 The square term is what gives the third harmonic: in band the decision
@@ -410,7 +416,7 @@ lobe.
 The long records at fast_hot are listed below (run of 2026-12-22, model
 with the block figures and noise estimate of fast_hot). They and the two
 plots above were made before the model took DAC1's bend and have not been run
-again; with the bend, model_sndr gives 76.33 dB peak at -4 dBFS at fast_hot
+again; with the bend, model_sndr gives 76.46 dB peak at -4 dBFS at fast_hot
 (section 5).
 
 =============================================== ===========================
@@ -469,14 +475,14 @@ scale the start outlasts the 64 settling periods of the DC rows. At +0.9 the
 mean still reads within 1.67% of full scale.
 
 Recovery from an input held beyond full scale was simulated on transistors
-(`make modulator-overload`, runs of 2026-12-24, static clock path, first
+(`make modulator-overload`, runs of 2026-12-24 at commit 8d3f77d, first
 integrator and DAC1 extracted). The input is held at 1.5 of full scale for 64
-periods and then stepped to half scale. The bitstream holds 1 for 39, 42 and
+periods and then stepped to half scale. The bitstream holds 1 for 39, 41 and
 38 periods after the step at typical, slow_cold and fast_hot, and the running
 mean of the last 64 decisions comes back within 2% of full scale of 0.5 after
-94, 96 and 93 periods. A loop that followed the step at once would take 62
+92, 94 and 93 periods. A loop that followed the step at once would take 62
 for the running mean alone. In overload the first integrator's state reaches
-1.10 V differential against a normal swing of -0.03 to +0.14 V (typical),
+1.10 V differential against a normal swing of -0.03 to +0.15 V (typical),
 and its unwinding sets the hold. Clamps on the states were tried and are not
 in the design, because each made the operating point fail (doc/failures.rst
 4.8).

@@ -50,9 +50,10 @@ The findings are listed in the order in which they were reported.
        leaves almost nothing of the 25% UGF window.
      - serious
      - The bias is a beta multiplier built on the unit device of the output
-       pair, so g_m follows 1/R at every corner, and the typical UGF is centred
-       at 1.98 MHz. The switched-capacitor bias stays the fallback; the
-       crossings did not call for it (section 5).
+       pair, so g_m follows 1/R over process; its K = 4 device is one wide
+       finger, which holds g_m against temperature (doc/failures.rst 4.10).
+       The typical UGFs are 1.94 and 1.95 MHz. The switched-capacitor bias
+       stays the fallback; the crossings hold without it (section 5).
      - integrator_ac at the three corners (CI) and at the crossings
        (``make crossings``, section 5).
    * - R3
@@ -224,7 +225,7 @@ landing and from runs outside the project.
        schematic, most of the 25% window, before any extracted capacitance.
      - moderate
      - None beyond R2; the crossings and the extracted rows show the window
-       holds, so the switched-capacitor bias was not needed.
+       holds without the switched-capacitor bias.
      - integrator1_ugf and integrator2_ugf on the extracted integrator at
        every corner (CI) and at the crossings (section 5).
 
@@ -313,11 +314,18 @@ findings below are entered as reported, with the fix that was made.
 5. Runs outside CI
 ==================
 
-Each block's shortest bench was run at the crossings of the specification's
+Each block's shortest bench was run at crossings of the specification's
 ranges, once with every block as a schematic (``make crossings-schematic``)
-and once with the drawn cells extracted (``make crossings``), on 2026-12-22.
+and once with the drawn cells extracted (``make crossings``), on 2026-12-24
+(commit 8d3f77d). The crossings are ss transistors with bcs passives at
+-40 C and with wcs passives at 85 C, ff transistors with bcs passives at
+-40 C (VDDA 3.6 and 3.0 V) and with wcs or bcs passives at 85 C (3.0 V), and
+for the clock path ss at -40 C with VDDA 3.6 V and VDDD 1.08 V and ff at
+85 C with VDDA 3.0 V and VDDD 1.32 V (README section 1 gives each supply).
 Every row held in both. The smallest margins of the extracted run are listed
-below; the schematic run differs by less than 1% in each.
+below. The schematic run differs from it by under 1% in every UGF, DC gain
+and phase margin and by at most 2.3% in the start-up time; the summing-node
+losses, all under 0.01 dB, differ by up to 13%.
 
 .. list-table::
    :header-rows: 1
@@ -326,21 +334,25 @@ below; the schematic run differs by less than 1% in each.
      - Figure
      - Value
      - Limit
-   * - ss, -40 C, 3.0 V, bcs passives
+   * - ss, 85 C, 3.0 V, wcs passives
      - UGF of integrator 1 / 2
-     - 2.438 / 2.486 MHz
+     - 1.571 / 1.561 MHz
+     - 1.528 MHz
+   * - ff, -40 C, 3.6 V, bcs passives
+     - UGF of integrator 1 / 2
+     - 2.399 / 2.481 MHz
+     - 2.546 MHz
+   * - ff, -40 C, 3.0 V, bcs passives
+     - UGF of integrator 1 / 2
+     - 2.390 / 2.455 MHz
      - 2.546 MHz
    * - ff, 85 C, 3.0 V, wcs passives
-     - UGF of integrator 1 / 2
-     - 1.621 / 1.618 MHz
-     - 1.528 MHz
-   * - ff, 85 C, 3.0 V, wcs passives
      - DC gain of integrator 2
-     - 55.7 dB
+     - 55.3 dB
      - 50 dB
    * - ff, 85 C, 3.0 V, bcs passives
      - CMFB phase margin, integrator 1
-     - 54.1 deg
+     - 54.2 deg
      - 45 deg
    * - ff, 85 C, 3.0 V, wcs passives
      - input noise
@@ -348,31 +360,34 @@ below; the schematic run differs by less than 1% in each.
      - 0.7 nA
    * - ff, 85 C, 3.0 V, wcs passives
      - in-loop leak of DAC1
-     - 0.30 per mille
+     - 0.31 per mille
      - 1 per mille
    * - ff, 85 C, 3.0 V, wcs passives
      - bias start-up after the 1 us ramp
      - 8.7 us
      - 20 us
+   * - ff, -40 C, VDDD 1.32 V, VDDA 3.6 V
+     - steering lead (static clock path, schematic)
+     - 0.098 ns
+     - 0 ns
    * - ss, -40 C, VDDD 1.08 V, VDDA 3.6 V
-     - level_up delay, window error U (static clock path, schematic,
-       2026-12-23)
+     - level_up delay, window error U (static clock path, schematic)
      - 0.57 ns, -0.015 ns
      - 0.25 ns window error
 
-The UGF window holds at every crossing, so the switched-capacitor bias was
-not needed.
+The UGF window holds at every crossing run without the switched-capacitor
+bias.
 
 The DAC1 residual with 200 mismatch samples (``make dac-residual-200``,
 extracted) lies between -0.302 and +0.321% at typical and between -0.329 and
 +0.350% at slow_cold (mean +- 3 sigma).
 
 The whole modulator at +8 uA and slow_cold (``make modulator-start-8u``,
-extracted, run again with the repaired bench on 2026-12-23) changes its first
-decision after 93 periods, so 29 of its 384 measured periods are still
-railed; its mean reads 0.73% of full scale from the 0.8 it should read, the
-model agrees to the decision, and the model's second state started clipped
-at its 60 uA range. At the +5 uA of the CI runs the first change comes after
+extracted, run of 2026-12-24 at commit 8d3f77d) changes its first decision
+after 89 periods, so 25 of its 384 measured periods are still railed (the
+target fails on that loop_start figure, as it should); its mean reads 0.21%
+of full scale from the 0.8 it should read, the model agrees to the
+decision, and the model's second state started clipped at its 40 uA range. At the +5 uA of the CI runs the first change comes after
 42, 45 and 41 periods at typical, slow_cold and fast_hot (loop_start, limit
 48).
 
@@ -412,19 +427,20 @@ were extracted (the other blocks are schematics).
        found and level_down lost its regenerative pair.
      - steering_overlap at every corner (CI): +0.170, +0.211 and +0.145 ns at
        typical, slow_cold and fast_hot with the static clock path (schematic,
-       clean-clone CI run of 2026-12-24), +0.147 ns least over the five
-       crossings (schematic runs of 2026-12-23); the seven whole-modulator
-       runs of that CI run went through.
+       clean-clone CI run of 2026-12-24), +0.098 ns least over the
+       crossings, at ff, -40 C, VDDA 3.6 V (schematic runs of 2026-12-24,
+       section 5); the seven whole-modulator runs of that CI run went
+       through.
    * - V2
      - The datasheet gave one power figure and no split.
      - moderate
      - A power bench runs the top with each block on its own supply source
        and checks that the blocks add up to the supplies. The datasheet has
        the table by block at the three corners and says plainly that
-       fast_hot, 3.39 mW, is over the typical limit; doc/failures.rst 4.6
+       fast_hot, 3.37 mW, is over the typical limit; doc/failures.rst 4.6
        says what sets the output-pair current.
-     - ``make modulator-power``, runs of 2026-12-24 on the static clock path
-       (first integrator and DAC1 extracted): 2.559, 1.949 and 3.391 mW at
+     - ``make modulator-power``, runs of 2026-12-24 at commit 8d3f77d
+       (first integrator and DAC1 extracted): 2.519, 1.901 and 3.368 mW at
        typical, slow_cold and fast_hot, the integrators and the comparator
        69% and 71% of it at typical and fast_hot. The runs of 2026-12-23
        gave 2.446 and 3.218 mW, and the slow_cold one stopped at 3.6 us (V9).
@@ -454,7 +470,7 @@ were extracted (the other blocks are schematics).
        4.9). With that bend in the model (three loop_dac runs), the model's
        HD3 median is -78.12 and -77.37 dBc and the transistors' median of five
        amplitudes -80.18 and -77.31 dBc; the SNDR rows use it (peak SNDR
-       77.21, 77.55 and 76.33 dB, so the stretch row is missed at every
+       77.34, 77.42 and 76.46 dB, so the stretch row is missed at every
        corner). DAC2's pulse against its summing node is not modelled;
        its error reaches the input through the first integrator's gain.
    * - V4
@@ -466,10 +482,10 @@ were extracted (the other blocks are schematics).
        decision change and until the 64-period running mean is back within 2%
        of full scale (tools/overload_figures.tcl). The running mean counts the
        decisions before the step, so a loop that followed at once would reach
-       it at 64 periods and every hold adds to that. Not fixed. The first integrator's state reaches 1.10 V differential in overload against a normal swing of -0.03 to +0.14 V, and its unwinding sets the hold. Clamps on the states were tried and none is landed, because each made the operating point fail (doc/failures.rst 4.8).
-     - ``make modulator-overload``, runs of 2026-12-24 (static clock path,
+       it at 64 periods and every hold adds to that. Not fixed. The first integrator's state reaches 1.10 V differential in overload against a normal swing of -0.03 to +0.15 V, and its unwinding sets the hold. Clamps on the states were tried and none is landed, because each made the operating point fail (doc/failures.rst 4.8).
+     - ``make modulator-overload``, runs of 2026-12-24 (commit 8d3f77d,
        first integrator and DAC1 extracted): first decision change after
-       39, 42 and 38 periods and running mean back after 94, 96 and 93 at
+       39, 41 and 38 periods and running mean back after 92, 94 and 93 at
        typical, slow_cold and fast_hot. Three clamps were tried and not
        landed (doc/failures.rst 4.8), so the row stays in signoff/pending
        (overload_recovery).
@@ -616,3 +632,9 @@ integrator and DAC1 extracted). The cases found are below.
        a known DAC1 bend reaches the first state; tests/test_loop_bench.py
        (CI) recovers a known bend from three pulses; peak_sndr at every
        corner (CI); the sine records of V3.
+   * - L5
+     - From the crossing runs, not this review: integrator 2's UGF 2.584 MHz
+       at ff, bcs, -40 C, 3.6 V, a crossing not run before.
+     - moderate
+     - M2 of bias_gm in one 6 um finger (doc/failures.rst 4.10).
+     - ``make crossings`` with the fast-cold crossings (section 5).

@@ -317,22 +317,23 @@ no output range limit           off    82.82    81.11    79.69    84.70
 no output range limit           on     77.14    77.00    77.15    77.15
 ==============================  =====  =======  =======  =======  =====
 
-The miss comes from the first integrator's gain. At fast_hot both unity-gain
-frequencies are 17% above 1/(2 pi T) (2.381 and 2.397 MHz, inside the 25%
-row); the loop then drives its states harder and the quantization noise rises
+The miss comes from the first integrator's gain. At fast_hot the unity-gain
+frequencies are 16% and 17% above 1/(2 pi T) (2.363 and 2.379 MHz, inside
+the 25% row); the loop then drives its states harder and the quantization noise rises
 from about -4 dBFS, so with the noise estimate added the peak stays under
 78 dB.
 With the first integrator at the nominal 2.037 MHz the same noise gives
 79.24 dB, and setting the second as well adds nothing. The range of the
-second state (100 uA) does not set the peak. The spread, 1.656 to 2.381 MHz
+second state (100 uA) does not set the peak. The spread, 1.586 to 2.363 MHz
 over the corners, is that of the bias resistor and the MIM capacitors, which
 the constant-g_m bias does not cancel. Closing the stretch needs a trimmed
 integration capacitor or a bias that follows the capacitor, a change of the
 architecture that the specification does not ask for, so no fix was made. The
 stretch stands in signoff/pending with its figure. Since the model took
-DAC1's pulse against the input current (4.9), the peak SNDR is 77.21, 77.55
-and 76.33 dB at typical, slow_cold and fast_hot (clean-clone CI run of
-2026-12-24, commit 559c808), so the stretch is missed at every corner.
+DAC1's pulse against the input current (4.9), and with bias_gm's M2 in one
+finger (4.10), the peak SNDR is 77.34, 77.42 and 76.46 dB at typical,
+slow_cold and fast_hot (model_sndr runs of 2026-12-24 at commit 8d3f77d), so
+the stretch is missed at every corner.
 
 3.6 Peak SNDR from a short record
 ---------------------------------
@@ -651,8 +652,9 @@ known miss until its servo operating point is made robust.
 
 The datasheet gave one power figure. With each block on its own supply
 (`make modulator-power`, first integrator and DAC1 extracted) the half-scale
-run took 2.45 mW at typical and 3.22 mW at fast_hot, and takes 2.56 and
-3.39 mW with the static clock path (runs of 2026-12-24). The fast_hot figure
+run took 2.45 mW at typical and 3.22 mW at fast_hot, 2.56 and 3.39 mW with
+the static clock path, and takes 2.52 and 3.37 mW with bias_gm's M2 in one
+finger (4.10; runs of 2026-12-24). The fast_hot figure
 is over the 3 mW that the specification sets at typical. The two integrators and the
 comparator's input diodes, which carry the second integrator's output pair,
 take 69% and 71% of it. What sets the output pairs' current: each integrator's state leaves as the
@@ -663,8 +665,8 @@ and integrator_ac holds the gain with the state at +-35 uA. The pair's g_m is
 set by the UGF, g_m = 2 pi f_u C = 157 uS with C = 12.6 pF, so at the current
 that the range needs the pair runs at about 2 per volt of g_m/I_D over both
 sides, well in strong inversion, where its g_m follows the constant-gm
-bias's 1/R. At fast_hot that bias runs 37% above typical (bias_gm draws 48.5
-against 35.4 uA), and the pairs' current with it. A lower current needs a
+bias's 1/R. At fast_hot that bias runs 40% above typical (bias_gm draws 47.9
+against 34.2 uA), and the pairs' current with it. A lower current needs a
 smaller state swing, a scaling of the loop's states and coefficients that
 this design has not made; the fast_hot figure stands as recorded.
 
@@ -799,3 +801,44 @@ rise, is not the cause: in the records every decision matched the sign of
 the second state at STROBE except within 0.65 mV of zero (4.7). A trial of a
 second transmission gate ahead of the register (outside the records) had
 been too short to fit.
+
+4.10 Second integrator's UGF over its limit with fast transistors at -40 C
+--------------------------------------------------------------------------
+
+Symptom. integrator_ac at the crossings of ff transistors and bcs passives at
+-40 C (runs of 2026-12-24, commit 929f96e, first integrator and DAC1
+extracted) gave integrator 2 a UGF of 2.584 MHz with VDDA at 3.6 V and
+2.552 MHz at 3.0 V, over the 2.546 MHz limit; integrator 1 gave 2.497 and
+2.485 MHz. The crossing runs had paired fast transistors only with 85 C, so
+the crossing with the highest g_m/C had never run.
+
+Cause. The constant-gm bias does not hold gm(M1) R against temperature. As
+the temperature rises the bias current rises (about 8.4 to 12.3 uA from -40
+to 85 C at typical) and gm(M1) R falls. bias_gm alone with typical passives
+at 3.3 V (a deck outside the sign-off) lost 7.8% of gm(M1) from -40 to 85 C
+at each of tt, ss and ff, 2.1% of it from rppd's temperature coefficient, and
+gm(M1) moved 10.5% over the nine process and temperature points. Integrator
+1 held because its output pair and sense devices are 3 um fingers, which in
+the kit's model gain g_m against the 1.5 um unit as the temperature rises:
+its output pair ran at 3.97 to 4.10 times gm(M1) from -40 to 85 C, while
+integrator 2's four unit fingers ran at 4.01 to 4.03 and tracked the bias.
+
+Fix. M2 of bias_gm is one 6 um finger instead of four 1.5 um unit fingers,
+with the same K = 4 and gate area. At equal current density the kit's
+narrow-width shift puts the 6 um finger's threshold about 11 mV over the
+1.5 um finger's at -40 C, 2 mV at 27 C and 4 mV under at 85 C (two devices
+alone, typical, outside the sign-off). That offset takes from I R at the
+cold end, and gm(M1) now falls 4.4% from -40 to 85 C at each of tt, ss and
+ff and moves 7.0% over the nine points. R1, the device count and every drawn
+cell are unchanged. `make crossings` (2026-12-24, commit 8d3f77d) gives
+integrator 2 2.481 and 2.455 MHz at the fast-cold crossings and 1.561 MHz at
+ss, wcs, 85 C, 3.0 V, the low end of the window, and integrator 1 2.399,
+2.390 and 1.571 MHz; every row held at every crossing. The typical UGFs moved
+from 1.976 and 1.992 MHz to 1.937 and 1.953 MHz.
+
+The fix leans on the kit's narrow-width threshold shift and its temperature
+dependence. The kit gives it alike at tt, ss and ff; a mismatch draw of M2
+moves it as before, since the gate area is the same. The switched-capacitor
+bias of the plan remains the way to take R and C out of g_m/C; it needs more
+devices than the budget leaves (248 of 250) and a clock in every AC bench, so
+it is not used.

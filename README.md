@@ -27,7 +27,7 @@ The table below gives every binding row at the three corners. The figures come f
 |---|---|---|---|---|---|---|
 | DC mean error at +5 uA, 384 periods | 2% FS (typical), 3% FS | 0.52 | 0.52 | 0.00 | extracted | modulator |
 | model bitstream mean against the transistors', same 384 periods | 1.5% FS | 0.00 | 0.00 | 0.00 | model and extracted | modulator |
-| peak SNDR with the noise estimate, noise bins from 61 Hz to 50 kHz | 70 dB min (stretch 78 dB) | 77.21 | 77.55 | 76.33 | model | model_sndr |
+| peak SNDR with the noise estimate, noise bins from 61 Hz to 50 kHz | 70 dB min (stretch 78 dB) | 77.34 | 77.42 | 76.46 | model | model_sndr |
 | modulator offset, mean +- 3 sigma, 30 samples | +-1% FS | -0.588 / +0.612 | - | - | model | model_offset |
 | power, VDDA and VDDD | 3 mW (typical) | 2.56 | 1.95 | 3.39 | extracted | modulator |
 | integrator 1 DC gain, least over the set points | 50 dB min | 71.3 | 68.9 | 73.2 | extracted | integrator_ac |
@@ -42,9 +42,9 @@ The table below gives every binding row at the three corners. The figures come f
 | decimator routed: violations, setup slack slow / fast (5% derate) | 0, 0 ns min | 0, 58.56 / 60.73 ns | - | - | routed | decimator_flow |
 | decimator routed: hold slack slow / fast (5% derate) | 0 ns min | 0.416 / 0.176 ns | - | - | routed | decimator_flow |
 
-The stretch row of 78 dB peak SNDR is missed at every corner (77.21, 77.55 and 76.33 dB). The model takes DAC1's pulse against the input current through its summing node, which shrinks with the current's square and gives a third harmonic near -78 dBc at -3 dBFS; the transistor sine records agree with it (doc/failures.rst 4.9), and it costs about 2 dB of peak SNDR. At fast_hot both integrator gains are also 17% above 1/(2 pi T) (3.5). Each amplitude's SNDR comes from one record of 2^20 periods, whose noise bins start at 61 Hz above the window's DC bins; the .noise estimate under 61 Hz (0.12 dB of the in-band noise at fast_hot) is left out (3.6). It is printed and gates nothing. The Schreier figure of merit, peak SNDR + 10 log10(50 kHz / power), is 149.2 dB from the worst-corner model SNDR (76.33 dB, fast_hot) and the typical transistor power (2.56 mW). The decimator and flow benches have no corners; the flow times its own slow and fast Liberty corners. Its routed core is 57,497 um2 with 1,586 cells, 169 of them flip-flops.
+The stretch row of 78 dB peak SNDR is missed at every corner (77.34, 77.42 and 76.46 dB). The model takes DAC1's pulse against the input current through its summing node, which shrinks with the current's square and gives a third harmonic near -78 dBc at -3 dBFS; the transistor sine records agree with it (doc/failures.rst 4.9), and it costs about 2 dB of peak SNDR. At fast_hot the integrator gains are also 16% and 17% above 1/(2 pi T) (3.5). Each amplitude's SNDR comes from one record of 2^20 periods, whose noise bins start at 61 Hz above the window's DC bins; the .noise estimate under 61 Hz (0.12 dB of the in-band noise at fast_hot) is left out (3.6). It is printed and gates nothing. The Schreier figure of merit, peak SNDR + 10 log10(50 kHz / power), is 149.4 dB from the worst-corner model SNDR (76.46 dB, fast_hot) and the typical transistor power (2.52 mW). The decimator and flow benches have no corners; the flow times its own slow and fast Liberty corners. Its routed core is 57,497 um2 with 1,586 cells, 169 of them flip-flops.
 
-The set points of integrator_ac hold the output at 0 and +-35 uA, each with and without the largest summing-node current of the loop at -3 dBFS (24.5 uA and 60.8 uA differential, in both directions). With 200 mismatch samples (`make dac-residual-200`) the DAC1 residual lies between -0.302 and +0.321% at typical and between -0.329 and +0.350% at slow_cold (mean +- 3 sigma, extracted).
+The set points of integrator_ac hold the output at 0 and +-35 uA, each with and without the largest summing-node current of the loop at -3 dBFS (24.5 uA and 60.8 uA differential, in both directions). With 200 mismatch samples (`make dac-residual-200`) the DAC1 residual lies between -0.302 and +0.321% at typical and between -0.329 and +0.350% at slow_cold (mean +- 3 sigma, extracted). That record predates bias_gm's M2 in one finger (commit 8d3f77d); the datasheet's section 5 lists every record made before it.
 
 The project adds rows of its own, also held by sign-off:
 
@@ -70,17 +70,20 @@ The drawn cells have configurations of their own, each with one row on the cell 
 | signoff/rz_dac1.toml | DAC1 pulse per IREF against 4/3 | +-0.3% | 0.000 | -0.001 | 0.000 |
 | signoff/integrator.toml | first integrator DC gain, cell alone | 50 dB min | 71.7 | 70.8 | 71.7 |
 
-Each block's shortest bench was also run outside CI at the crossings of the specification's ranges (`make crossings`, extracted, and `make crossings-schematic`). Every row held. The closest margins, extracted, are listed below.
+Each block's shortest bench was also run outside CI at crossings of the specification's ranges (`make crossings`, extracted, and `make crossings-schematic`, runs of 2026-12-24, commit 8d3f77d). The crossings run are, with VDDA and VDDD: ss transistors with bcs passives at -40 C (3.0 V, 1.08 V) and with wcs passives at 85 C (3.0 V, 1.08 V); ff transistors with bcs passives at -40 C (3.6 V, 1.32 V and 3.0 V, 1.08 V), and with wcs or bcs passives at 85 C (3.0 V, 1.32 V); and for the clock path alone, ss with wcs passives at -40 C (3.6 V, 1.08 V) and ff with bcs passives at 85 C (3.0 V, 1.32 V). Typical transistors were run only at the typical corner. Every row held at every crossing run. The closest margins, extracted, are listed below.
 
 | crossing | figure | value | limit | margin |
 |---|---|---|---|---|
-| ss, -40 C, 3.0 V, bcs passives | integrator 2 UGF | 2.486 MHz | 2.546 MHz | 2.4% |
-| ss, -40 C, 3.0 V, bcs passives | integrator 1 UGF | 2.438 MHz | 2.546 MHz | 4.2% |
-| ff, 85 C, 3.0 V, wcs passives | integrator 2 UGF | 1.618 MHz | 1.528 MHz | 5.9% |
-| ff, 85 C, 3.0 V, wcs passives | integrator 2 DC gain | 55.7 dB | 50 dB | 5.7 dB |
-| ff, 85 C, 3.0 V, bcs passives | CMFB 1 phase margin | 54.1 deg | 45 deg | 9.1 deg |
+| ss, 85 C, 3.0 V, wcs passives | integrator 2 UGF | 1.561 MHz | 1.528 MHz | 2.1% |
+| ff, -40 C, 3.6 V, bcs passives | integrator 2 UGF | 2.481 MHz | 2.546 MHz | 2.5% |
+| ss, 85 C, 3.0 V, wcs passives | integrator 1 UGF | 1.571 MHz | 1.528 MHz | 2.8% |
+| ff, -40 C, 3.0 V, bcs passives | integrator 2 UGF | 2.455 MHz | 2.546 MHz | 3.6% |
+| ff, -40 C, 3.6 V, bcs passives | integrator 1 UGF | 2.399 MHz | 2.546 MHz | 5.8% |
+| ff, 85 C, 3.0 V, wcs passives | integrator 2 DC gain | 55.3 dB | 50 dB | 5.3 dB |
+| ff, 85 C, 3.0 V, bcs passives | CMFB 1 phase margin | 54.2 deg | 45 deg | 9.2 deg |
 | ff, 85 C, 3.0 V, either passives | input noise | 0.535 nA | 0.7 nA | 24% |
-| ss, -40 C, VDDD 1.08 V, VDDA 3.6 V | steering lead (static clock path, schematic) | +0.147 ns | 0 ns | |
+| ff, -40 C, VDDD 1.32 V, VDDA 3.6 V | steering lead (static clock path, schematic) | +0.098 ns | 0 ns | |
+| ss, -40 C, VDDD 1.08 V, VDDA 3.6 V | steering lead (static clock path, schematic) | +0.145 ns | 0 ns | |
 
 ## 2. Ports
 
@@ -95,7 +98,7 @@ The top level is netlist/modulator.spice. Its ports are listed below.
 | CKS | output | VDDD | 12.8 MHz sample clock; BS is stable at its rising edge |
 | VDDA, VDDD, VSS | supply | | 3.3 V analog, 1.2 V interface, common ground |
 
-The bitstream figure is mean(2 BS - 1). At +5 uA input it is +0.5, and the DC-mean row reads 100 |mean(2 BS - 1) - 0.5| in % of full scale. A common-mode current into both input pins moves the first integrator's g_m by about 3% per 0.5 uA (schematic, typical), so the source should keep it well under 1 uA.
+The bitstream figure is mean(2 BS - 1). At +5 uA input it is +0.5, and the DC-mean row reads 100 |mean(2 BS - 1) - 0.5| in % of full scale. A common-mode current into both input pins moves the first integrator's g_m, so the source should keep it well under 1 uA.
 
 ## 3. Use
 
