@@ -73,21 +73,9 @@ dac-residual-200: netlists layout
 	signoff sim $(CONFIG) dac_residual --corner slow_cold --samples 200 --out build/signoff/dac-residual-200-cold
 
 # Each block's shortest bench at the corner crossings; figures in build/crossings
-CROSSING_RUNS := \
-	integrator_ac:ss_cold_bcs integrator_ac:ff_hot_low_wcs integrator_ac:ff_hot_low_bcs integrator_ac:ff_cold_bcs integrator_ac:ff_cold_low_bcs \
-	integrator_ac:ss_hot_low_wcs \
-	cmfb_loop:ss_cold_bcs cmfb_loop:ff_hot_low_wcs cmfb_loop:ff_hot_low_bcs cmfb_loop:ff_cold_bcs cmfb_loop:ff_cold_low_bcs \
-	cmfb_loop:ss_hot_low_wcs \
-	noise:ss_cold_bcs noise:ff_hot_low_wcs noise:ff_hot_low_bcs noise:ff_cold_bcs noise:ff_cold_low_bcs \
-	noise:ss_hot_low_wcs \
-	dac_leak:ss_cold_bcs dac_leak:ff_hot_low_wcs dac_leak:ff_hot_low_bcs dac_leak:ff_cold_bcs dac_leak:ff_cold_low_bcs \
-	dac_leak:ss_hot_low_wcs \
-	bias_startup:ss_cold_bcs bias_startup:ff_hot_low_wcs bias_startup:ff_hot_low_bcs bias_startup:ff_cold_bcs bias_startup:ff_cold_low_bcs \
-	bias_startup:ss_hot_low_wcs \
-	comparator_tran:ss_cold_bcs comparator_tran:ff_hot_low_wcs comparator_tran:ff_hot_low_bcs comparator_tran:ff_cold_bcs comparator_tran:ff_cold_low_bcs \
-	comparator_tran:ss_hot_low_wcs \
-	clock_path:ss_cold_bcs clock_path:ff_hot_low_wcs clock_path:ff_hot_low_bcs clock_path:ff_cold_bcs clock_path:ff_cold_low_bcs \
-	clock_path:ss_hot_low_wcs \
+CROSSING_BENCHES  := integrator_ac cmfb_loop noise dac_leak bias_startup comparator_tran clock_path
+CROSSING_CORNERS  := ss_cold_bcs ss_hot_low_wcs ff_cold_bcs ff_cold_low_bcs ff_hot_low_wcs ff_hot_low_bcs
+CROSSING_RUNS     := $(foreach bench,$(CROSSING_BENCHES),$(CROSSING_CORNERS:%=$(bench):%)) \
 	clock_path:ss_cold_shift clock_path:ff_hot_shift
 
 # Four runs at a time; each prints its figures, and a missed row or a run

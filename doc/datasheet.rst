@@ -96,18 +96,20 @@ comparator through Q0 and holds q from T/4 to the next period. Each DAC
 source steers between two PMOS switches driven by a complementary pair (U and
 UB, V and VB). Taken where the switches turn (about 1.1 V, from a replica of
 the summing node), each line of a pair rises only after its complement has
-fallen. The falling line leads by at least +0.170, +0.211 and +0.145 ns at
+fallen. The falling line leads by at least +0.168, +0.208 and +0.144 ns at
 typical, slow_cold and fast_hot, so a source always has a switch on
-(clock_path, schematic, runs of 2026-12-23, doc/failures.rst 4.1 and 4.2).
+(clock_path, schematic, the clean-clone CI run of 2026-12-24, commit a3cb0d5;
+doc/failures.rst 4.1 and 4.2).
 
 The comparator's latch pulls its high side up with its input current alone,
 so its decision time follows that current: 1.5 ns at 40 uA a side, 3.8 ns at
 10 uA and 24 ns at 1 uA at fast_hot (the comparator alone, outside the
 sign-off, schematic, 2026-12-24; doc/failures.rst 4.7). The side that pulls
 up is the larger side of the second integrator's output pair, which never
-falls under the pair's zero-state current: 41.6, 29.2 and 59.0 uA at
+falls under the pair's zero-state current: 40.1, 27.3 and 58.2 uA at
 typical, slow_cold and fast_hot (comparator_least_current, held at 10 uA or
-more, where comparator_decisions starts; modulator bench, the clean-clone CI run of 2026-12-24 (commit 559c808)).
+more, where comparator_decisions starts; modulator bench, the clean-clone CI
+run of 2026-12-24, commit a3cb0d5).
 
 The decimator takes BS at the rising edge of CKS. After reset is released,
 valid is high for one clock after every 128th CKS edge, and the first word
@@ -165,10 +167,9 @@ typical (tt, 3.3 V, 27 C), slow_cold (ss, 3.0 V, -40 C, wcs passives) and
 fast_hot (ff, 3.6 V, 85 C, bcs passives), with VDDD at 1.2, 1.08 and 1.32 V.
 "Extracted" means that the first integrator and DAC1 are simulated from their
 Magic extraction and the other blocks from their schematics. Each figure names
-the bench that made it; the runs are `signoff sim signoff/modulator.toml BENCH
---corner CORNER` of 2026-12-22, and for the modulator, model and coefficient
-rows the clean-clone CI run of 2026-12-24 (commit 559c808) with the static
-clock path and the model with DAC1's bend (section 6).
+the bench that made it; every figure of the table comes from the clean-clone
+CI run of 2026-12-24 (commit a3cb0d5), with the model taking DAC1's bend
+(section 6).
 
 bias_gm's M2 has been one 6 um finger since commit 8d3f77d (doc/failures.rst
 4.10), which lowered the typical UGFs by about 2% and the typical bias
@@ -182,17 +183,17 @@ Characteristic                          Min      Typ      Max      Limit        
 ======================================= ======== ======== ======== ============ ========= ===============
 Peak SNDR, 61 Hz to 50 kHz (dB)         76.46    77.34    77.42    70 min       model     model_sndr
 Amplitude at peak SNDR (dBFS)           -4       -3       -3                    model     model_sndr
-Power, VDDA and VDDD (mW)               1.95     2.56     3.39     3 (typical)  extracted modulator
-Bitstream mean error at +5 uA (% FS)    0.00     0.52     0.52     2 / 3        extracted modulator
+Power, VDDA and VDDD (mW)               1.90     2.52     3.36     3 (typical)  extracted modulator
+Bitstream mean error at +5 uA (% FS)    0.52     0.52     0.52     2 / 3        extracted modulator
 Model against transistors (% FS)        0.00     0.00     0.00     1.5          extracted modulator
 Input noise, 20 Hz to 50 kHz (nA rms)   0.477    0.513    0.535    0.7          extracted noise
-Integrator 1 UGF (MHz)                  1.656    1.976    2.381    1.528-2.546  extracted integrator_ac
-Integrator 2 UGF (MHz)                  1.691    1.992    2.397    1.528-2.546  extracted integrator_ac
-Integrator 1 DC gain, worst (dB)        68.9     71.3     73.2     50 min       extracted integrator_ac
-Integrator 2 DC gain, worst (dB)        57.2     59.4     61.2     50 min       extracted integrator_ac
-Feedback coefficient a2                 -1.33987 -1.33870 -1.33825 -4/3 +-1%    extracted model_coefficients
-Feedback coefficient a1                 -2.19933 -2.17922 -2.14438 -13/6 +-3%   extracted model_coefficients
-Periods to the first decision change    40       42       44       48           extracted modulator
+Integrator 1 UGF (MHz)                  1.586    1.937    2.363    1.528-2.546  extracted integrator_ac
+Integrator 2 UGF (MHz)                  1.623    1.953    2.379    1.528-2.546  extracted integrator_ac
+Integrator 1 DC gain, worst (dB)        67.8     70.9     73.0     50 min       extracted integrator_ac
+Integrator 2 DC gain, worst (dB)        56.1     58.9     61.0     50 min       extracted integrator_ac
+Feedback coefficient a2                 -1.33982 -1.33865 -1.33822 -4/3 +-1%    extracted model_coefficients
+Feedback coefficient a1                 -2.19924 -2.17905 -2.14416 -13/6 +-3%   extracted model_coefficients
+Periods to the first decision change    40       41       44       48           extracted modulator
 ======================================= ======== ======== ======== ============ ========= ===============
 
 At every corner the peak SNDR carries the third harmonic of DAC1's pulse,
@@ -456,7 +457,7 @@ both integrators railed, the state that an overload leaves. The whole
 modulator's operating point starts from the counter in Q2 with q = 0, the
 worst start for a positive input. The periods from that point to the first
 decision change are listed below (`make modulator-dc-sweep` and the modulator
-bench, runs of 2026-12-23 and 2026-12-24, first integrator and DAC1
+bench, runs of 2026-12-24 at commit 8d3f77d, first integrator and DAC1
 extracted). The bias settles within 8.6 us of power-up (bias_startup), and
 the decimator's first word clear of the start comes 384 periods (30 us)
 after the first decision change, so at +0.9 of full scale the first valid
@@ -465,14 +466,17 @@ word comes about 50 us after power-up.
 ============================= ======= ======= ======= ======= ======= =======
 Input (of full scale)         -0.9    -0.47   +0.037  +0.5    +0.63   +0.9
 ============================= ======= ======= ======= ======= ======= =======
-typical                       13      17      25      42      53      148
-slow_cold                     14      18      26      44      56      156
-fast_hot                      13      16      24      40      51      144
+typical                       13      39      24      41      52      145
+slow_cold                     14      18      26      44      55      153
+fast_hot                      13      16      24      40      51      143
 ============================= ======= ======= ======= ======= ======= =======
 
-The +0.5 column is the loop_start row of the clean-clone CI run of 2026-12-24. Beyond about +0.6 of full
+The +0.5 column is the loop_start row of the clean-clone CI run of 2026-12-24
+(commit a3cb0d5). Beyond about +0.6 of full
 scale the start outlasts the 64 settling periods of the DC rows. At +0.9 the
-mean still reads within 1.67% of full scale.
+mean still reads within 1.15% of full scale. At -0.47 of full scale the
+typical operating point put both states on their negative rail, where the
+other corners' put them on the positive one, so that start took 39 periods.
 
 Recovery from an input held beyond full scale was simulated on transistors
 (`make modulator-overload`, runs of 2026-12-24 at commit 8d3f77d, first

@@ -388,7 +388,7 @@ after 89 periods, so 25 of its 384 measured periods are still railed (the
 target fails on that loop_start figure, as it should); its mean reads 0.21%
 of full scale from the 0.8 it should read, the model agrees to the
 decision, and the model's second state started clipped at its 40 uA range. At the +5 uA of the CI runs the first change comes after
-42, 45 and 41 periods at typical, slow_cold and fast_hot (loop_start, limit
+41, 44 and 40 periods at typical, slow_cold and fast_hot (loop_start, limit
 48).
 
 The 16-sample whole-modulator run (``make modulator-mismatch-16``, 2026-12-24)
@@ -425,9 +425,9 @@ were extracted (the other blocks are schematics).
        NOR(QHB, WB, UB), UB = not(QH.W + U), V and VB alike; doc/failures.rst
        4.1). It had made whole-modulator runs stop until V9's cause was
        found and level_down lost its regenerative pair.
-     - steering_overlap at every corner (CI): +0.170, +0.211 and +0.145 ns at
+     - steering_overlap at every corner (CI): +0.168, +0.208 and +0.144 ns at
        typical, slow_cold and fast_hot with the static clock path (schematic,
-       clean-clone CI run of 2026-12-24), +0.098 ns least over the
+       clean-clone CI run of 2026-12-24, commit a3cb0d5), +0.098 ns least over the
        crossings, at ff, -40 C, VDDA 3.6 V (schematic runs of 2026-12-24,
        section 5); the seven whole-modulator runs of that CI run went
        through.
@@ -548,10 +548,10 @@ were extracted (the other blocks are schematics).
        latches made it fail at -9 uA. ``make modulator-dc-sweep`` runs five
        DC levels from -0.9 to +0.9 of full scale at the three corners, each
        judged against its own mean; a run that stops fails it.
-     - ``make modulator-dc-sweep``, run of 2026-12-23 (static clock path,
-       first integrator and DAC1 extracted): all 15 runs went through, with
-       137,000 to 147,000 accepted timepoints, mean errors 0.13 to 1.67% of
-       full scale and the model within one decision (0.52%) everywhere
+     - ``make modulator-dc-sweep``, runs of 2026-12-24 at commit 8d3f77d
+       (first integrator and DAC1 extracted): all 15 runs went through, with
+       137,000 to 146,000 accepted timepoints, mean errors 0.05 to 1.15% of
+       full scale and the model within two decisions (1.04%) everywhere
        (datasheet section 8 has each level). Before the redraw 2 of 15 had
        stopped (-4.7 and +0.37 uA at typical, 8.17 and 16.2 us).
    * - V10
@@ -594,10 +594,12 @@ integrator and DAC1 extracted). The cases found are below.
        (doc/failures.rst 4.8): each made the whole modulator's operating point
        fail at typical. The start against the input is recorded, and the
        datasheet (section 8) gives the time to the first word clear of it.
-     - ``make modulator-dc-sweep``, run of 2026-12-23: first decision change
-       after 13 to 14 periods at -0.9 of full scale, 16 to 18 at -0.47, 24 to
-       26 at +0.037, 51 to 56 at +0.63 and 144 to 156 at +0.9, over the
-       three corners; listed in signoff/pending (overload_recovery).
+     - ``make modulator-dc-sweep``, runs of 2026-12-24 at commit 8d3f77d:
+       first decision change after 13 to 14 periods at -0.9 of full scale,
+       16 to 39 at -0.47 (39 where the operating point railed the states
+       negative), 24 to 26 at +0.037, 51 to 55 at +0.63 and 143 to 153 at
+       +0.9, over the three corners; listed in signoff/pending
+       (overload_recovery).
    * - L2
      - Stops still in the records: 2 of 15 DC levels and 1 of 16 mismatch
        samples.

@@ -377,8 +377,16 @@ the same day, took 1453 and 1464 s against 1187 s then, and the other
 corners' decks ran 23 to 27% slower too, so the host was slower. The bench
 also ran its block simulations (about 3 minutes) after the deck. They need
 nothing from it, so they now run beside it. A clean clone of commit ad97219
-then took 31.5 minutes, still over 30 on that host; README section 3 gives
+then took 31.5 minutes, still over 30 on that host; README section 5 gives
 the latest run.
+
+Again later on 2026-12-24: a clean clone of commit a3cb0d5 took 52.6 minutes
+(3154 s). Its slow_cold deck accepted 140,182 timepoints (140,310 before
+bias_gm's change of 4.10) and took 2490 s, with three record runs on the
+machine for its first 20 minutes; the same deck alone on the same host
+took 2051 s, against 1464 and 1187 s in the runs above. The deck's work did
+not grow; the host ran it about 1.4 to 1.7 times slower than those runs. No
+change to the benches was made for it.
 
 4. Repairs after the review of the signed-off modulator
 =======================================================
@@ -692,7 +700,8 @@ sides sum to at least twice the zero-state current, and the side that must
 pull the latch up is the larger one. Its least value over the states that
 the integrator holds is the zero-state current: 41.6, 29.2 and 59.0 uA at
 typical, slow_cold and fast_hot (benches/loop_integrators.sp, the same deck
-run outside the sign-off, 2026-12-24). A decision with a small difference
+run outside the sign-off, 2026-12-24), and 40.1, 27.3 and 58.2 uA with
+bias_gm's M2 in one finger (4.10; CI run of commit a3cb0d5). A decision with a small difference
 therefore has both sides near that current, and a decision with one side
 near zero has the other near twice it. comparator_decisions takes decisions
 from 10 uA a side. The whole-modulator sine records of 2026-12-24 agree: every

@@ -21,22 +21,22 @@ The first integrator (integrator) and the first DAC with its mirrors (rz_dac1) a
 
 ## 1. Results
 
-The table below gives every binding row at the three corners. The figures come from `signoff sim signoff/modulator.toml BENCH --corner CORNER` runs of 2026-12-22 and 2026-12-23 with the bench named in the last column; the whole-modulator, model, DAC-coefficient, clock-path, comparator and decimator rows come from the clean-clone `.ci/run` of 2026-12-24 (commit 559c808) with the static clock path and the model with DAC1's pulse against its input current. In every run marked "extracted" the drawn cells are simulated from their Magic extraction (parallel units merged, every capacitance kept) and the other blocks from their schematics. Rows marked "model" come from the real-number loop model (model/), fed with block figures that its bench simulates at the same corner, extracted where the cells are drawn, and with a seeded noise sequence shaped to the .noise estimate.
+The table below gives every binding row at the three corners. Every figure comes from the clean-clone `.ci/run` of 2026-12-24 (commit a3cb0d5), through the bench named in the last column. In every run marked "extracted" the drawn cells are simulated from their Magic extraction (parallel units merged, every capacitance kept) and the other blocks from their schematics. Rows marked "model" come from the real-number loop model (model/), fed with block figures that its bench simulates at the same corner, extracted where the cells are drawn, and with a seeded noise sequence shaped to the .noise estimate.
 
 | row | limit | typical | slow_cold | fast_hot | source | bench |
 |---|---|---|---|---|---|---|
-| DC mean error at +5 uA, 384 periods | 2% FS (typical), 3% FS | 0.52 | 0.52 | 0.00 | extracted | modulator |
+| DC mean error at +5 uA, 384 periods | 2% FS (typical), 3% FS | 0.52 | 0.52 | 0.52 | extracted | modulator |
 | model bitstream mean against the transistors', same 384 periods | 1.5% FS | 0.00 | 0.00 | 0.00 | model and extracted | modulator |
 | peak SNDR with the noise estimate, noise bins from 61 Hz to 50 kHz | 70 dB min (stretch 78 dB) | 77.34 | 77.42 | 76.46 | model | model_sndr |
-| modulator offset, mean +- 3 sigma, 30 samples | +-1% FS | -0.588 / +0.612 | - | - | model | model_offset |
-| power, VDDA and VDDD | 3 mW (typical) | 2.56 | 1.95 | 3.39 | extracted | modulator |
-| integrator 1 DC gain, least over the set points | 50 dB min | 71.3 | 68.9 | 73.2 | extracted | integrator_ac |
-| integrator 2 DC gain, least over the set points | 50 dB min | 59.4 | 57.2 | 61.2 | extracted | integrator_ac |
-| integrator 1 UGF | 1.528 to 2.546 MHz | 1.976 | 1.656 | 2.381 | extracted | integrator_ac |
-| integrator 2 UGF | 1.528 to 2.546 MHz | 1.992 | 1.691 | 2.397 | extracted | integrator_ac |
+| modulator offset, mean +- 3 sigma, 30 samples | +-1% FS | -0.587 / +0.612 | - | - | model | model_offset |
+| power, VDDA and VDDD | 3 mW (typical) | 2.52 | 1.90 | 3.36 | extracted | modulator |
+| integrator 1 DC gain, least over the set points | 50 dB min | 70.9 | 67.8 | 73.0 | extracted | integrator_ac |
+| integrator 2 DC gain, least over the set points | 50 dB min | 58.9 | 56.1 | 61.0 | extracted | integrator_ac |
+| integrator 1 UGF | 1.528 to 2.546 MHz | 1.937 | 1.586 | 2.363 | extracted | integrator_ac |
+| integrator 2 UGF | 1.528 to 2.546 MHz | 1.953 | 1.623 | 2.379 | extracted | integrator_ac |
 | input noise, 20 Hz to 50 kHz (.noise estimate) | 0.7 nA rms | 0.513 | 0.477 | 0.535 | extracted | noise |
 | DAC1 zero-state residual, mean +- 3 sigma, 30 samples | +-0.5% | -0.302 / +0.348 | - | - | extracted | dac_residual |
-| CMFB phase margin, integrator 1 / 2 | 45 deg min | 60.7 / 73.4 | 67.0 / 77.4 | 53.7 / 68.5 | extracted | cmfb_loop |
+| CMFB phase margin, integrator 1 / 2 | 45 deg min | 61.1 / 73.7 | 67.8 / 77.8 | 53.9 / 68.6 | extracted | cmfb_loop |
 | bias start-up, worse of a 100 us and a 1 us ramp | 20 us | 7.9 | 7.2 | 8.6 | extracted | bias_startup |
 | decimator bench: failures, words compared, unknown bits after reset | 0, 64 min, 0 | 0, 194, 0 | - | - | RTL | decimator_bench |
 | decimator routed: violations, setup slack slow / fast (5% derate) | 0, 0 ns min | 0, 58.56 / 60.73 ns | - | - | routed | decimator_flow |
@@ -50,18 +50,18 @@ The project adds rows of its own, also held by sign-off:
 
 | row | limit | typical | slow_cold | fast_hot | source | bench |
 |---|---|---|---|---|---|---|
-| gain lost under the summing-node current, integrator 1 / 2 | 1 dB | 0.003 / 0.001 | 0.003 / 0.000 | 0.007 / 0.002 | extracted | integrator_ac |
-| whole modulator with mismatch, 4 samples, each | 2% FS | 0.52, 0.52, 0.00, 0.00 | - | - | extracted | modulator |
-| periods to the first decision change | 48 | 42 | 44 | 40 | extracted | modulator |
-| in-loop leak of DAC1 switching, per g_m | 1 per mille | 0.24 | 0.28 | 0.20 | extracted | dac_leak |
+| gain lost under the summing-node current, integrator 1 / 2 | 1 dB | 0.003 / 0.001 | 0.002 / 0.000 | 0.007 / 0.002 | extracted | integrator_ac |
+| whole modulator with mismatch, 4 samples, each | 2% FS | 0.00, 0.52, 0.00, 0.52 | - | - | extracted | modulator |
+| periods to the first decision change | 48 | 41 | 44 | 40 | extracted | modulator |
+| in-loop leak of DAC1 switching, per g_m | 1 per mille | 0.24 | 0.30 | 0.20 | extracted | dac_leak |
 | noise bench input scale, I(INP) - I(INN) per source unit | 1 | 1 | 1 | 1 | extracted | noise |
-| DAC1 and DAC2 coefficients a2, a1 from the pulse charge | -4/3 +-1%, -13/6 +-3% | -1.33870, -2.17922 | -1.33987, -2.14438 | -1.33825, -2.19933 | extracted | model_coefficients |
-| steering window error, U and V | +-0.25 ns | -0.034 / -0.031 | -0.008 / -0.005 | -0.048 / -0.047 | schematic | clock_path |
-| steering lead where the switches turn | 0 ns min | +0.170 | +0.211 | +0.145 | schematic | clock_path |
+| DAC1 and DAC2 coefficients a2, a1 from the pulse charge | -4/3 +-1%, -13/6 +-3% | -1.33865, -2.17905 | -1.33982, -2.14416 | -1.33822, -2.19924 | extracted | model_coefficients |
+| steering window error, U and V | +-0.25 ns | -0.034 / -0.031 | -0.007 / -0.005 | -0.048 / -0.047 | schematic | clock_path |
+| steering lead where the switches turn | 0 ns min | +0.168 | +0.208 | +0.144 | schematic | clock_path |
 | comparator decision time, 0.2 uA | 9.8 ns | 3.34 | 2.71 | 3.97 | schematic | comparator_tran |
-| least current on the larger side of the second output pair, which pulls the comparator's latch up | 10 uA min | 41.6 | 29.2 | 59.0 | extracted | modulator |
+| least current on the larger side of the second output pair, which pulls the comparator's latch up | 10 uA min | 40.1 | 27.3 | 58.2 | extracted | modulator |
 | MOS devices in the whole-modulator run | 250 | 248 | - | - | extracted | modulator |
-| accepted timepoints of the whole-modulator run | 250,000 | 139,820 | 140,310 | 146,317 | extracted | modulator |
+| accepted timepoints of the whole-modulator run | 250,000 | 139,875 | 140,182 | 146,195 | extracted | modulator |
 
 The drawn cells have configurations of their own, each with one row on the cell alone, zero DRC errors and an LVS match:
 
@@ -152,7 +152,7 @@ Magic's extraction keeps every unit of an array as a device. tools/merge_paralle
 
 The whole-modulator bench simulates 448 periods (35 us). It is held to 250 MOS devices and 250,000 accepted timepoints and runs at reltol = 1e-3. The 384-period mean moves in steps of 0.52% of full scale (one decision), so the DC-mean figure resolves nothing finer.
 
-The modulator bench also runs its own block simulations (about three minutes) beside the transistor deck, and the loop model after it. Its three corners and four mismatch samples run in parallel with the other benches, and the model benches run the Verilator build of the model. `make test` runs the three sign-off configurations side by side, the modulator's first. A clean clone's `.ci/run` (empty HOME, beside the lock) of commit 529cab2 took 30.0 minutes (1802 s) on 8 cores (2026-12-24), at the 30-minute target; one of ad97219 took 31.5 minutes. Both and ended SIGNOFF PASS for the modulator, integrator and rz_dac1, with the stretch row peak_sndr_stretch and overload_recovery in signoff/pending. Its longest path is the slow_cold modulator bench, whose whole-modulator deck (unchanged since the 26.0-minute run of commit a0d5378 earlier that day) took 1464 s against 1187 s then, and the typical and fast_hot decks ran 26% and 23% slower as well, so the host was slower. Runs of commit 559c808, before the bench ran its block simulations beside the deck, took 36.8 and 33.5 minutes on the same day. The README and datasheet figures of the whole-modulator, model, coefficient, clock-path and comparator rows agree with that run and with the run of 559c808.
+The modulator bench also runs its own block simulations (about three minutes) beside the transistor deck, and the loop model after it. Its three corners and four mismatch samples run in parallel with the other benches, and the model benches run the Verilator build of the model. `make test` runs the three sign-off configurations side by side, the modulator's first. A clean clone's `.ci/run` (empty HOME, beside the lock) of commit a3cb0d5 took 52.6 minutes (3154 s) on 8 cores (2026-12-24) and ended SIGNOFF PASS for the modulator, integrator and rz_dac1, with peak_sndr_stretch and overload_recovery in signoff/pending. That is over the 30-minute target, and the host was slower: the longest path, the slow_cold whole-modulator deck (140,182 accepted timepoints, against 140,310 before bias_gm's change), took 2490 s in that run, where three record runs shared the machine for its first 20 minutes, and 2051 s alone on the same host an hour later, against 1464 s in the 30.0-minute run of commit 529cab2 and 1187 s in the 26.0-minute run of commit a0d5378. The README and datasheet figures of section 1 and of the datasheet's section 5 table come from the run of a3cb0d5.
 
 Whole-modulator runs once stopped with "timestep too small" away from the +5 uA of CI. doc/failures.rst 4.2 gives the cause and the fix (a static clock path and a level shifter with no latch), and `make modulator-dc-sweep` went through all 15 of its runs on 2026-12-23.
 
