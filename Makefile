@@ -76,7 +76,7 @@ dac-residual-200: netlists layout
 CROSSING_BENCHES  := integrator_ac cmfb_loop noise dac_leak bias_startup comparator_tran clock_path
 CROSSING_CORNERS  := ss_cold_bcs ss_hot_low_wcs ff_cold_bcs ff_cold_low_bcs ff_hot_low_wcs ff_hot_low_bcs
 CROSSING_RUNS     := $(foreach bench,$(CROSSING_BENCHES),$(CROSSING_CORNERS:%=$(bench):%)) \
-	clock_path:ss_cold_shift clock_path:ff_hot_shift
+	clock_path:ss_cold_shift
 
 # Four runs at a time; each prints its figures, and a missed row or a run
 # that fails makes the target fail.

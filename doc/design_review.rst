@@ -320,8 +320,8 @@ and once with the drawn cells extracted (``make crossings``), on 2026-12-24
 (commit 8d3f77d). The crossings are ss transistors with bcs passives at
 -40 C and with wcs passives at 85 C, ff transistors with bcs passives at
 -40 C (VDDA 3.6 and 3.0 V) and with wcs or bcs passives at 85 C (3.0 V), and
-for the clock path ss at -40 C with VDDA 3.6 V and VDDD 1.08 V and ff at
-85 C with VDDA 3.0 V and VDDD 1.32 V (README section 1 gives each supply).
+for the clock path ss at -40 C with VDDA 3.6 V and VDDD 1.08 V (README
+section 1 gives each supply).
 Every row held in both. The smallest margins of the extracted run are listed
 below. The schematic run differs from it by under 1% in every UGF, DC gain
 and phase margin and by at most 2.3% in the start-up time; the summing-node

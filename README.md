@@ -70,7 +70,7 @@ The drawn cells have configurations of their own, each with one row on the cell 
 | signoff/rz_dac1.toml | DAC1 pulse per IREF against 4/3 | +-0.3% | 0.000 | -0.001 | 0.000 |
 | signoff/integrator.toml | first integrator DC gain, cell alone | 50 dB min | 71.7 | 70.8 | 71.7 |
 
-Each block's shortest bench was also run outside CI at crossings of the specification's ranges (`make crossings`, extracted, and `make crossings-schematic`, runs of 2026-12-24, commit 8d3f77d). The crossings run are, with VDDA and VDDD: ss transistors with bcs passives at -40 C (3.0 V, 1.08 V) and with wcs passives at 85 C (3.0 V, 1.08 V); ff transistors with bcs passives at -40 C (3.6 V, 1.32 V and 3.0 V, 1.08 V), and with wcs or bcs passives at 85 C (3.0 V, 1.32 V); and for the clock path alone, ss with wcs passives at -40 C (3.6 V, 1.08 V) and ff with bcs passives at 85 C (3.0 V, 1.32 V). Typical transistors were run only at the typical corner. Every row held at every crossing run. The closest margins, extracted, are listed below.
+Each block's shortest bench was also run outside CI at crossings of the specification's ranges (`make crossings`, extracted, and `make crossings-schematic`, runs of 2026-12-24, commit 8d3f77d). The crossings run are, with VDDA and VDDD: ss transistors with bcs passives at -40 C (3.0 V, 1.08 V) and with wcs passives at 85 C (3.0 V, 1.08 V); ff transistors with bcs passives at -40 C (3.6 V, 1.32 V and 3.0 V, 1.08 V), and with wcs or bcs passives at 85 C (3.0 V, 1.32 V); and for the clock path alone, ss with wcs passives at -40 C (3.6 V, 1.08 V). Typical transistors were run only at the typical corner. Every row held at every crossing run. The closest margins, extracted, are listed below.
 
 | crossing | figure | value | limit | margin |
 |---|---|---|---|---|
