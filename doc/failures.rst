@@ -843,7 +843,10 @@ cell are unchanged. `make crossings` (2026-12-24, commit 8d3f77d) gives
 integrator 2 2.481 and 2.455 MHz at the fast-cold crossings and 1.561 MHz at
 ss, wcs, 85 C, 3.0 V, the low end of the window, and integrator 1 2.399,
 2.390 and 1.571 MHz; every row held at every crossing. The typical UGFs moved
-from 1.976 and 1.992 MHz to 1.937 and 1.953 MHz.
+from 1.976 and 1.992 MHz to 1.937 and 1.953 MHz. The cold bias current is lower too, so at
+slow_cold the output range of loop_integrators (on its 20 uA grid) fell
+from 60 to 40 uA and the model's peak SNDR moved from -3 to -4 dBFS (77.42
+against 77.55 dB); no row holds the range.
 
 The fix leans on the kit's narrow-width threshold shift and its temperature
 dependence. The kit gives it alike at tt, ss and ff; a mismatch draw of M2
