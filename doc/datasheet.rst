@@ -526,7 +526,12 @@ The distribution of the DAC1 residual over 200 samples at typical
 The first integrator and DAC1 with its mirrors, whose matching sets the
 offset, the residual and the noise, are drawn in Magic from the kit's device
 generators. Both pass DRC and LVS (signoff/rz_dac1.toml,
-signoff/integrator.toml). Every other block is a schematic.
+signoff/integrator.toml). Both also keep M1.e's 0.22 um beside every Metal1
+line wider than 0.3 um within one shape, and every part of their N+ diffusion
+within 20 um of a substrate tie (LU.b). The kit's deck, as sign-off runs it,
+passed an earlier layout that broke both, so these were read from the GDS on
+2026-12-25 with a KLayout script outside the project, not in CI. Every other
+block is a schematic.
 
 ============ =========== ======================================================
 Cell         Area        Matching

@@ -243,6 +243,17 @@ The following were met while the two cells were drawn in Magic:
   output pair, which LVS showed as XP and XN on VSS. The pair moved down 1 um.
 - A planted layout fault whose build also ran the extraction failed in its
   build, which is no catch. The fault's build stops at the GDS.
+- Each tap joint of the first integrator's stacks ended 0.21 um from the
+  gate line beside its row over 1.9 um, and DAC1's VSS bar ended 0.2 um
+  short of the top ring tap's metal over 3.2 um, both under M1.e's 0.22 um
+  beside a line wider than 0.3 um. The joints now end 0.24 um from the gate
+  lines, and the bar runs onto the ring taps' metal.
+- The first integrator's centre NMOS column (MND) had no tap between its
+  rows, and parts of its middle rows lay over 20 um from a substrate tie
+  (LU.b). Taps now lie between all its NMOS rows, tied to VSS by a metal2
+  line to the top tap.
+- Both faults were in a GDS that passed sign-off's DRC: the kit's KLayout
+  deck, as sign-off runs it, did not report them.
 
 3. Loop model, decimator and datasheet
 ======================================

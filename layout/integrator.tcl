@@ -108,9 +108,10 @@ proc gatepad {x w side} {
     return [expr {$x + $side * ($w / 2.0 + 0.22)}]
 }
 
-# strip of a lying device joined to a tap beside it
+# strip of a lying device joined to a tap beside it; its ends stay 0.24 um
+# from the gate lines drawn beside the gate contacts (M1.e)
 proc totap {x w ystrip ytap} {
-    set half [expr {$w / 2.0 - 0.07}]
+    set half [expr {$w / 2.0 - 0.10}]
     rect metal1 [expr {$x - $half}] $ystrip [expr {$x + $half}] $ytap
 }
 
@@ -443,8 +444,9 @@ foreach dx {-3.57 1.19} {
 # NMOS stacks
 # ---------------------------------------------------------------------------
 # Sinks A B B A on the left and B A A B on the right (A = MNP, B = MNN),
-# the CMS diode stack MND in the centre column. P-taps between the side
-# rows. The centre rows lie within reach of the top and bottom taps.
+# the CMS diode stack MND in the centre column. P-taps lie between all
+# rows; the centre ones reach VSS through a metal2 line up to the top tap,
+# so no N+ diffusion lies more than 20 um from a tie (LU.b).
 
 foreach r {1 2 3 4} {
     set y [row $yN $r]
@@ -467,6 +469,13 @@ foreach r {1 2 3} {
 foreach x [list [expr {$vssL + 0.2}] [expr {$vssR - 0.2}]] {
     rect metal1 [expr {$x - 0.35}] [expr {$nBottom - 0.2}] [expr {$x + 0.35}] [expr {$nTop + 0.2}]
 }
+foreach r {1 2 3} {
+    set yb [expr {[row $yN $r] - $pitch / 2.0}]
+    ptap -20.5 20.5 $yb
+    via via1 0 $yb
+}
+via via1 0 $nTop
+vline metal2 0 [expr {[row $yN 3] - $pitch / 2.0 - 0.2}] [expr {$nTop + 0.2}]
 pin VSS metal1 -30.0 $nBottom
 
 set nNets {

@@ -185,8 +185,9 @@ dict for {net x} $trackX {
     via via2 $x $top
 }
 
-# source bar and guard ring
-rect metal1 $vssBar [expr {$ringB + 0.8}] $ringR [expr {$ringT - 0.8}]
+# source bar and guard ring; the bar runs onto the ring taps' metal, so no
+# slot lies beside it (M1.e)
+rect metal1 $vssBar [expr {$ringB + 0.5}] $ringR [expr {$ringT - 0.5}]
 tap hvpsd hvpsc $ringL $ringB $ringR [expr {$ringB + 0.8}]
 tap hvpsd hvpsc $ringL [expr {$ringT - 0.8}] $ringR $ringT
 tap hvpsd hvpsc $ringL $ringB [expr {$ringL + 0.8}] $ringT

@@ -63,7 +63,7 @@ The project adds rows of its own, also held by sign-off:
 | MOS devices in the whole-modulator run | 250 | 248 | - | - | extracted | modulator |
 | accepted timepoints of the whole-modulator run | 250,000 | 139,875 | 140,182 | 146,195 | extracted | modulator |
 
-The drawn cells have configurations of their own, each with one row on the cell alone, zero DRC errors and an LVS match:
+The drawn cells have configurations of their own, each with one row on the cell alone, zero DRC errors and an LVS match. Both cells also keep M1.e's 0.22 um beside every Metal1 line wider than 0.3 um, within one shape as between two, and every part of their N+ diffusion outside an n-well within 20 um of a substrate tie (LU.b). The kit's KLayout deck, as sign-off runs it, passed an earlier layout that broke both, so these were read from the GDS of the current layout scripts on 2026-12-25 with a KLayout script outside the project, which CI does not run.
 
 | configuration | row | limit | typical | slow_cold | fast_hot |
 |---|---|---|---|---|---|
