@@ -98,7 +98,7 @@ UB, V and VB). Taken where the switches turn (about 1.1 V, from a replica of
 the summing node), each line of a pair rises only after its complement has
 fallen. The falling line leads by at least +0.168, +0.208 and +0.144 ns at
 typical, slow_cold and fast_hot, so a source always has a switch on
-(clock_path, schematic, the clean-clone CI run of 2026-12-24, commit a3cb0d5;
+(clock_path, schematic, the clean-clone CI run of 2026-12-25, commit 000d694;
 doc/failures.rst 4.1 and 4.2).
 
 The comparator's latch pulls its high side up with its input current alone,
@@ -109,7 +109,7 @@ up is the larger side of the second integrator's output pair, which never
 falls under the pair's zero-state current: 40.1, 27.3 and 58.2 uA at
 typical, slow_cold and fast_hot (comparator_least_current, held at 10 uA or
 more, where comparator_decisions starts; modulator bench, the clean-clone CI
-run of 2026-12-24, commit a3cb0d5).
+run of 2026-12-25, commit 000d694).
 
 The decimator takes BS at the rising edge of CKS. After reset is released,
 valid is high for one clock after every 128th CKS edge, and the first word
@@ -168,7 +168,7 @@ fast_hot (ff, 3.6 V, 85 C, bcs passives), with VDDD at 1.2, 1.08 and 1.32 V.
 "Extracted" means that the first integrator and DAC1 are simulated from their
 Magic extraction and the other blocks from their schematics. Each figure names
 the bench that made it; every figure of the table comes from the clean-clone
-CI run of 2026-12-24 (commit a3cb0d5), with the model taking DAC1's bend
+CI run of 2026-12-25 (commit 000d694), with the model taking DAC1's bend
 (section 6).
 
 bias_gm's M2 has been one 6 um finger since commit 8d3f77d (doc/failures.rst
@@ -176,13 +176,18 @@ bias_gm's M2 has been one 6 um finger since commit 8d3f77d (doc/failures.rst
 current by about 4%. The records of `make model-long`, `make modulator-sine`,
 `make modulator-sine-amplitudes`, `make modulator-mismatch-16`, `make
 dac-residual-200` and `make integrator-ac-0pf` were made before that commit
-and were not run again.
+and were not run again. The records of `make modulator-power`, `make
+modulator-overload`, `make modulator-dc-sweep` and `make modulator-start-8u`
+were made at that commit, before the drawn cells' Metal1 and tap repair of
+commit 000d694 (doc/failures.rst 2.8), which added 2.3 fF from CMS to VSS in
+the extracted first integrator, moved its other capacitances by under 0.1%
+and left DAC1's extracted netlist unchanged; they were not run again.
 
 ======================================= ======== ======== ======== ============ ========= ===============
 Characteristic                          Min      Typ      Max      Limit        Source    Bench
 ======================================= ======== ======== ======== ============ ========= ===============
-Peak SNDR, 61 Hz to 50 kHz (dB)         76.46    77.34    77.42    70 min       model     model_sndr
-Amplitude at peak SNDR (dBFS)           -4       -3       -3                    model     model_sndr
+Peak SNDR, 61 Hz to 50 kHz (dB)         76.33    77.15    77.52    70 min       model     model_sndr
+Amplitude at peak SNDR (dBFS)           -4       -4       -3                    model     model_sndr
 Power, VDDA and VDDD (mW)               1.90     2.52     3.36     3 (typical)  extracted modulator
 Bitstream mean error at +5 uA (% FS)    0.52     0.52     0.52     2 / 3        extracted modulator
 Model against transistors (% FS)        0.00     0.00     0.00     1.5          extracted modulator
@@ -191,8 +196,8 @@ Integrator 1 UGF (MHz)                  1.586    1.937    2.363    1.528-2.546  
 Integrator 2 UGF (MHz)                  1.623    1.953    2.379    1.528-2.546  extracted integrator_ac
 Integrator 1 DC gain, worst (dB)        67.8     70.9     73.0     50 min       extracted integrator_ac
 Integrator 2 DC gain, worst (dB)        56.1     58.9     61.0     50 min       extracted integrator_ac
-Feedback coefficient a2                 -1.33982 -1.33865 -1.33822 -4/3 +-1%    extracted model_coefficients
-Feedback coefficient a1                 -2.19924 -2.17905 -2.14416 -13/6 +-3%   extracted model_coefficients
+Feedback coefficient a2                 -1.33984 -1.33866 -1.33822 -4/3 +-1%    extracted model_coefficients
+Feedback coefficient a1                 -2.19924 -2.17906 -2.14418 -13/6 +-3%   extracted model_coefficients
 Periods to the first decision change    40       41       44       48           extracted modulator
 ======================================= ======== ======== ======== ============ ========= ===============
 
@@ -203,7 +208,7 @@ without that bend the model gave 79.50, 80.00 and 77.36 dB in the CI run of
 2026-12-24 (commit a0d5378). It is lowest at fast_hot, where the integrator
 gains are also 16% and 17% above 1/(2 pi T) and the quantization noise rises from
 about -4 dBFS (doc/failures.rst 3.5). With this figure and the typical power, the Schreier figure of merit, peak SNDR +
-10 log10(50 kHz / power), is 76.46 + 72.98 = 149.4 dB.
+10 log10(50 kHz / power), is 76.33 + 72.98 = 149.3 dB.
 
 The noise figure is an estimate from .noise, because ngspice has no periodic
 noise analysis and its devices are silent in transient. The noise bench runs
@@ -417,7 +422,7 @@ lobe.
 The long records at fast_hot are listed below (run of 2026-12-22, model
 with the block figures and noise estimate of fast_hot). They and the two
 plots above were made before the model took DAC1's bend and have not been run
-again; with the bend, model_sndr gives 76.46 dB peak at -4 dBFS at fast_hot
+again; with the bend, model_sndr gives 76.33 dB peak at -3 dBFS at fast_hot
 (section 5).
 
 =============================================== ===========================
@@ -471,8 +476,8 @@ slow_cold                     14      18      26      44      55      153
 fast_hot                      13      16      24      40      51      143
 ============================= ======= ======= ======= ======= ======= =======
 
-The +0.5 column is the loop_start row of the clean-clone CI run of 2026-12-24
-(commit a3cb0d5). Beyond about +0.6 of full
+The +0.5 column is the loop_start row of the clean-clone CI run of 2026-12-25
+(commit 000d694). Beyond about +0.6 of full
 scale the start outlasts the 64 settling periods of the DC rows. At +0.9 the
 mean still reads within 1.15% of full scale. At -0.47 of full scale the
 typical operating point put both states on their negative rail, where the
@@ -499,12 +504,14 @@ model's bitstream mean at zero input, with the DAC1 levels and residual, the
 first integrator's input offset and the comparator offset of each mismatch
 sample (model_offset, 30 samples at typical). The DAC1 residual is the
 differential current of DAC1 in its zero state (dac_residual). Both are given
-below as mean plus and minus 3 sigma.
+below as mean plus and minus 3 sigma: the 30-sample rows from the clean-clone
+CI run of 2026-12-25 (commit 000d694), the 200-sample row from `make
+dac-residual-200` (extracted), made before commit 8d3f77d (section 5).
 
 =============================================== ========= ========= ==========
 Figure                                          Mean -3s  Mean +3s  Limit
 =============================================== ========= ========= ==========
-Modulator offset, 30 samples (% FS)             -0.588    +0.612    +-1
+Modulator offset, 30 samples (% FS)             -0.587    +0.612    +-1
 DAC1 zero-state residual, 30 samples (% Iref1)  -0.302    +0.348    +-0.5
 DAC1 zero-state residual, 200 samples (% Iref1) -0.302    +0.321    +-0.5
 =============================================== ========= ========= ==========

@@ -427,7 +427,7 @@ were extracted (the other blocks are schematics).
        found and level_down lost its regenerative pair.
      - steering_overlap at every corner (CI): +0.168, +0.208 and +0.144 ns at
        typical, slow_cold and fast_hot with the static clock path (schematic,
-       clean-clone CI run of 2026-12-24, commit a3cb0d5), +0.098 ns least over the
+       clean-clone CI run of 2026-12-25, commit 000d694), +0.098 ns least over the
        crossings, at ff, -40 C, VDDA 3.6 V (schematic runs of 2026-12-24,
        section 5); the seven whole-modulator runs of that CI run went
        through.
@@ -470,7 +470,7 @@ were extracted (the other blocks are schematics).
        4.9). With that bend in the model (three loop_dac runs), the model's
        HD3 median is -78.12 and -77.37 dBc and the transistors' median of five
        amplitudes -80.18 and -77.31 dBc; the SNDR rows use it (peak SNDR
-       77.34, 77.42 and 76.46 dB, so the stretch row is missed at every
+       77.15, 77.52 and 76.33 dB, so the stretch row is missed at every
        corner). DAC2's pulse against its summing node is not modelled;
        its error reaches the input through the first integrator's gain.
    * - V4

@@ -342,8 +342,9 @@ integration capacitor or a bias that follows the capacitor, a change of the
 architecture that the specification does not ask for, so no fix was made. The
 stretch stands in signoff/pending with its figure. Since the model took
 DAC1's pulse against the input current (4.9), and with bias_gm's M2 in one
-finger (4.10), the peak SNDR is 77.34, 77.42 and 76.46 dB at typical,
-slow_cold and fast_hot (model_sndr runs of 2026-12-24 at commit 8d3f77d), so
+finger (4.10), the peak SNDR is 77.15, 77.52 and 76.33 dB at typical,
+slow_cold and fast_hot (model_sndr in the clean-clone CI run of 2026-12-25,
+commit 000d694), so
 the stretch is missed at every corner.
 
 3.6 Peak SNDR from a short record
@@ -397,7 +398,9 @@ bias_gm's change of 4.10) and took 2490 s, with three record runs on the
 machine for its first 20 minutes; the same deck alone on the same host
 took 2051 s, against 1464 and 1187 s in the runs above. The deck's work did
 not grow; the host ran it about 1.4 to 1.7 times slower than those runs. No
-change to the benches was made for it.
+change to the benches was made for it. On 2026-12-25 a clean clone of commit
+000d694 took 53.2 minutes (3192 s) with nothing else on the machine; its
+slow_cold deck accepted 140,190 timepoints and took 2499 s.
 
 4. Repairs after the review of the signed-off modulator
 =======================================================
@@ -712,7 +715,7 @@ pull the latch up is the larger one. Its least value over the states that
 the integrator holds is the zero-state current: 41.6, 29.2 and 59.0 uA at
 typical, slow_cold and fast_hot (benches/loop_integrators.sp, the same deck
 run outside the sign-off, 2026-12-24), and 40.1, 27.3 and 58.2 uA with
-bias_gm's M2 in one finger (4.10; CI run of commit a3cb0d5). A decision with a small difference
+bias_gm's M2 in one finger (4.10; CI runs of commits a3cb0d5 and 000d694). A decision with a small difference
 therefore has both sides near that current, and a decision with one side
 near zero has the other near twice it. comparator_decisions takes decisions
 from 10 uA a side. The whole-modulator sine records of 2026-12-24 agree: every
@@ -857,7 +860,8 @@ ss, wcs, 85 C, 3.0 V, the low end of the window, and integrator 1 2.399,
 from 1.976 and 1.992 MHz to 1.937 and 1.953 MHz. The cold bias current is lower too, so at
 slow_cold the output range of loop_integrators (on its 20 uA grid) fell
 from 60 to 40 uA and the model's peak SNDR moved from -3 to -4 dBFS (77.42
-against 77.55 dB); no row holds the range.
+against 77.55 dB); no row holds the range. In the CI run of commit 000d694
+the slow_cold peak was again at -3 dBFS (77.52 dB).
 
 The fix leans on the kit's narrow-width threshold shift and its temperature
 dependence. The kit gives it alike at tt, ss and ff; a mismatch draw of M2

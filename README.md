@@ -21,13 +21,13 @@ The first integrator (integrator) and the first DAC with its mirrors (rz_dac1) a
 
 ## 1. Results
 
-The table below gives every binding row at the three corners. Every figure comes from the clean-clone `.ci/run` of 2026-12-24 (commit a3cb0d5), through the bench named in the last column. In every run marked "extracted" the drawn cells are simulated from their Magic extraction (parallel units merged, every capacitance kept) and the other blocks from their schematics. Rows marked "model" come from the real-number loop model (model/), fed with block figures that its bench simulates at the same corner, extracted where the cells are drawn, and with a seeded noise sequence shaped to the .noise estimate.
+The table below gives every binding row at the three corners. Every figure comes from the clean-clone `.ci/run` of 2026-12-25 (commit 000d694), through the bench named in the last column. In every run marked "extracted" the drawn cells are simulated from their Magic extraction (parallel units merged, every capacitance kept) and the other blocks from their schematics. Rows marked "model" come from the real-number loop model (model/), fed with block figures that its bench simulates at the same corner, extracted where the cells are drawn, and with a seeded noise sequence shaped to the .noise estimate.
 
 | row | limit | typical | slow_cold | fast_hot | source | bench |
 |---|---|---|---|---|---|---|
 | DC mean error at +5 uA, 384 periods | 2% FS (typical), 3% FS | 0.52 | 0.52 | 0.52 | extracted | modulator |
 | model bitstream mean against the transistors', same 384 periods | 1.5% FS | 0.00 | 0.00 | 0.00 | model and extracted | modulator |
-| peak SNDR with the noise estimate, noise bins from 61 Hz to 50 kHz | 70 dB min (stretch 78 dB) | 77.34 | 77.42 | 76.46 | model | model_sndr |
+| peak SNDR with the noise estimate, noise bins from 61 Hz to 50 kHz | 70 dB min (stretch 78 dB) | 77.15 | 77.52 | 76.33 | model | model_sndr |
 | modulator offset, mean +- 3 sigma, 30 samples | +-1% FS | -0.587 / +0.612 | - | - | model | model_offset |
 | power, VDDA and VDDD | 3 mW (typical) | 2.52 | 1.90 | 3.36 | extracted | modulator |
 | integrator 1 DC gain, least over the set points | 50 dB min | 70.9 | 67.8 | 73.0 | extracted | integrator_ac |
@@ -42,7 +42,7 @@ The table below gives every binding row at the three corners. Every figure comes
 | decimator routed: violations, setup slack slow / fast (5% derate) | 0, 0 ns min | 0, 58.56 / 60.73 ns | - | - | routed | decimator_flow |
 | decimator routed: hold slack slow / fast (5% derate) | 0 ns min | 0.416 / 0.176 ns | - | - | routed | decimator_flow |
 
-The stretch row of 78 dB peak SNDR is missed at every corner (77.34, 77.42 and 76.46 dB). The model takes DAC1's pulse against the input current through its summing node, which shrinks with the current's square and gives a third harmonic near -78 dBc at -3 dBFS; the transistor sine records agree with it (doc/failures.rst 4.9), and it costs about 2 dB of peak SNDR. At fast_hot the integrator gains are also 16% and 17% above 1/(2 pi T) (3.5). Each amplitude's SNDR comes from one record of 2^20 periods, whose noise bins start at 61 Hz above the window's DC bins; the .noise estimate under 61 Hz (0.12 dB of the in-band noise at fast_hot) is left out (3.6). It is printed and gates nothing. The Schreier figure of merit, peak SNDR + 10 log10(50 kHz / power), is 149.4 dB from the worst-corner model SNDR (76.46 dB, fast_hot) and the typical transistor power (2.52 mW). The decimator and flow benches have no corners; the flow times its own slow and fast Liberty corners. Its routed core is 57,497 um2 with 1,586 cells, 169 of them flip-flops.
+The stretch row of 78 dB peak SNDR is missed at every corner (77.15, 77.52 and 76.33 dB). The model takes DAC1's pulse against the input current through its summing node, which shrinks with the current's square and gives a third harmonic near -78 dBc at -3 dBFS; the transistor sine records agree with it (doc/failures.rst 4.9), and it costs about 2 dB of peak SNDR. At fast_hot the integrator gains are also 16% and 17% above 1/(2 pi T) (3.5). Each amplitude's SNDR comes from one record of 2^20 periods, whose noise bins start at 61 Hz above the window's DC bins; the .noise estimate under 61 Hz (0.12 dB of the in-band noise at fast_hot) is left out (3.6). It is printed and gates nothing. The Schreier figure of merit, peak SNDR + 10 log10(50 kHz / power), is 149.3 dB from the worst-corner model SNDR (76.33 dB, fast_hot) and the typical transistor power (2.52 mW). The decimator and flow benches have no corners; the flow times its own slow and fast Liberty corners. Its routed core is 57,497 um2 with 1,586 cells, 169 of them flip-flops.
 
 The set points of integrator_ac hold the output at 0 and +-35 uA, each with and without the largest summing-node current of the loop at -3 dBFS (24.5 uA and 60.8 uA differential, in both directions). With 200 mismatch samples (`make dac-residual-200`) the DAC1 residual lies between -0.302 and +0.321% at typical and between -0.329 and +0.350% at slow_cold (mean +- 3 sigma, extracted). That record predates bias_gm's M2 in one finger (commit 8d3f77d); the datasheet's section 5 lists every record made before it.
 
@@ -51,17 +51,17 @@ The project adds rows of its own, also held by sign-off:
 | row | limit | typical | slow_cold | fast_hot | source | bench |
 |---|---|---|---|---|---|---|
 | gain lost under the summing-node current, integrator 1 / 2 | 1 dB | 0.003 / 0.001 | 0.002 / 0.000 | 0.007 / 0.002 | extracted | integrator_ac |
-| whole modulator with mismatch, 4 samples, each | 2% FS | 0.00, 0.52, 0.00, 0.52 | - | - | extracted | modulator |
+| whole modulator with mismatch, 4 samples, each | 2% FS | 0.00, 0.52, 0.00, 0.00 | - | - | extracted | modulator |
 | periods to the first decision change | 48 | 41 | 44 | 40 | extracted | modulator |
 | in-loop leak of DAC1 switching, per g_m | 1 per mille | 0.24 | 0.30 | 0.20 | extracted | dac_leak |
 | noise bench input scale, I(INP) - I(INN) per source unit | 1 | 1 | 1 | 1 | extracted | noise |
-| DAC1 and DAC2 coefficients a2, a1 from the pulse charge | -4/3 +-1%, -13/6 +-3% | -1.33865, -2.17905 | -1.33982, -2.14416 | -1.33822, -2.19924 | extracted | model_coefficients |
+| DAC1 and DAC2 coefficients a2, a1 from the pulse charge | -4/3 +-1%, -13/6 +-3% | -1.33866, -2.17906 | -1.33984, -2.14418 | -1.33822, -2.19924 | extracted | model_coefficients |
 | steering window error, U and V | +-0.25 ns | -0.034 / -0.031 | -0.007 / -0.005 | -0.048 / -0.047 | schematic | clock_path |
 | steering lead where the switches turn | 0 ns min | +0.168 | +0.208 | +0.144 | schematic | clock_path |
 | comparator decision time, 0.2 uA | 9.8 ns | 3.34 | 2.71 | 3.97 | schematic | comparator_tran |
 | least current on the larger side of the second output pair, which pulls the comparator's latch up | 10 uA min | 40.1 | 27.3 | 58.2 | extracted | modulator |
 | MOS devices in the whole-modulator run | 250 | 248 | - | - | extracted | modulator |
-| accepted timepoints of the whole-modulator run | 250,000 | 139,875 | 140,182 | 146,195 | extracted | modulator |
+| accepted timepoints of the whole-modulator run | 250,000 | 139,853 | 140,190 | 146,194 | extracted | modulator |
 
 The drawn cells have configurations of their own, each with one row on the cell alone, zero DRC errors and an LVS match. Both cells also keep M1.e's 0.22 um beside every Metal1 line wider than 0.3 um, within one shape as between two, and every part of their N+ diffusion outside an n-well within 20 um of a substrate tie (LU.b). The kit's KLayout deck, as sign-off runs it, passed an earlier layout that broke both, so these were read from the GDS of the current layout scripts on 2026-12-25 with a KLayout script outside the project, which CI does not run.
 
@@ -152,7 +152,7 @@ Magic's extraction keeps every unit of an array as a device. tools/merge_paralle
 
 The whole-modulator bench simulates 448 periods (35 us). It is held to 250 MOS devices and 250,000 accepted timepoints and runs at reltol = 1e-3. The 384-period mean moves in steps of 0.52% of full scale (one decision), so the DC-mean figure resolves nothing finer.
 
-The modulator bench also runs its own block simulations (about three minutes) beside the transistor deck, and the loop model after it. Its three corners and four mismatch samples run in parallel with the other benches, and the model benches run the Verilator build of the model. `make test` runs the three sign-off configurations side by side, the modulator's first. A clean clone's `.ci/run` (empty HOME, beside the lock) of commit a3cb0d5 took 52.6 minutes (3154 s) on 8 cores (2026-12-24) and ended SIGNOFF PASS for the modulator, integrator and rz_dac1, with peak_sndr_stretch and overload_recovery in signoff/pending. That is over the 30-minute target, and the host was slower: the longest path, the slow_cold whole-modulator deck (140,182 accepted timepoints, against 140,310 before bias_gm's change), took 2490 s in that run, where three record runs shared the machine for its first 20 minutes, and 2051 s alone on the same host an hour later, against 1464 s in the 30.0-minute run of commit 529cab2 and 1187 s in the 26.0-minute run of commit a0d5378. The README and datasheet figures of section 1 and of the datasheet's section 5 table come from the run of a3cb0d5.
+The modulator bench also runs its own block simulations (about three minutes) beside the transistor deck, and the loop model after it. Its three corners and four mismatch samples run in parallel with the other benches, and the model benches run the Verilator build of the model. `make test` runs the three sign-off configurations side by side, the modulator's first. A clean clone's `.ci/run` (empty HOME, beside the lock) of commit 000d694 took 53.2 minutes (3192 s) on 8 cores (2026-12-25), with nothing else running on the machine, and ended SIGNOFF PASS for the modulator, integrator and rz_dac1, with peak_sndr_stretch and overload_recovery in signoff/pending. That is over the 30-minute target. The longest path, the slow_cold whole-modulator deck (140,190 accepted timepoints), took 2499 s in that run, against 2490 s in the 52.6-minute run of commit a3cb0d5 (140,182 timepoints, 2026-12-24), 1464 s in the 30.0-minute run of commit 529cab2 and 1187 s in the 26.0-minute run of commit a0d5378. The README and datasheet figures of section 1 and of the datasheet's section 5 table come from the run of 000d694.
 
 Whole-modulator runs once stopped with "timestep too small" away from the +5 uA of CI. doc/failures.rst 4.2 gives the cause and the fix (a static clock path and a level shifter with no latch), and `make modulator-dc-sweep` went through all 15 of its runs on 2026-12-23.
 
