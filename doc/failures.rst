@@ -398,9 +398,7 @@ bias_gm's change of 4.10) and took 2490 s, with three record runs on the
 machine for its first 20 minutes; the same deck alone on the same host
 took 2051 s, against 1464 and 1187 s in the runs above. The deck's work did
 not grow; the host ran it about 1.4 to 1.7 times slower than those runs. No
-change to the benches was made for it. On 2026-12-25 a clean clone of commit
-000d694 took 53.2 minutes (3192 s) with nothing else on the machine; its
-slow_cold deck accepted 140,190 timepoints and took 2499 s.
+change to the benches was made for it.
 
 4. Repairs after the review of the signed-off modulator
 =======================================================

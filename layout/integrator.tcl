@@ -461,18 +461,16 @@ set vssL -47.2
 set vssR  47.2
 ptap $vssL $vssR $nTop
 ptap $vssL $vssR $nBottom
+# taps between the rows, split by the CMC and MND gate lines
 foreach r {1 2 3} {
     set yb [expr {[row $yN $r] - $pitch / 2.0}]
     ptap $vssL -24.5 $yb
+    ptap -20.5 20.5 $yb
     ptap 24.5 $vssR $yb
+    via via1 0 $yb
 }
 foreach x [list [expr {$vssL + 0.2}] [expr {$vssR - 0.2}]] {
     rect metal1 [expr {$x - 0.35}] [expr {$nBottom - 0.2}] [expr {$x + 0.35}] [expr {$nTop + 0.2}]
-}
-foreach r {1 2 3} {
-    set yb [expr {[row $yN $r] - $pitch / 2.0}]
-    ptap -20.5 20.5 $yb
-    via via1 0 $yb
 }
 via via1 0 $nTop
 vline metal2 0 [expr {[row $yN 3] - $pitch / 2.0 - 0.2}] [expr {$nTop + 0.2}]
